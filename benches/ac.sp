@@ -1,0 +1,21 @@
+Filter AC response and cutoff error
+.param range40=0 refoff=0 vdd=3.3
+.csparam fnom={10e6+30e6*range40}
+.include spice/gmc_filter.spice
+.include benches/fixture.spice
+
+Vdd VDD 0 {vdd}
+Iiref 0 IREF 20u
+Vrange rsrc 0 {range40*vdd}
+Ecm cm 0 VCM 0 1
+Vsig sig 0 dc 0 ac 1
+Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+
+.control
+echo "fnom $&fnom" > meta.txt
+op
+ac dec 40 100k 400meg
+let mag = abs(v(outp)-v(outn))
+wrdata ac.dat mag
+.endc
+.end

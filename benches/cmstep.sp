@@ -1,0 +1,22 @@
+Filter output common-mode settling after a 100 mV input step
+.param range40=0 refoff=0 vdd=3.3
+.include spice/gmc_filter.spice
+.include benches/fixture.spice
+
+Vdd VDD 0 {vdd}
+Iiref 0 IREF 20u
+Vrange rsrc 0 {range40*vdd}
+Ecm cmbase 0 VCM 0 1
+Vstep cm cmbase pwl(0 0 0.5u 0 0.501u 0.1)
+Vsig sig 0 dc 0
+Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+
+.control
+echo "tstep 0.5e-6" > meta.txt
+echo "band 0.005" >> meta.txt
+save outp outn
+tran 1n 3u 0 2n
+let vcmout = (v(outp)+v(outn))/2
+wrdata cmstep.dat vcmout
+.endc
+.end

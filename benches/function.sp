@@ -1,0 +1,32 @@
+Filter passband gain and stopband rejection by transient
+.param range40=0 refoff=0 vdd=3.3
+.csparam fnom={10e6+30e6*range40}
+.param fnomp={10e6+30e6*range40}
+.include spice/gmc_filter.spice
+.include benches/fixture.spice
+
+Vdd VDD 0 {vdd}
+Iiref 0 IREF 20u
+Vrange rsrc 0 {range40*vdd}
+Ecm cm 0 VCM 0 1
+Vsig1 sig mid dc 0 sin(0 0.05 {fnomp/5})
+Vsig2 mid 0 dc 0 sin(0 0.05 {4*fnomp})
+Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+
+.control
+let f1 = fnom/5
+let f2 = 4*fnom
+let tstart = 20/fnom
+let tstop = 30/fnom
+let tmax = 1/(40*f2)
+echo "f1 $&f1" > meta.txt
+echo "f2 $&f2" >> meta.txt
+echo "tstart $&tstart" >> meta.txt
+echo "tstop $&tstop" >> meta.txt
+save inp inn outp outn
+tran $&tmax $&tstop $&tstart $&tmax
+let vin = v(inp)-v(inn)
+let vout = v(outp)-v(outn)
+wrdata function.dat vin vout
+.endc
+.end

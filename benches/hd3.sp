@@ -1,0 +1,36 @@
+Filter third harmonic at 300 mV peak-to-peak differential output
+.param range40=0 refoff=0 vdd=3.3
+.csparam fnom={10e6+30e6*range40}
+.include spice/gmc_filter.spice
+.include benches/fixture.spice
+
+Vdd VDD 0 {vdd}
+Iiref 0 IREF 20u
+Vrange rsrc 0 {range40*vdd}
+Ecm cm 0 VCM 0 1
+Vsig sig 0 dc 0 ac 1 sin(0 0.1 2e6)
+Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+
+.control
+let f0 = fnom/5
+let tstart = 20/fnom
+let tstop = 40/fnom
+let tmax = 1/(200*f0)
+echo "f0 $&f0" > meta.txt
+echo "tstart $&tstart" >> meta.txt
+echo "tstop $&tstop" >> meta.txt
+
+* Set the input for 150 mV peak differential output from the AC gain at f0
+op
+ac lin 1 $&f0 $&f0
+let amp = 0.15/abs(v(outp)-v(outn))
+echo "amp_in $&amp" >> meta.txt
+alter @vsig[sin] = [ 0 $&amp $&f0 ]
+
+save outp outn xdut.xcore.vddi
+tran $&tmax $&tstop $&tstart $&tmax
+let vdiff = v(outp)-v(outn)
+let vddi = v(xdut.xcore.vddi)
+wrdata hd3.dat vdiff vddi
+.endc
+.end

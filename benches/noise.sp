@@ -1,0 +1,23 @@
+Filter output noise, 10 kHz to twice the cutoff
+.param range40=0 refoff=0 vdd=3.3
+.csparam fnom={10e6+30e6*range40}
+.include spice/gmc_filter.spice
+.include benches/fixture.spice
+
+Vdd VDD 0 {vdd}
+Iiref 0 IREF 20u
+Vrange rsrc 0 {range40*vdd}
+Ecm cm 0 VCM 0 1
+Vsig sig 0 dc 0 ac 1
+Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+
+.control
+let fstop = 2*fnom
+echo "fstart 1e4" > meta.txt
+echo "fstop $&fstop" >> meta.txt
+op
+noise v(outp,outn) vsig dec 50 10k $&fstop
+setplot noise1
+wrdata noise.dat onoise_spectrum
+.endc
+.end

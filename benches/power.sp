@@ -1,0 +1,24 @@
+Filter supply power from a transient at rest
+.param range40=0 refoff=0 vdd=3.3
+.include spice/gmc_filter.spice
+.include benches/fixture.spice
+
+Vdd VDD 0 {vdd}
+Iiref 0 IREF 20u
+Vrange rsrc 0 {range40*vdd}
+Ecm cm 0 VCM 0 1
+Vsig sig 0 dc 0
+Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+
+.control
+let vddv = vdd
+echo "vdd $&vddv" > meta.txt
+echo "iref 20e-6" >> meta.txt
+echo "tstart 1e-6" >> meta.txt
+echo "tstop 2e-6" >> meta.txt
+save vdd#branch
+tran 1n 2u 0 5n
+let idd = -i(vdd)
+wrdata power.dat idd
+.endc
+.end

@@ -1,0 +1,20 @@
+Filter differential supply rejection at 1 MHz
+.param range40=0 refoff=0 vdd=3.3
+.include spice/gmc_filter.spice
+.include benches/fixture.spice
+
+Vdd VDD 0 dc {vdd} ac 1
+Iiref 0 IREF 20u
+Vrange rsrc 0 {range40*vdd}
+Ecm cm 0 VCM 0 1
+Vsig sig 0 dc 0
+Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+
+.control
+echo "fpsrr 1e6" > meta.txt
+op
+ac dec 20 100k 10meg
+let gain = abs(v(outp)-v(outn))
+wrdata psrr.dat gain
+.endc
+.end
