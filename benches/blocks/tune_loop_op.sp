@@ -1,0 +1,68 @@
+Tuning loop operating point
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.param vdd=3.3
+.temp 27
+.include build/netlist/gm_unit.spice
+.include build/netlist/cm_load.spice
+.include build/netlist/tune_opamp.spice
+.include build/netlist/rail_pass.spice
+.include build/netlist/bias.spice
+.include spice/tune_loop.spice
+.option method=gear reltol=1e-4
+
+* loop with a self-biased filter load and a gm probe on its rail
+.subckt loop_bench vdd nf=104 centre=0
+iref vdd iref 20u
+erc rc 0 vcm 0 1
+vrp refp rc {centre+0.15}
+vrn refn rc {centre-0.15}
+xt refp refn iref vcm vddi op op vdd 0 tune_loop
+xf fa fb fa fb vdd 0 vddi 0 gm_unit nf={nf}
+
+* probe at the trip point, outputs held at VCM
+vdm inp rc dc 1m
+edm inn rc inp rc -1
+xpr inp inn outp outn vdd 0 vddi 0 gm_unit nf=8
+vop outp rc 0
+von outn rc 0
+.ends loop_bench
+
+vdd vdd 0 {vdd}
+x10 vdd loop_bench nf=104
+x40 vdd loop_bench nf=208
+x10lo vdd loop_bench nf=104 centre=-0.1
+x10hi vdd loop_bench nf=104 centre=0.1
+x40lo vdd loop_bench nf=208 centre=-0.1
+x40hi vdd loop_bench nf=208 centre=0.1
+
+.control
+op
+echo "vdd_v = $&v(vdd)"
+foreach case 10 40 10lo 10hi 40lo 40hi
+  let vddi = v(x{$case}.vddi)
+  let voa = v(x{$case}.xt.oa)
+  let vob = v(x{$case}.xt.ob)
+  let vcm = v(x{$case}.vcm)
+  let vctrl = v(x{$case}.op)
+  let vsd = v(vdd) - vddi
+  let vdss = @n.x{$case}.xt.xpass.xmpass.nsg13_hv_pmos[vdss]
+  let margin = vsd - vdss
+  let ipass = 1e3*abs(@n.x{$case}.xt.xpass.xmpass.nsg13_hv_pmos[ids])
+  let gprobe = -1e6*(i(v.x{$case}.vop) - i(v.x{$case}.von))/2e-3
+  let gerr = gprobe/2 - 100
+  echo "vddi_v_$case = $&vddi"
+  echo "voa_v_$case = $&voa"
+  echo "vob_v_$case = $&vob"
+  echo "vcm_v_$case = $&vcm"
+  echo "vctrl_v_$case = $&vctrl"
+  echo "pass_vsd_v_$case = $&vsd"
+  echo "pass_vdsat_v_$case = $&vdss"
+  echo "pass_margin_v_$case = $&margin"
+  echo "i_pass_ma_$case = $&ipass"
+  echo "g_probe_us_$case = $&gprobe"
+  echo "g_probe_err_pct_$case = $&gerr"
+end
+.endc
+.end

@@ -1,0 +1,57 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Rail pass device and gate driver} 0 -560 0 0 0.4 0.4 {}
+T {CTRL sets the driver current, the pass device carries 40 times that current into VDDI} 0 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=MDI l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gate-drive diode, 2 fingers of the pass finger, holds the pass gate to VDD} 0 -470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 -400 0 0 {name=l1 lab=IGD}
+C {lab_pin.sym} 120 -430 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 120 -400 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 120 -370 0 1 {name=l4 lab=IGD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=MPASS l=1u w=800u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pass device, mirror ratio 40; saturated with 0.5 V to spare at 1.5 mA, ss, 3.0 V, 85 C} 360 -470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 -400 0 0 {name=l5 lab=IGD}
+C {lab_pin.sym} 420 -430 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 420 -400 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 420 -370 0 1 {name=l8 lab=VDDI}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -200 0 0 {name=MD l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {driver, wide so that its current is set by the degeneration} 140 -230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 -200 0 0 {name=l9 lab=CTRL}
+C {lab_pin.sym} 120 -230 0 1 {name=l10 lab=IGD}
+C {lab_pin.sym} 120 -200 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 120 -170 0 1 {name=l12 lab=SD}
+C {sg13g2_pr/rhigh.sym} 120 -60 0 0 {name=RDEG w=1e-6 l=18e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {25 k limits the driver to about 80 uA at 3.0 V, so the pass current stays below 3.5 mA at start-up} 160 -90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 -90 0 0 {name=l13 lab=SD}
+C {lab_pin.sym} 120 -30 0 0 {name=l14 lab=VSS}
+T {rail decoupling, 7 x 7.1 pF} 600 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -60 0 0 {name=CD1 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -90 0 0 {name=l22 lab=VDDI}
+C {lab_pin.sym} 600 -30 0 0 {name=l23 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 700 -60 0 0 {name=CD2 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -90 0 0 {name=l24 lab=VDDI}
+C {lab_pin.sym} 700 -30 0 0 {name=l25 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 800 -60 0 0 {name=CD3 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -90 0 0 {name=l26 lab=VDDI}
+C {lab_pin.sym} 800 -30 0 0 {name=l27 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 900 -60 0 0 {name=CD4 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -90 0 0 {name=l28 lab=VDDI}
+C {lab_pin.sym} 900 -30 0 0 {name=l29 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1000 -60 0 0 {name=CD5 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -90 0 0 {name=l30 lab=VDDI}
+C {lab_pin.sym} 1000 -30 0 0 {name=l31 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1100 -60 0 0 {name=CD6 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -90 0 0 {name=l32 lab=VDDI}
+C {lab_pin.sym} 1100 -30 0 0 {name=l33 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 -60 0 0 {name=CD7 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -90 0 0 {name=l34 lab=VDDI}
+C {lab_pin.sym} 1200 -30 0 0 {name=l35 lab=VSS}
+C {ipin.sym} -200 -300 0 0 {name=p1 lab=CTRL}
+C {iopin.sym} -200 -270 0 0 {name=p2 lab=IGD}
+C {opin.sym} -200 -240 0 0 {name=p3 lab=VDDI}
+C {iopin.sym} -200 -210 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -200 -180 0 0 {name=p5 lab=VSS}
