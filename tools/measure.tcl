@@ -1,0 +1,412 @@
+# Measurement library for post scripts
+
+namespace eval measure {
+    variable tool [file rootname [file tail $::argv0]]
+    variable failed {}
+    variable number_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
+}
+
+# Report a measurement fault
+proc measure::fail {message} {
+    return -code error -errorcode MEASURE $message
+}
+
+proc measure::finite {value} {
+    expr {[string is double -strict $value] && abs($value) <= 1.7976931348623157e308}
+}
+
+# Parse one plain decimal number
+proc measure::number {text where} {
+    variable number_pattern
+    if {![regexp $number_pattern $text]} {
+        fail "$where: not a number: \"$text\""
+    }
+    set value [expr {double($text)}]
+    if {![finite $value]} {
+        fail "$where: out of range: \"$text\""
+    }
+    return $value
+}
+
+# Pick the run folder
+proc measure::folder {datafile} {
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        return $::env(SIGNOFF_DIR)
+    }
+    if {[file exists $datafile]} {
+        return [pwd]
+    }
+    if {[llength $::argv] > 0} {
+        return [lindex $::argv 0]
+    }
+    return [pwd]
+}
+
+proc measure::slurp {path} {
+    if {![file exists $path]} {
+        fail "$path: missing"
+    }
+    if {[catch {open $path r} channel]} {
+        fail "$path: cannot be read"
+    }
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        fail "$path: empty"
+    }
+    return $text
+}
+
+# Read key value pairs written by echo
+proc measure::meta {path keys} {
+    set words [string map {\" " " = " "} [slurp $path]]
+    if {[catch {llength $words}] || [llength $words] % 2} {
+        fail "$path: garbled, expected key value pairs"
+    }
+    set values {}
+    foreach {key text} $words {
+        dict set values $key $text
+    }
+    set result {}
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            fail "$path: no value for $key"
+        }
+        dict set result $key [number [dict get $values $key] "$path: $key"]
+    }
+    return $result
+}
+
+# Read a wrdata table of count vectors
+#
+# Both layouts are accepted: a scale column before every vector (the default)
+# and one scale column for all (wr_singlescale). Rows that repeat the previous
+# scale value replace it, because ngspice prints times with nine digits and a
+# tiny step can repeat one.
+proc measure::table {path count minimum} {
+    set rows {}
+    set width 0
+    set lineno 0
+    foreach line [split [slurp $path] \n] {
+        incr lineno
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {$width == 0} {
+            set width [llength $words]
+            if {$width != 2 * $count && $width != $count + 1} {
+                fail "$path:$lineno: $width columns, expected [expr {2 * $count}] for $count vectors"
+            }
+        } elseif {[llength $words] != $width} {
+            fail "$path:$lineno: garbled, [llength $words] columns instead of $width"
+        }
+        set numbers [lmap word $words {number $word "$path:$lineno"}]
+        if {$width == $count + 1} {
+            lappend rows $numbers
+            continue
+        }
+        set scale [lindex $numbers 0]
+        set row [list $scale]
+        foreach {x y} $numbers {
+            if {abs($x - $scale) > 1e-9 * abs($scale)} {
+                fail "$path:$lineno: scale columns disagree ($x, $scale)"
+            }
+            lappend row $y
+        }
+        lappend rows $row
+    }
+
+    # Check the scale order
+    set kept {}
+    foreach row $rows {
+        if {[llength $kept] > 0} {
+            set previous [lindex $kept end 0]
+            if {[lindex $row 0] < $previous} {
+                fail "$path: scale falls from $previous to [lindex $row 0], two sweeps in one file?"
+            }
+            if {[lindex $row 0] == $previous} {
+                lset kept end $row
+                continue
+            }
+        }
+        lappend kept $row
+    }
+    if {[llength $kept] < $minimum} {
+        fail "$path: [llength $kept] points, at least $minimum needed"
+    }
+
+    # Split into columns
+    set columns {}
+    for {set column 0} {$column <= $count} {incr column} {
+        lappend columns [lmap row $kept {lindex $row $column}]
+    }
+    return $columns
+}
+
+# Find i with xs(i) <= x <= xs(i+1)
+proc measure::bracket {xs x} {
+    set low 0
+    set high [expr {[llength $xs] - 1}]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs $high]} {
+        fail "$x is outside [lindex $xs 0] .. [lindex $xs $high]"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc measure::interp {xs ys x} {
+    set i [bracket $xs $x]
+    set xa [lindex $xs $i]
+    set xb [lindex $xs $i+1]
+    set ya [lindex $ys $i]
+    set yb [lindex $ys $i+1]
+    expr {$ya + ($yb - $ya) * ($x - $xa) / ($xb - $xa)}
+}
+
+proc measure::log10s {values what} {
+    lmap value $values {
+        if {$value <= 0} {
+            fail "$what is not positive ($value)"
+        }
+        expr {log10($value)}
+    }
+}
+
+proc measure::db {values what} {
+    lmap value [log10s $values $what] {expr {20 * $value}}
+}
+
+# Check that the data span a window
+#
+# A window edge that misses the data by a few parts per million is pulled in,
+# because echo writes six significant digits.
+proc measure::span {xs start stop what} {
+    if {$stop <= $start} {
+        fail "$what: window $start .. $stop is empty"
+    }
+    set slack [expr {1e-5 * max(abs($start), abs($stop))}]
+    set first [lindex $xs 0]
+    set last [lindex $xs end]
+    if {$start < $first - $slack || $stop > $last + $slack} {
+        fail "$what: data cover $first .. $last, not $start .. $stop"
+    }
+    list [expr {max($start, $first)}] [expr {min($stop, $last)}]
+}
+
+# Cut a piecewise-linear waveform to a window
+proc measure::clip {xs ys start stop} {
+    set first [bracket $xs $start]
+    set last [expr {[bracket $xs $stop] + 1}]
+    set cx [list $start]
+    set cy [list [interp $xs $ys $start]]
+    for {set i [expr {$first + 1}]} {$i < $last} {incr i} {
+        if {[lindex $xs $i] > $start && [lindex $xs $i] < $stop} {
+            lappend cx [lindex $xs $i]
+            lappend cy [lindex $ys $i]
+        }
+    }
+    lappend cx $stop
+    lappend cy [interp $xs $ys $stop]
+    list $cx $cy
+}
+
+# Average a piecewise-linear waveform over a window
+proc measure::average {xs ys start stop} {
+    lassign [clip $xs $ys $start $stop] cx cy
+    set area 0.0
+    for {set i 1} {$i < [llength $cx]} {incr i} {
+        set area [expr {$area + 0.5 * ([lindex $cy $i] + [lindex $cy $i-1])
+            * ([lindex $cx $i] - [lindex $cx $i-1])}]
+    }
+    expr {$area / ($stop - $start)}
+}
+
+proc measure::extreme {values which} {
+    tcl::mathfunc::$which {*}$values
+}
+
+# Count whole cycles of a tone in a window
+proc measure::cycles {start stop frequency what} {
+    if {$frequency <= 0} {
+        fail "$what: frequency $frequency is not positive"
+    }
+    set cycles [expr {($stop - $start) * $frequency}]
+    set whole [expr {round($cycles)}]
+    set slack [expr {1e-3 + 1e-5 * $frequency * (abs($start) + abs($stop))}]
+    if {$whole < 1 || abs($cycles - $whole) > $slack} {
+        fail "$what: window holds [format %.6g $cycles] cycles, not a whole number"
+    }
+    return $whole
+}
+
+# Sample a piecewise-linear waveform on a uniform grid
+proc measure::resample {xs ys start step count} {
+    set samples {}
+    set i 0
+    set end [expr {[llength $xs] - 2}]
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$start + $k * $step}]
+        while {$i < $end && [lindex $xs $i+1] < $t} {
+            incr i
+        }
+        set xa [lindex $xs $i]
+        set xb [lindex $xs $i+1]
+        set ya [lindex $ys $i]
+        lappend samples [expr {$ya + ([lindex $ys $i+1] - $ya) * ($t - $xa) / ($xb - $xa)}]
+    }
+    return $samples
+}
+
+# Size the DFT grid for a window
+#
+# The grid is at least twice as dense as the simulator's points in the window
+# and has 64 samples per cycle of the fastest bin.
+proc measure::grid_size {xs start stop top_bin} {
+    set inside 0
+    foreach x $xs {
+        if {$x >= $start && $x <= $stop} {
+            incr inside
+        }
+    }
+    expr {max(2 * $inside, 64 * $top_bin, 256)}
+}
+
+# Take DFT bin amplitudes (cycles per window) of uniform samples
+#
+# Bin 0 gives the mean.
+proc measure::bins {samples wanted} {
+    set count [llength $samples]
+    set result {}
+    foreach bin $wanted {
+        if {$bin == 0} {
+            lappend result [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+            continue
+        }
+        set omega [expr {2 * acos(-1) * $bin / $count}]
+        set re 0.0
+        set im 0.0
+        set k 0
+        foreach sample $samples {
+            set re [expr {$re + $sample * cos($omega * $k)}]
+            set im [expr {$im - $sample * sin($omega * $k)}]
+            incr k
+        }
+        lappend result [expr {2 * hypot($re, $im) / $count}]
+    }
+    return $result
+}
+
+# Resample a window and return amplitudes at the given bins
+proc measure::spectrum {xs ys start stop wanted} {
+    set count [grid_size $xs $start $stop [extreme $wanted max]]
+    set step [expr {($stop - $start) / $count}]
+    bins [resample $xs $ys $start $step $count] $wanted
+}
+
+# Find level crossings of ys, linear between points
+proc measure::crossings {xs ys level} {
+    set found {}
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set ya [lindex $ys $i-1]
+        set yb [lindex $ys $i]
+        if {($ya >= $level) == ($yb >= $level)} {
+            continue
+        }
+        set xa [lindex $xs $i-1]
+        set x [expr {$xa + ([lindex $xs $i] - $xa) * ($level - $ya) / ($yb - $ya)}]
+        lappend found [list $x [expr {$yb < $level ? "down" : "up"}] $i]
+    }
+    return $found
+}
+
+# Find when a waveform last enters a band around final and stays there
+#
+# The result is refused when the entry falls in the last tenth of the window
+# or the waveform still moves by more than the band there, because the final
+# value is then not known well enough.
+proc measure::settle {xs ys start stop final band} {
+    lassign [clip $xs $ys $start $stop] cx cy
+    set outside -1
+    for {set i 0} {$i < [llength $cx]} {incr i} {
+        if {abs([lindex $cy $i] - $final) > $band} {
+            set outside $i
+        }
+    }
+    if {$outside == [llength $cx] - 1} {
+        fail "still outside +-$band of [format %.6g $final] at the end"
+    }
+    if {$outside < 0} {
+        set entry $start
+    } else {
+        set ya [lindex $cy $outside]
+        set yb [lindex $cy $outside+1]
+        set xa [lindex $cx $outside]
+        set level [expr {$ya > $final ? $final + $band : $final - $band}]
+        set entry [expr {$xa + ([lindex $cx $outside+1] - $xa) * ($level - $ya) / ($yb - $ya)}]
+    }
+
+    # Refuse a window too short to judge
+    set tail [expr {$stop - 0.1 * ($stop - $start)}]
+    if {$entry > $tail} {
+        fail "enters the band at [format %.6g $entry] in the last tenth of the window"
+    }
+    lassign [clip $xs $ys $tail $stop] tx ty
+    set swing [expr {[extreme $ty max] - [extreme $ty min]}]
+    if {$swing > $band} {
+        fail "still moves [format %.3g $swing] in the last tenth of the window, more than the band $band"
+    }
+    return $entry
+}
+
+# Print one figure or record its failure
+#
+# Usage: figure name ?-needs {names}? body
+# The body runs in the caller's scope and returns the value.
+proc measure::figure {name args} {
+    variable tool
+    variable failed
+    set body [lindex $args end]
+    set needs [expr {[lindex $args 0] eq "-needs" ? [lindex $args 1] : {}}]
+    foreach need $needs {
+        if {$need in $failed} {
+            lappend failed $name
+            puts stderr "$tool: $name: not computed because $need failed"
+            return
+        }
+    }
+    if {[catch {uplevel 1 $body} value] ni {0 2}} {
+        lappend failed $name
+        puts stderr "$tool: $name: $value"
+        return
+    }
+    if {![finite $value]} {
+        lappend failed $name
+        puts stderr "$tool: $name: result is not a finite number ($value)"
+        return
+    }
+    puts [format "%s = %.6g" $name $value]
+    return $value
+}
+
+# Run a post script body and set the exit status
+proc measure::main {body} {
+    variable tool
+    variable failed
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "$tool: $message"
+        exit 1
+    }
+    if {[llength $failed] > 0} {
+        puts stderr "$tool: failed: [join $failed {, }]"
+        exit 1
+    }
+    exit 0
+}
