@@ -24,7 +24,8 @@ echo "f2 $&f2" >> meta.txt
 echo "tstart $&tstart" >> meta.txt
 echo "tstop $&tstop" >> meta.txt
 save inp inn outp outn
-tran $&tmax $&tstop $&tstart $&tmax
+let tsave = tstart - 10*tmax
+tran $&tmax $&tstop $&tsave $&tmax
 let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)
 wrdata function.dat vin vout

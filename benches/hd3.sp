@@ -28,7 +28,8 @@ echo "amp_in $&amp" >> meta.txt
 alter @vsig[sin] = [ 0 $&amp $&f0 ]
 
 save outp outn xdut.xcore.vddi
-tran $&tmax $&tstop $&tstart $&tmax
+let tsave = tstart - 10*tmax
+tran $&tmax $&tstop $&tsave $&tmax
 let vdiff = v(outp)-v(outn)
 let vddi = v(xdut.xcore.vddi)
 wrdata hd3.dat vdiff vddi

@@ -16,7 +16,8 @@ let fstop = 2*fnom
 echo "fstart 1e4" > meta.txt
 echo "fstop $&fstop" >> meta.txt
 op
-noise v(outp,outn) vsig dec 50 10k $&fstop
+let fsweep = 1.1*fstop
+noise v(outp,outn) vsig dec 50 10k $&fsweep
 setplot noise1
 wrdata noise.dat onoise_spectrum
 .endc

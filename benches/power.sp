@@ -1,5 +1,6 @@
 Filter supply power from a transient at rest
 .param range40=0 refoff=0 vdd=3.3
+.csparam vddv={vdd}
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
 
@@ -11,7 +12,6 @@ Vsig sig 0 dc 0
 Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 
 .control
-let vddv = vdd
 echo "vdd $&vddv" > meta.txt
 echo "iref 20e-6" >> meta.txt
 echo "tstart 1e-6" >> meta.txt

@@ -1,4 +1,7 @@
 * Inverter gm-C anti-alias filter, top level
+.include spice/biquad_lq.spice
+.include spice/biquad_hq.spice
+.include spice/tune_loop.spice
 
 * Whole filter with the tuning loop open between the op-amp output (OPOUT)
 * and the rail gate driver input (CTRL); gmc_filter closes it. The loop

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Nauta transconductor unit} 0 -420 0 0 0.4 0.4 {}
-T {nf fingers per inverter set gm at fixed current density; 8 fingers give G = 200 uS at VDDI near 2.0 V (tt)} 0 -380 0 0 0.2 0.2 {}
+T {nf fingers per inverter set gm at fixed current density; 8 fingers give G = 200 uS at VDDI = 1.94 V (tt)} 0 -380 0 0 0.2 0.2 {}
 T {Each inverter inverts: OUTP = -gm INP, OUTN = -gm INN} 0 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -240 0 0 {name=MSW_P l=0.45u w=\{nf*2u\} ng=\{nf\} m=1 model=sg13_hv_pmos spiceprefix=X}
 T {rail switch, 2 um per finger keeps the drop under 1% of VDDI at peak current} 240 -270 0 0 0.2 0.2 {}

@@ -1,0 +1,40 @@
+* High-Q biquad, Q 1.307
+.subckt biquad_hq INP INN OUTP OUTN EN40 EN40B SEL10 VDD VDDI VSS
+
+* input transconductor
+xgin_a INP INN AP AN VDD VSS VDDI VSS gm_unit nf=8
+xgin_b INP INN AP AN EN40 EN40B VDDI VSS gm_unit nf=8
+
+* integrator A to B, node B is the output
+xgab_a AP AN OUTP OUTN VDD VSS VDDI VSS gm_unit nf=8
+xgab_b AP AN OUTP OUTN EN40 EN40B VDDI VSS gm_unit nf=8
+
+* integrator B to A, outputs crossed for the negative feedback
+xgba_a OUTP OUTN AN AP VDD VSS VDDI VSS gm_unit nf=8
+xgba_b OUTP OUTN AN AP EN40 EN40B VDDI VSS gm_unit nf=8
+
+* damping at A
+* 5 fingers against 6.1 ideal, because output conductance at A and B adds about 0.06 G
+* of damping. Q is 1.37 at tt, 6 fingers would give 1.18.
+xgq_a AP AN AP AN VDD VSS VDDI VSS gm_unit nf=5
+xgq_b AP AN AP AN EN40 EN40B VDDI VSS gm_unit nf=5
+
+* common-mode loads
+xcma_a AP AN VDD VSS VDDI VSS cm_load nc=5 nx=5
+xcma_b AP AN EN40 EN40B VDDI VSS cm_load nc=5 nx=5
+xcmb_a OUTP OUTN VDD VSS VDDI VSS cm_load nc=5 nx=5
+xcmb_b OUTP OUTN EN40 EN40B VDDI VSS cm_load nc=5 nx=5
+
+* integrating capacitors
+* Square sides in um. Node totals with parasitics are 3.23 pF per side at 10 MHz and 1.61 pF
+* at 40 MHz, set so that w0 is 10 and 40 MHz at G = 200 uS (tt). The fixed part at B leaves
+* out the 0.5 pF ADC load on OUTP and OUTN.
+xcapa AP AN SEL10 EN40 VSS cap_bank wf=30.51u lf=30.51u ws=33.31u ls=33.31u
+xcapb OUTP OUTN SEL10 EN40 VSS cap_bank wf=24.94u lf=24.94u ws=33.29u ls=33.29u
+
+* estimated wire loads
+xwap AP VSS cparasitic c=20f
+xwan AN VSS cparasitic c=20f
+xwoutp OUTP VSS cparasitic c=15f
+xwoutn OUTN VSS cparasitic c=15f
+.ends biquad_hq
