@@ -2,8 +2,10 @@
 .subckt biquad_lq INP INN OUTP OUTN EN40 EN40B SEL10 VDD VDDI VSS
 
 * input transconductor
-xgin_a INP INN AP AN VDD VSS VDDI VSS gm_unit nf=8
-xgin_b INP INN AP AN EN40 EN40B VDDI VSS gm_unit nf=8
+* 9 fingers against 8 in G_BA, to make up the 0.83 dB that output conductance
+* takes from the DC gain of the two sections
+xgin_a INP INN AP AN VDD VSS VDDI VSS gm_unit nf=9
+xgin_b INP INN AP AN EN40 EN40B VDDI VSS gm_unit nf=9
 
 * integrator A to B, node B is the output
 xgab_a AP AN OUTP OUTN VDD VSS VDDI VSS gm_unit nf=8
