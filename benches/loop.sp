@@ -10,10 +10,11 @@ Ecm cm 0 VCM 0 1
 Vsig sig 0 dc 0
 Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN OPOUT CTRL VDD 0 gmc_core
 
-* Break: DC closed through the inductor, AC injected at the driver input
-Lbreak OPOUT CTRL 1e9
-Cinject CTRL inj 1
-Vinject inj 0 dc 0 ac 1
+* Series voltage injection between the op-amp output and the driver gate.
+* The gate side is high impedance, so -V(OPOUT)/V(CTRL) is the loop gain.
+* A DC-closing inductor is avoided because ngspice's transient operating-point
+* fallback cannot charge it.
+Vinject CTRL OPOUT dc 0 ac 1
 
 .control
 op
