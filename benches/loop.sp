@@ -10,17 +10,21 @@ Ecm cm 0 VCM 0 1
 Vsig sig 0 dc 0
 Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN OPOUT CTRL VDD 0 gmc_core
 
-* Series voltage injection between the op-amp output and the driver gate.
-* The gate side is high impedance, so -V(OPOUT)/V(CTRL) is the loop gain.
-* A DC-closing inductor is avoided because ngspice's transient operating-point
-* fallback cannot charge it.
+* Middlebrook injection between the op-amp output and the driver gate: a
+* series voltage, then a shunt current, each alone
 Vinject CTRL OPOUT dc 0 ac 1
+Iinject 0 CTRL dc 0 ac 0
 
 .control
 op
 ac dec 20 10 200meg
-let tre = real(-v(opout)/v(ctrl))
-let tim = imag(-v(opout)/v(ctrl))
-wrdata loop.dat tre tim
+let tvre = real(-v(opout)/v(ctrl))
+let tvim = imag(-v(opout)/v(ctrl))
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 20 10 200meg
+let tire = real(i(vinject)/(1 - i(vinject)))
+let tiim = imag(i(vinject)/(1 - i(vinject)))
+wrdata loop.dat ac1.tvre ac1.tvim tire tiim
 .endc
 .end

@@ -21,3 +21,33 @@ Systematic injection error
 The first 3 IREF source into OA came out 2.2% high from channel-length
 modulation, which moved G 1% high. A stacked-diode cascode on that mirror fixed
 it.
+
+Loop bench without a value at ff_cold
+-------------------------------------
+
+The first loop bench closed the loop at DC through a 1 GH inductor and
+injected through a 1 F capacitor. At ff_cold in the 10 MHz range the direct
+operating point failed, and ngspice's transient fallback cannot move current
+through such an inductor, so the op-amp output sat at VDD while the driver gate
+stayed at 0 V and the loop gain read 1e-4. The bench now injects a series
+voltage between the op-amp output and the driver gate, whose gate side is high
+impedance.
+
+The series voltage injection alone then read a phase margin of -127 degrees
+at ss_cold: above 2 MHz the driver gate capacitance is no longer a high
+impedance against the op-amp's output, and the voltage ratio climbed back
+through unity at 180 MHz although the loop gain there is below 0.02. The bench
+now runs Middlebrook's double injection (a series voltage, then a shunt
+current) and ``benches/post/loop.tcl`` combines the two ratios into the loop
+gain, which is exact whatever the impedances at the break.
+
+Operating point by transient fallback
+-------------------------------------
+
+The whole filter's operating point does not converge by direct Newton
+iteration, gmin stepping or source stepping at ff_cold (and in a few samples
+at tt), and ngspice falls back to a 10 us transient. The same blocks alone
+converge only after gmin stepping (``bias``, ``rail_pass``) or source stepping
+(``tune_loop``). A fallback of 100 us on the ac bench at ff_cold, sample 1,
+gave the same VDDI within 0.1 mV as the default 10 us, so the loop has settled
+when the analyses start. The cause inside the models was not found.

@@ -16,8 +16,32 @@ proc poles {dir gain poles {start 1} {stop 1e9}} {
         lappend re $a
         lappend im $b
     }
-    write_table [file join $dir loop.dat] $freq [list $re $im]
+    injections $dir $freq $re $im
     return loop.dat
+}
+
+# Write the voltage and current injection ratios that a loop gain T gives
+# when the driving side has impedance ratio r = Zs/Zl to the load side:
+# Tv = G + r and Ti = (1 + G)/r with G = T (1 + r). The ratio r grows with
+# frequency, so Tv alone reads near 1 far above the crossing.
+proc injections {dir freq re im {rscale 1e7}} {
+    set columns {{} {} {} {}}
+    foreach f $freq a $re b $im {
+        # r = j f / rscale, a gate load against a falling output impedance
+        set rre 0.0
+        set rim [expr {$f / $rscale}]
+        set gre [expr {$a * (1 + $rre) - $b * $rim}]
+        set gim [expr {$a * $rim + $b * (1 + $rre)}]
+        set tvre [expr {$gre + $rre}]
+        set tvim [expr {$gim + $rim}]
+        set rr [expr {$rre * $rre + $rim * $rim}]
+        set tire [expr {((1 + $gre) * $rre + $gim * $rim) / $rr}]
+        set tiim [expr {($gim * $rre - (1 + $gre) * $rim) / $rr}]
+        foreach index {0 1 2 3} value [list $tvre $tvim $tire $tiim] {
+            lset columns $index [concat [lindex $columns $index] $value]
+        }
+    }
+    write_table [file join $dir loop.dat] $freq $columns
 }
 
 # Find the unity crossing and margin of real poles by bisection on log f
@@ -73,7 +97,7 @@ proc table {dir points} {
         lappend re [expr {$magnitude * cos($angle)}]
         lappend im [expr {$magnitude * sin($angle)}]
     }
-    write_table [file join $dir loop.dat] $freq [list $re $im]
+    injections $dir $freq $re $im
 }
 
 # Check the worst of three crossings, first or last
@@ -92,6 +116,15 @@ foreach {label first last worst at} {
     near "loop: three crossings, $label, margin" $result phase_margin_deg $worst 0.01
     near "loop: three crossings, $label, unity" $result unity_khz $at 0.01
 }
+
+# Check that the combined T is judged, not Tv alone: with r = j f / 1e7,
+# Tv of a two-pole loop climbs back through unity near 100 MHz
+set dir [folder loop-artefact]
+poles $dir 1000 {1e3 1e6} 1 1e9
+lassign [expected 1000 {1e3 1e6}] fu margin
+set result [post loop $dir]
+near "loop: Tv artefact ignored, margin" $result phase_margin_deg $margin 0.3
+near "loop: Tv artefact ignored, unity" $result unity_khz [expr {$fu / 1e3}] [expr {0.003 * $fu / 1e3}]
 
 # Refuse a loop that never falls to unity
 set dir [folder loop-nocross]

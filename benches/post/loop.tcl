@@ -4,7 +4,25 @@ source [file join [file dirname [file normalize [info script]]] .. .. tools meas
 
 measure::main {
     set dir [measure::folder loop.dat]
-    lassign [measure::table [file join $dir loop.dat] 2 5] freq re im
+    lassign [measure::table [file join $dir loop.dat] 4 5] freq tvre tvim tire tiim
+
+    # Combine the voltage and current injection ratios (Middlebrook):
+    # T = (Tv Ti - 1) / (Tv + Ti + 2), exact whatever the impedances
+    # on either side of the injection point
+    set re {}
+    set im {}
+    foreach a $tvre b $tvim c $tire d $tiim {
+        set numre [expr {$a * $c - $b * $d - 1}]
+        set numim [expr {$a * $d + $b * $c}]
+        set denre [expr {$a + $c + 2}]
+        set denim [expr {$b + $d}]
+        set den [expr {$denre * $denre + $denim * $denim}]
+        if {$den == 0} {
+            measure::fail "Tv + Ti + 2 is zero, the injection data are not a loop"
+        }
+        lappend re [expr {($numre * $denre + $numim * $denim) / $den}]
+        lappend im [expr {($numim * $denre - $numre * $denim) / $den}]
+    }
 
     # Unwrap the phase from the lowest frequency
     set pi [expr {acos(-1)}]
