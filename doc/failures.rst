@@ -51,3 +51,21 @@ converge only after gmin stepping (``bias``, ``rail_pass``) or source stepping
 (``tune_loop``). A fallback of 100 us on the ac bench at ff_cold, sample 1,
 gave the same VDDI within 0.1 mV as the default 10 us, so the loop has settled
 when the analyses start. The cause inside the models was not found.
+
+Biquad Q off target
+-------------------
+
+The damping units can only change in steps of G/8, and output conductance adds
+about 0.036 G of damping per unit at each node. With 15 fingers in
+``biquad_lq`` and 5 in ``biquad_hq`` the ``biquad_ac`` block testbench gives Q of
+0.517 (target 0.541) and 1.37 (target 1.307) at tt. The two errors cancel in the
+cascade, whose cutoff lies within 1.5% of nominal at tt. 14 and 6 fingers gave
+a cutoff 4.5% low, and 14 and 5 gave 0.2 dB of peaking.
+
+Passband gain loss
+------------------
+
+With 8 fingers in every input transconductor, output conductance at the B nodes
+took 0.83 dB from the DC gain, and the passband gain at fc/5 in the 40 MHz range
+came out at -0.998 dB against the -1 dB limit. The input transconductor of
+``biquad_lq`` now has 9 fingers, which gives +0.13 dB and +0.02 dB at tt.

@@ -13,7 +13,10 @@ Tuning loop gain and phase margin
 .option method=gear reltol=1e-4
 
 * loop broken between the op-amp output and the driver input by a series
-* source; the driver gate is far above the op-amp's output impedance there
+* source. The ratio is the loop gain only while the driver gate impedance is far
+* above the op-amp's output impedance, up to about 1 MHz; above that it climbs
+* towards 1 although the loop gain falls, so read the margin at the crossover
+* near 10 kHz. The whole-filter loop bench uses double injection instead.
 .subckt loop_bench vdd nf=104 centre=0
 iref vdd iref 20u
 erc rc 0 vcm 0 1

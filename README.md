@@ -1,0 +1,100 @@
+# sylinvgmcfilter: inverter gm-C anti-alias filter for IHP SG13G2
+
+sylinvgmcfilter is the anti-alias filter of an ultrasound receive channel. It is a
+fourth-order Butterworth gm-C lowpass with a 10 MHz and a 40 MHz cutoff, selected by
+the RANGE pin. Every transconductor is Nauta's pseudo-differential CMOS inverter
+pair with its own inverter common-mode network. A replica-gm loop sets the inverter
+rail VDDI through a PMOS pass device, so every cell's gm is tied to IREF over the
+reference voltage. Devices are sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh on a
+3.0 V to 3.6 V supply, 0 C to 85 C.
+
+```
+             +-------------+      +-------------+
+ INP/INN --->| biquad_lq   |----->| biquad_hq   |---> OUTP/OUTN (ADC, 0.5 pF a side)
+ (200 ohm)   | Q 0.541     |      | Q 1.307     |
+             +-------------+      +-------------+
+               gm_unit, cm_load, cap_bank in each, all on VDDI
+ RANGE ----> [range_driver] --> EN40, EN40B (B units), SEL10 (capacitor banks)
+ IREF, REFP/REFN --> [tune_loop: replica, tune_opamp, rail_pass, bias] --> VDDI, VCM
+```
+
+## Results
+
+The table is `spec/table.md` of `signoff run signoff/filter.toml` at commit 1d66c02,
+on the schematic netlists of every block (no extracted layout yet), at the five locked
+corners (tt, ss_cold, ss_hot, ff_hot, ff_cold), both ranges, with 10 fixed-seed
+mismatch samples for fc_error and psrr. The run took 6 minutes on 8 cores.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB frequency against 10 MHz or 40 MHz, untrimmed | -20 to 20 | 14.095 | % | ff_cold range40=0 sample 8 | -13.834 | 14.095 | met (schematic) |
+| integrated differential output noise, 10 kHz to 2 fc | at most 450 | 346.93 | uV rms | ff_hot range40=1 | 244.44 | 346.93 | met |
+| same, stretch | at most 350 | 346.93 | uV rms | ff_hot range40=1 | 244.44 | 346.93 | met (stretch) |
+| HD3 at 300 mV pp differential output, tone at fc/5 | at most -40 | -51.566 | dBc | ss_cold range40=0 | -56.417 | -51.566 | met |
+| same, stretch | at most -46 | -51.566 | dBc | ss_cold range40=0 | -56.417 | -51.566 | met (stretch) |
+| supply power, 40 MHz range | at most 7 | 4.1301 | mW | tt range40=1 | 4.1301 | 4.1301 | met |
+| supply power, 10 MHz range | at most 4 | 2.5515 | mW | tt range40=0 | 2.5515 | 2.5515 | met |
+| differential supply rejection at 1 MHz, mismatch samples | at least 30 | 67.651 | dB | ss_hot range40=0 sample 4 | 67.651 | 97.336 | met |
+| phase margin of the tuning loop | at least 50 | 89.004 | deg | ff_hot range40=0 | 89.004 | 90.142 | met |
+| start-up from a zero rail | at least 1 | 1 |  | every corner | 1 | 1 | met |
+| output CM settled within 5 mV after a 100 mV input CM step | at most 1000 | 129.82 | ns | ss_hot range40=0 | 26.046 | 129.82 | met |
+| differential gain at fc/5, whole filter by transient (tt) | -1 to 1 | 0.1257 | dB | tt range40=0 | 0.023769 | 0.1257 | met |
+| rejection at 4 times the nominal cutoff | at least 30 | 44.72 | dB | ff_cold range40=0 | 44.72 | 52.186 | met |
+| model cutoff against the transistors' cutoff | -5 to 5 |  | % |  |  |  | not built (pending) |
+
+The fc_error row of the specification asks for the extracted high-Q biquad. That
+biquad is not drawn yet, so the figure above is from its schematic. Every item not
+built or not met is listed in `signoff/pending`, which CI prints.
+
+## Use
+
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45,
+xschem, tclsh 8.6 with tcllib, GNU make, and `signoff`, the sign-off command that this
+project needs. Only the last line of `signoff run`, SIGNOFF PASS, is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Simulate the filter at typical, both ranges, and print its figures:
+
+    make sim-tt
+
+Run the tests of the measurement code:
+
+    make test
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make netlists` | netlists every leaf schematic into `build/netlist/CELL.spice` |
+| `make signoff` | `signoff run signoff/filter.toml`, every row at every corner |
+| `make refcentre` | loop and startup benches at tt with the reference centre at VCM - 0.1 V and VCM + 0.1 V |
+| `make block BENCH=name` | one block bench of `benches/blocks/` at tt, in `build/run/name` |
+
+CI (`.ci/run`) installs the Debian packages it uses, builds the netlists, runs
+`signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs
+`make test`. On a clean clone with 8 cores it took about 7 minutes.
+
+## Ports of gmc_filter
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN | in | differential input, common mode at VCM, driven from 200 ohm a side |
+| OUTP, OUTN | out | differential output, each loaded by 0.5 pF |
+| VCM | out | inverter trip point, the common mode the driving stage must use, no DC load |
+| RANGE | in | 0 selects 10 MHz, 1 selects 40 MHz, VDD-level CMOS, static, settles within 100 us of a change |
+| IREF | in | 20 uA into the pin |
+| REFP, REFN | in | tuning reference, V(REFP) - V(REFN) = 300 mV, centred on VCM |
+| VDD, VSS | supply | 3.0 V to 3.6 V, ground |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells: gm_unit, cm_load, cap_bank, range_driver, tune_opamp, rail_pass, bias |
+| `spice/` | levels above the leaves: biquad_lq, biquad_hq, tune_loop, gmc_filter (with gmc_core, the filter with the tuning loop open for the loop bench) |
+| `benches/` | whole-filter testbenches, their shared fixture and their measurement scripts (`benches/post/`) |
+| `benches/blocks/` | block testbenches: one unit's gm and flicker corner, each biquad's Q, w0 and CM loop gain, the op-amp's open loop, the tuning loop alone |
+| `tools/` | the measurement library used by `benches/post/` |
+| `tests/` | tests of the measurement code |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table, design failures, recorded runs |
