@@ -8,18 +8,21 @@ NETLIST_DIR := build/netlist
 NETLISTS := $(patsubst xschem/%.sch,$(NETLIST_DIR)/%.spice,$(wildcard $(CELLS:%=xschem/%.sch)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: block all netlists sim-tt test signoff refcentre clean
+.PHONY: block all netlists sim-tt test signoff refcentre railstep clean
 all: netlists
 
 netlists: $(NETLISTS)
 
 # Netlist a leaf through a one-instance wrapper, so its .subckt line carries
-# the symbol's parameters, then keep that .subckt alone
+# the symbol's parameters, then keep that .subckt alone. xschem exits 10 after
+# a complete hierarchical netlist, so its status is ignored and the checks
+# below judge the netlist instead.
 $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(NETLIST_DIR)/wrap $(HOME)/.xschem
+	@echo "netlist $*"
 	@rm -f $(NETLIST_DIR)/wrap/$*.spice
 	@printf 'v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {%s.sym} 0 0 0 0 {name=x1}\n' $* > $(NETLIST_DIR)/wrap/$*.sch
-	-@$(XSCHEM) -o $(NETLIST_DIR)/wrap -N $*.spice $(NETLIST_DIR)/wrap/$*.sch > $(NETLIST_DIR)/wrap/$*.log 2>&1
+	@$(XSCHEM) -o $(NETLIST_DIR)/wrap -N $*.spice $(NETLIST_DIR)/wrap/$*.sch > $(NETLIST_DIR)/wrap/$*.log 2>&1 || true
 	@awk 'tolower($$1)==".subckt" && $$2=="$*" {on=1} on {print} on && tolower($$1)==".ends" {exit}' $(NETLIST_DIR)/wrap/$*.spice > $@.tmp
 	@grep -q '^\.ends' $@.tmp || { echo "no .subckt $* in the xschem netlist"; cat $(NETLIST_DIR)/wrap/$*.log; rm -f $@.tmp; exit 1; }
 	@! grep -q 'IS MISSING' $(NETLIST_DIR)/wrap/$*.spice || { echo "xschem could not resolve a symbol of $*"; rm -f $@.tmp; exit 1; }
@@ -49,3 +52,7 @@ refcentre: netlists
 
 signoff: netlists
 	signoff run signoff/filter.toml
+
+# Rail load step at tt, both ranges
+railstep: netlists
+	signoff sim signoff/filter.toml railstep --corner tt --at range40=0,1

@@ -64,8 +64,9 @@ named in the last column, and are listed in ``signoff/pending`` until then.
      - high
      - Replica DM load of half its gm, current-mode gate drive, nulling
        resistor in ``tune_opamp``, design target 60 degrees.
-     - ``loop_pm`` row, both ranges, every locked corner. The rail-step
-       transient is later corner work (pending).
+     - ``loop_pm`` row, both ranges, every locked corner. ``make railstep``
+       steps the rail load at tt in both ranges; the other corners are later
+       corner work (pending).
    * - R8
      - An RC-filtered pass gate leaves PSRR at 32 to 35 dB.
      - medium

@@ -2,7 +2,7 @@ Recorded runs
 =============
 
 These runs sit outside the locked rows. Each was run once, with the command
-given, on the schematic netlists at commit 1d66c02.
+given, on the schematic netlists. The circuit was that of commit 1d66c02.
 
 Reference centre off VCM
 ------------------------
@@ -65,3 +65,28 @@ copies were not kept). VDDI settled at 2.18 V at ss_hot and 1.77 V at ff_cold. A
 ss_hot in the 40 MHz range the pass device had 0.82 V across it against a
 saturation voltage of 0.29 V. The phase margin was 89 to 90 degrees and the
 rail settled within 34 us with no overshoot.
+
+Rail load step
+--------------
+
+``make railstep`` adds 100 uA of load to VDDI with a 10 ns edge at tt and
+prints the rail's excursion, its settling to within 1 mV of its final value and
+its overshoot past that value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Excursion (mV)
+     - Settling (us)
+     - Overshoot (%)
+   * - 10 MHz
+     - 61.9
+     - 35.0
+     - 0.0003
+   * - 40 MHz
+     - 35.2
+     - 49.4
+     - 0.017
+
+The rail recovers without ringing in both ranges.

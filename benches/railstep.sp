@@ -1,0 +1,24 @@
+Tuning loop response to a rail load step
+.param range40=0 refoff=0 vdd=3.3
+.include spice/gmc_filter.spice
+.include benches/fixture.spice
+
+Vdd VDD 0 {vdd}
+Iiref 0 IREF 20u
+Vrange rsrc 0 {range40*vdd}
+Ecm cm 0 VCM 0 1
+Vsig sig 0 dc 0
+Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+
+* Extra 100 uA of rail load, about 10% in the 40 MHz range, with a 10 ns edge
+Istep xdut.xcore.vddi 0 pwl(0 0 5u 0 5.01u 100u)
+
+.control
+echo "tstep 5e-6" > meta.txt
+echo "band 0.001" >> meta.txt
+save xdut.xcore.vddi
+tran 10n 105u 0 50n
+let vddi = v(xdut.xcore.vddi)
+wrdata railstep.dat vddi
+.endc
+.end

@@ -49,7 +49,7 @@ built or not met is listed in `signoff/pending`, which CI prints.
 ## Use
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45,
-xschem, tclsh 8.6 with tcllib, GNU make, and `signoff`, the sign-off command that this
+xschem, tclsh 8.6, GNU make, and `signoff`, the sign-off command that this
 project needs. Only the last line of `signoff run`, SIGNOFF PASS, is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -68,11 +68,12 @@ Other targets:
 | `make netlists` | netlists every leaf schematic into `build/netlist/CELL.spice` |
 | `make signoff` | `signoff run signoff/filter.toml`, every row at every corner |
 | `make refcentre` | loop and startup benches at tt with the reference centre at VCM - 0.1 V and VCM + 0.1 V |
+| `make railstep` | a 100 uA rail load step at tt, both ranges |
 | `make block BENCH=name` | one block bench of `benches/blocks/` at tt, in `build/run/name` |
 
 CI (`.ci/run`) installs the Debian packages it uses, builds the netlists, runs
 `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs
-`make test`. On a clean clone with 8 cores it took about 7 minutes.
+`make test`. On a clean clone with 8 cores it took 6.5 minutes.
 
 ## Ports of gmc_filter
 
@@ -97,4 +98,4 @@ CI (`.ci/run`) installs the Debian packages it uses, builds the netlists, runs
 | `tools/` | the measurement library used by `benches/post/` |
 | `tests/` | tests of the measurement code |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, design failures, recorded runs |
+| `doc/` | design review table, design failures, recorded runs (`doc/runs.rst`) |
