@@ -12,7 +12,7 @@ Vrefoff refc cmref {refoff}
 Vrefp REFP refc 0.15
 Vrefn refc REFN 0.15
 
-* Range pin driven through 1 kohm
+* Range pin from a 1 kohm driver, static from the operating point on
 Rrange rsrc RANGE 1k
 
 * ADC sampling capacitors, 0.5 pF a side

@@ -366,6 +366,19 @@ proc measure::settle {xs ys start stop final band} {
     return $entry
 }
 
+# Check a step time and band, and return the final value: the mean over
+# the last 5% of the data after the step
+proc measure::after_step {xs ys tstep band} {
+    set stop [lindex $xs end]
+    if {$tstep < [lindex $xs 0] || $tstep >= $stop} {
+        fail "tstep $tstep is outside the data [lindex $xs 0] .. $stop"
+    }
+    if {$band <= 0} {
+        fail "band $band is not positive"
+    }
+    average $xs $ys [expr {$stop - 0.05 * ($stop - $tstep)}] $stop
+}
+
 # Print one figure or record its failure
 #
 # Usage: figure name ?-needs {names}? body

@@ -8,18 +8,15 @@ measure::main {
     dict with meta {}
     lassign [measure::table [file join $dir railstep.dat] 1 10] time vddi
 
+    set final [measure::after_step $time $vddi $tstep $band]
     set stop [lindex $time end]
-    if {$tstep <= [lindex $time 0] || $tstep >= $stop} {
-        measure::fail "tstep $tstep is outside the data [lindex $time 0] .. $stop"
-    }
-    if {$band <= 0} {
-        measure::fail "band $band is not positive"
-    }
 
-    # Average the rail over the last 5% before the step and after it
+    # Average the rail over the last 5% before the step
     set start [lindex $time 0]
+    if {$tstep <= $start} {
+        measure::fail "no data before tstep $tstep"
+    }
     set before [measure::average $time $vddi [expr {$tstep - 0.05 * ($tstep - $start)}] $tstep]
-    set final [measure::average $time $vddi [expr {$stop - 0.05 * ($stop - $tstep)}] $stop]
 
     # Find the largest excursion after the step
     lassign [measure::clip $time $vddi $tstep $stop] after values
