@@ -73,7 +73,7 @@ Other targets:
 
 CI (`.ci/run`) installs the Debian packages it uses, builds the netlists, runs
 `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs
-`make test`. On a clean clone with 8 cores it took 6.5 minutes.
+`make test`. On a clean clone with 8 cores it took about 6.5 minutes (6 min 39 s in the last run).
 
 ## Ports of gmc_filter
 
