@@ -29,8 +29,8 @@ xcmb_b OUTP OUTN EN40 EN40B VDDI VSS cm_load nc=5 nx=5
 * Square sides in um. Node totals with parasitics are 3.23 pF per side at 10 MHz and 1.61 pF
 * at 40 MHz, set so that w0 is 10 and 40 MHz at G = 200 uS (tt). The fixed part at B leaves
 * out the 0.5 pF ADC load on OUTP and OUTN.
-xcapa AP AN SEL10 EN40 VSS cap_bank wf=30.51u lf=30.51u ws=33.31u ls=33.31u
-xcapb OUTP OUTN SEL10 EN40 VSS cap_bank wf=24.94u lf=24.94u ws=33.29u ls=33.29u
+xcapa AP AN SEL10 VDD VSS cap_bank wf=30.51u lf=30.51u ws=33.31u ls=33.31u
+xcapb OUTP OUTN SEL10 VDD VSS cap_bank wf=24.94u lf=24.94u ws=33.29u ls=33.29u
 
 * estimated wire loads
 xwap AP VSS cparasitic c=20f

@@ -65,7 +65,7 @@ C {lab_pin.sym} 1380 -400 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 1420 -430 0 1 {name=l30 lab=VDDI}
 C {lab_pin.sym} 1420 -400 0 1 {name=l31 lab=VDDI}
 C {lab_pin.sym} 1420 -370 0 1 {name=l32 lab=RAILP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -260 0 0 {name=MPV l=0.8u w=6u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -260 0 0 {name=MPV l=0.8u w=8.8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {same L and fingers as a unit inverter, so VCM is the cells' trip point} 1440 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1380 -260 0 0 {name=l33 lab=VCM}
 C {lab_pin.sym} 1420 -290 0 1 {name=l34 lab=RAILP}

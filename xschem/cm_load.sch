@@ -13,7 +13,7 @@ C {lab_pin.sym} 180 -240 0 0 {name=l1 lab=ENB}
 C {lab_pin.sym} 220 -270 0 1 {name=l2 lab=VDDI}
 C {lab_pin.sym} 220 -210 0 1 {name=l3 lab=RAILP}
 C {lab_pin.sym} 220 -240 0 1 {name=l4 lab=VDDI}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MPS_P l=0.8u w=\{nc*0.75u\} ng=\{nc\} m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MPS_P l=0.8u w=\{nc*1.1u\} ng=\{nc\} m=1 model=sg13_hv_pmos spiceprefix=X}
 T {self-connected, same finger as every inverter} 240 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -100 0 0 {name=l5 lab=P}
 C {lab_pin.sym} 220 -130 0 1 {name=l6 lab=RAILP}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 180 40 0 0 {name=l9 lab=P}
 C {lab_pin.sym} 220 10 0 1 {name=l10 lab=P}
 C {lab_pin.sym} 220 70 0 1 {name=l11 lab=RAILN}
 C {lab_pin.sym} 220 40 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=MPS_N l=0.8u w=\{nc*0.75u\} ng=\{nc\} m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=MPS_N l=0.8u w=\{nc*1.1u\} ng=\{nc\} m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -100 0 0 {name=l13 lab=N}
 C {lab_pin.sym} 520 -130 0 1 {name=l14 lab=RAILP}
 C {lab_pin.sym} 520 -70 0 1 {name=l15 lab=N}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 480 40 0 0 {name=l17 lab=N}
 C {lab_pin.sym} 520 10 0 1 {name=l18 lab=N}
 C {lab_pin.sym} 520 70 0 1 {name=l19 lab=RAILN}
 C {lab_pin.sym} 520 40 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=MPX_P l=0.8u w=\{nx*0.75u\} ng=\{nx\} m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=MPX_P l=0.8u w=\{nx*1.1u\} ng=\{nx\} m=1 model=sg13_hv_pmos spiceprefix=X}
 T {cross-coupled, same finger as every inverter} 840 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 -100 0 0 {name=l21 lab=N}
 C {lab_pin.sym} 820 -130 0 1 {name=l22 lab=RAILP}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 780 40 0 0 {name=l25 lab=N}
 C {lab_pin.sym} 820 10 0 1 {name=l26 lab=P}
 C {lab_pin.sym} 820 70 0 1 {name=l27 lab=RAILN}
 C {lab_pin.sym} 820 40 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -100 0 0 {name=MPX_N l=0.8u w=\{nx*0.75u\} ng=\{nx\} m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -100 0 0 {name=MPX_N l=0.8u w=\{nx*1.1u\} ng=\{nx\} m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -100 0 0 {name=l29 lab=P}
 C {lab_pin.sym} 1120 -130 0 1 {name=l30 lab=RAILP}
 C {lab_pin.sym} 1120 -70 0 1 {name=l31 lab=N}

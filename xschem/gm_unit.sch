@@ -13,7 +13,7 @@ C {lab_pin.sym} 180 -240 0 0 {name=l1 lab=ENB}
 C {lab_pin.sym} 220 -270 0 1 {name=l2 lab=VDDI}
 C {lab_pin.sym} 220 -210 0 1 {name=l3 lab=RAILP}
 C {lab_pin.sym} 220 -240 0 1 {name=l4 lab=VDDI}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MP_P l=0.8u w=\{nf*0.75u\} ng=\{nf\} m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MP_P l=0.8u w=\{nf*1.1u\} ng=\{nf\} m=1 model=sg13_hv_pmos spiceprefix=X}
 T {0.75/0.3 width ratio centres the trip point; L 0.8 um for flicker noise and matching} 240 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -100 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} 220 -130 0 1 {name=l6 lab=RAILP}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 180 40 0 0 {name=l9 lab=INP}
 C {lab_pin.sym} 220 10 0 1 {name=l10 lab=OUTP}
 C {lab_pin.sym} 220 70 0 1 {name=l11 lab=RAILN}
 C {lab_pin.sym} 220 40 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -100 0 0 {name=MP_N l=0.8u w=\{nf*0.75u\} ng=\{nf\} m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -100 0 0 {name=MP_N l=0.8u w=\{nf*1.1u\} ng=\{nf\} m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -100 0 0 {name=l13 lab=INN}
 C {lab_pin.sym} 720 -130 0 1 {name=l14 lab=RAILP}
 C {lab_pin.sym} 720 -70 0 1 {name=l15 lab=OUTN}

@@ -18,53 +18,39 @@ C {lab_pin.sym} 280 -400 0 0 {name=l5 lab=IBIAS}
 C {lab_pin.sym} 320 -430 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 320 -400 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 320 -370 0 1 {name=l8 lab=TAIL}
-C {sg13g2_pr/rhigh.sym} 200 -260 0 0 {name=RS1 w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -290 0 0 {name=l9 lab=TAIL}
-C {lab_pin.sym} 200 -230 0 0 {name=l10 lab=S1}
-C {sg13g2_pr/rhigh.sym} 400 -260 0 0 {name=RS2 w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {200 k degeneration sets the pair's gm near 4 uS, so GBW is low with a 10 pF Cc} 440 -290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 -290 0 0 {name=l11 lab=TAIL}
-C {lab_pin.sym} 400 -230 0 0 {name=l12 lab=S2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 180 -140 0 0 {name=MP1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 -140 0 0 {name=MP1 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 -140 0 0 {name=l13 lab=INN}
-C {lab_pin.sym} 200 -170 0 1 {name=l14 lab=S1}
+C {lab_pin.sym} 200 -170 0 1 {name=l14 lab=TAIL}
 C {lab_pin.sym} 200 -140 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} 200 -110 0 1 {name=l16 lab=X1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 380 -140 0 0 {name=MP2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {input pair near weak inversion, well at TAIL} 420 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -140 0 0 {name=MP2 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long undegenerated pair: gm near 4 uS and 20 um2 against offset} 420 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 -140 0 0 {name=l17 lab=INP}
-C {lab_pin.sym} 400 -170 0 1 {name=l18 lab=S2}
+C {lab_pin.sym} 400 -170 0 1 {name=l18 lab=TAIL}
 C {lab_pin.sym} 400 -140 0 1 {name=l19 lab=TAIL}
 C {lab_pin.sym} 400 -110 0 1 {name=l20 lab=X2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 180 40 0 0 {name=MN3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 40 0 0 {name=MN3 l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 40 0 0 {name=l21 lab=X1}
 C {lab_pin.sym} 200 10 0 1 {name=l22 lab=X1}
 C {lab_pin.sym} 200 40 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 200 70 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 40 0 0 {name=MN4 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {mirror load, long L for gain} 420 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 40 0 0 {name=MN4 l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long mirror: low gm, so its mismatch refers to the input divided by about 2} 420 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 40 0 0 {name=l25 lab=X1}
 C {lab_pin.sym} 400 10 0 1 {name=l26 lab=X2}
 C {lab_pin.sym} 400 40 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 400 70 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 600 -140 0 0 {name=RZ w=0.5e-6 l=5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {nulling resistor, about 1.5/gm6, moves the zero into the left half plane} 640 -170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -170 0 0 {name=l29 lab=X2}
-C {lab_pin.sym} 600 -110 0 0 {name=l30 lab=CZ}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CC1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l31 lab=CZ}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CC model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 0 {name=l31 lab=X2}
 C {lab_pin.sym} 600 30 0 0 {name=l32 lab=OUT}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CC2 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-T {Cc 2 x 5 pF, bottom plate on the low-impedance output} 740 -30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 -30 0 0 {name=l33 lab=CZ}
-C {lab_pin.sym} 700 30 0 0 {name=l34 lab=OUT}
+T {Cc 2.5 pF, bottom plate on the low-impedance output} 740 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -400 0 0 {name=MP7 l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {second-stage load 10 uA} 940 -430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -400 0 0 {name=l35 lab=IBIAS}
 C {lab_pin.sym} 920 -430 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 920 -400 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 920 -370 0 1 {name=l38 lab=OUT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 40 0 0 {name=MN6 l=4u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 40 0 0 {name=MN6 l=16u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {8 fingers of MN4 at 8 times its current, for zero systematic offset} 940 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 40 0 0 {name=l39 lab=X2}
 C {lab_pin.sym} 920 10 0 1 {name=l40 lab=OUT}
