@@ -32,9 +32,4 @@ xcmb_b OUTP OUTN EN40 EN40B VDDI VSS cm_load nc=5 nx=5
 xcapa AP AN SEL10 EN40 VSS cap_bank wf=30.51u lf=30.51u ws=33.31u ls=33.31u
 xcapb OUTP OUTN SEL10 EN40 VSS cap_bank wf=24.94u lf=24.94u ws=33.29u ls=33.29u
 
-* estimated wire loads
-xwap AP VSS cparasitic c=20f
-xwan AN VSS cparasitic c=20f
-xwoutp OUTP VSS cparasitic c=15f
-xwoutn OUTN VSS cparasitic c=15f
 .ends biquad_hq

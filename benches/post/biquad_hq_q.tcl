@@ -1,0 +1,30 @@
+# High-Q biquad Q and w0 from an ac sweep
+
+source [file join [file dirname [file normalize [info script]]] .. .. tools measure.tcl]
+
+measure::main {
+    set dir [measure::folder hq.dat]
+    lassign [measure::table [file join $dir hq.dat] 2 5] freq mag phase
+    set logf [measure::log10s $freq "frequency"]
+    measure::log10s $mag "|H|"
+    set h0 [lindex $mag 0]
+    set turn [lmap value $phase {expr {$value - [lindex $phase 0]}}]
+
+    # Take w0 where the phase has turned by 90 degrees from DC
+    measure::figure hq_w0_mhz {
+        set cross [lsearch -inline -index 1 [measure::crossings $logf $turn -90] down]
+        if {$cross eq ""} {
+            measure::fail "the phase does not turn by 90 degrees up to [lindex $freq end] Hz"
+        }
+        set f0 [expr {10 ** [lindex $cross 0]}]
+        if {[lindex $freq 0] > $f0 / 10} {
+            measure::fail "sweep starts at [lindex $freq 0] Hz, above w0/10, so the DC gain is not reached"
+        }
+        expr {$f0 / 1e6}
+    }
+
+    # Q is the gain at w0 over the gain at DC
+    measure::figure hq_q -needs hq_w0_mhz {
+        expr {[measure::interp $logf $mag [lindex $cross 0]] / $h0}
+    }
+}

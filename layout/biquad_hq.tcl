@@ -1,0 +1,776 @@
+# High-Q biquad layout
+#
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/biquad_hq.tcl
+# Every size is read from spice/biquad_hq.spice and build/netlist/*.spice.
+
+units microns
+drc off
+set output build/layout/biquad_hq.gds
+
+# Rail, stub and bus dimensions in um
+set rail_pitch 0.8
+set rail_half 0.19
+set finger_gap 0.6
+set margin 4.0
+set bus_pitch 1.4
+set bus_half 0.3
+
+proc snap {value} {
+    expr {round($value / 0.005) * 0.005}
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Read a deck with continuation lines joined
+proc read_deck {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path"
+    }
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $channel
+    return $lines
+}
+
+# Split a card into nets, the cell or model, and parameters
+proc parse_card {line} {
+    set nets {}
+    set params {}
+    foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+        if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+            dict set params [string tolower $key] $value
+        } else {
+            lappend nets $word
+        }
+    }
+    list [lrange $nets 0 end-1] [lindex $nets end] $params
+}
+
+# Evaluate a SPICE number or braced expression, in SI units
+proc spice_value {text params} {
+    set text [string trim $text "{}' "]
+    dict for {key value} $params {
+        regsub -all -nocase "\\m$key\\M" $text "($value)" text
+    }
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
+    while {[regexp -nocase -indices {([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])(?![a-z0-9])} $text \
+            all number suffix]} {
+        set digits [string range $text {*}$number]
+        set factor [dict get $scale [string tolower [string range $text {*}$suffix]]]
+        set text [string replace $text {*}$all "($digits*$factor)"]
+    }
+    if {[catch {expr $text} value]} {
+        error "cannot evaluate \"$text\": $value"
+    }
+    return $value
+}
+
+# Read one subcircuit: pins, default parameters and element cards
+proc read_subckt {path name} {
+    set inside 0
+    set cards {}
+    foreach line [read_deck $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+            set pins {}
+            set defaults {}
+            foreach word [lrange $words 2 end] {
+                if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                    dict set defaults [string tolower $key] $value
+                } else {
+                    lappend pins $word
+                }
+            }
+        } elseif {$inside && $first eq ".ends"} {
+            return [dict create pins $pins defaults $defaults cards $cards]
+        } elseif {$inside && [string match {x*} $first]} {
+            lappend cards $line
+        }
+    }
+    error "no subcircuit $name in $path"
+}
+
+# Size every element of a subcircuit for one set of instance parameters
+proc size_elements {subckt params} {
+    set values {}
+    dict for {key text} [dict merge [dict get $subckt defaults] $params] {
+        dict set values $key [spice_value $text {}]
+    }
+    set elements {}
+    foreach card [dict get $subckt cards] {
+        lassign [parse_card $card] nets model cardparams
+        set name [string range [lindex $card 0] 1 end]
+        if {[dict exists $cardparams m] && [spice_value [dict get $cardparams m] $values] != 1} {
+            error "$name: m other than 1 is not drawn"
+        }
+        set w [expr {1e6 * [spice_value [dict get $cardparams w] $values]}]
+        set l [expr {1e6 * [spice_value [dict get $cardparams l] $values]}]
+        set ng 1
+        if {[dict exists $cardparams ng]} {
+            set ng [expr {int(round([spice_value [dict get $cardparams ng] $values]))}]
+        }
+        dict set elements $name [dict create model $model nets $nets w $w l $l ng $ng]
+    }
+    return $elements
+}
+
+# Make one finger of a device and measure its terminals
+proc finger_cell {model w l} {
+    global fingers
+    set key [list $model $w $l]
+    if {[info exists fingers($key)]} {
+        return $fingers($key)
+    }
+    if {$model eq "sg13_hv_nmos"} {
+        set side 1
+        set options {topc 1 botc 0}
+    } elseif {$model eq "sg13_hv_pmos"} {
+        set side -1
+        set options {topc 0 botc 1}
+    } else {
+        error "no finger drawing for $model"
+    }
+    set cell [magic::gencell_makecell sg13g2::$model w [format %.3f $w] l [format %.3f $l] nf 1 \
+        guard 0 conn_gates 1 viagate 0 viasrc 100 viadrn 100 {*}$options]
+    set parent [cellname list self]
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set geometry [dict create cell $cell side $side w $w bottom $y1 top $y2]
+    foreach terminal {D S G} {
+        findlabel $terminal
+        lassign [box values] x y
+        dict set geometry $terminal [list $x $y]
+    }
+    dict set geometry half [expr {max(abs([lindex [dict get $geometry D] 0]), abs([lindex [dict get $geometry S] 0])) + 0.15}]
+    load $parent
+    set fingers($key) $geometry
+    return $geometry
+}
+
+# Order fingers round-robin over devices, so P and N alternate
+proc interleave {elements names} {
+    set order {}
+    set most 0
+    foreach name $names {
+        set most [expr {max($most, [dict get $elements $name ng])}]
+    }
+    for {set k 0} {$k < $most} {incr k} {
+        foreach name $names {
+            if {$k < [dict get $elements $name ng]} {
+                lappend order $name
+            }
+        }
+    }
+    return $order
+}
+
+# Describe a row of single-finger devices, with a dummy at each end
+proc make_row {elements names {dummies 1}} {
+    set first [dict get $elements [lindex $names 0]]
+    set model [dict get $first model]
+    set w [expr {[dict get $first w] / [dict get $first ng]}]
+    set l [dict get $first l]
+    foreach name $names {
+        set element [dict get $elements $name]
+        set fw [expr {[dict get $element w] / [dict get $element ng]}]
+        if {[dict get $element model] ne $model || abs($fw - $w) > 1e-6 || abs([dict get $element l] - $l) > 1e-6} {
+            error "$name does not match [lindex $names 0] in model, finger width or length"
+        }
+    }
+    set geometry [finger_cell $model $w $l]
+    set bulk [lindex [dict get $first nets] 3]
+    set fingers {}
+    foreach name [interleave $elements $names] {
+        lassign [dict get $elements $name nets] drain gate source
+        lappend fingers [list $drain $gate $source 0]
+    }
+    if {$dummies} {
+        set source [lindex [dict get $first nets] 2]
+        set dummy [list $source $source $source 1]
+        set fingers [list $dummy {*}$fingers $dummy]
+    }
+    dict create geometry $geometry fingers $fingers bulk $bulk
+}
+
+# Sort a bank's rails: lower row only, both rows, upper row only
+proc bank_order {lower upper} {
+    set order {}
+    foreach net [lsort -unique $lower] {
+        if {$net ni $upper} {lappend order $net}
+    }
+    foreach net [lsort -unique $lower] {
+        if {$net in $upper} {lappend order $net}
+    }
+    foreach net [lsort -unique $upper] {
+        if {$net ni $lower} {lappend order $net}
+    }
+    return $order
+}
+
+# Nets that only join a source to the next finger's drain
+proc local_nets {rows} {
+    set count {}
+    foreach row $rows {
+        foreach finger [dict get $row fingers] {
+            lassign $finger drain gate source dummy
+            if {$dummy} continue
+            foreach net [list $drain $gate $source] {
+                dict incr count $net
+            }
+        }
+    }
+    set local {}
+    foreach row $rows {
+        set fingers [dict get $row fingers]
+        for {set i 0} {$i < [llength $fingers] - 1} {incr i} {
+            set net [lindex $fingers $i 2]
+            if {$net eq [lindex $fingers $i+1 0] && [dict get $count $net] == 2} {
+                lappend local $net
+            }
+        }
+    }
+    return $local
+}
+
+# Terminals of a row that leave it upwards and downwards
+proc row_exits {row local} {
+    set up {}
+    set down {}
+    set side [dict get $row geometry side]
+    foreach finger [dict get $row fingers] {
+        lassign $finger drain gate source dummy
+        set toward [expr {$dummy ? {} : [list $drain $gate]}]
+        set away [list $source]
+        foreach net $toward {
+            if {$net ni $local} {
+                if {$side > 0} {lappend up $net} else {lappend down $net}
+            }
+        }
+        foreach net $away {
+            if {$net ni $local} {
+                if {$side > 0} {lappend down $net} else {lappend up $net}
+            }
+        }
+    }
+    list $up $down
+}
+
+# Paint a via stack from metal level bottom to top at x y
+proc via_stack {x y bottom top} {
+    for {set level $bottom} {$level < $top} {incr level} {
+        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        foreach metal [list $level [expr {$level + 1}]] {
+            if {$metal > $bottom && $metal < $top} {
+                rect m$metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            }
+        }
+    }
+}
+
+# Draw the rows of a block with a rail bank below, between and above them
+#
+# Returns the rails as a list of {net y} and the height used.
+proc draw_rows {rows y0 x0 taps} {
+    global rail_pitch rail_half finger_gap
+    set local [local_nets $rows]
+
+    # Collect the nets of each bank
+    set count [llength $rows]
+    set lower [lrepeat [expr {$count + 1}] {}]
+    set upper [lrepeat [expr {$count + 1}] {}]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [row_exits [lindex $rows $k] $local] up down
+        lset lower [expr {$k + 1}] $up
+        lset upper $k $down
+    }
+
+    # Add the tap nets: substrate below the first row, n-well above each PMOS row
+    set tapnet [lrepeat [expr {$count + 1}] {}]
+    lset tapnet 0 [dict get [lindex $rows 0] bulk]
+    lset upper 0 [concat [lindex $upper 0] [dict get [lindex $rows 0] bulk]]
+    for {set k 0} {$k < $count} {incr k} {
+        set row [lindex $rows $k]
+        if {[dict get $row geometry side] < 0} {
+            lset tapnet [expr {$k + 1}] [dict get $row bulk]
+            lset lower [expr {$k + 1}] [concat [lindex $lower $k+1] [dict get $row bulk]]
+        }
+    }
+
+    # Pitch of each row: rows of one block share the widest pitch
+    set pitch 0
+    foreach row $rows {
+        set pitch [expr {max($pitch, 2 * [dict get $row geometry half] + $finger_gap)}]
+    }
+    set pitch [snap $pitch]
+
+    # Place banks and rows from the bottom up
+    set rails {}
+    set y $y0
+    set width 0
+    set well_top {}
+    set placed {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set nets [bank_order [lindex $lower $k] [lindex $upper $k]]
+        set bank_rails {}
+        set base [expr {$y + 0.5}]
+        set i 0
+        foreach net $nets {
+            set ry [snap [expr {$base + $i * $rail_pitch}]]
+            dict set bank_rails $net $ry
+            lappend rails [list $net $ry]
+            incr i
+        }
+        set top [expr {$base + ($i - 1) * $rail_pitch + 0.5}]
+
+        # Keep wells of different nets 1.8 um apart
+        set tap [lindex $tapnet $k]
+        if {$tap ne "" && $k > 0} {
+            set well_top [expr {[dict get $bank_rails $tap] + 0.27 + 0.7}]
+            if {$k < $count && [dict get [lindex $rows $k] geometry side] < 0} {
+                set top [expr {max($top, $well_top + 1.6)}]
+            }
+        }
+        lappend placed [list bank $nets $bank_rails $tap]
+        set y $top
+        if {$k == $count} break
+
+        # Row origin so that its lowest shape clears the bank
+        set row [lindex $rows $k]
+        set geometry [dict get $row geometry]
+        set ry [snap [expr {$y + 0.4 - [dict get $geometry bottom]}]]
+        lappend placed [list row $row $ry]
+        set y [expr {$ry + [dict get $geometry top] + 0.4}]
+        set width [expr {max($width, [llength [dict get $row fingers]] * $pitch)}]
+    }
+
+    # Draw rows, joins and stubs
+    set xr [expr {$x0 + $width}]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $placed [expr {2 * $k + 1}]] - row ry
+        set below [lindex $placed [expr {2 * $k}] 2]
+        set above [lindex $placed [expr {2 * $k + 2}] 2]
+        draw_row $row $x0 $ry $pitch $below $above $local
+    }
+
+    # Draw the taps under their rails: substrate in the first bank, n-well above PMOS rows
+    for {set k 0} {$k <= $count} {incr k} {
+        set tap [lindex $tapnet $k]
+        if {$tap eq ""} continue
+        set ty [dict get [lindex $placed [expr {2 * $k}] 2] $tap]
+        if {$k == 0} {
+            box values [snap [expr {$x0 - 2.0}]] [snap [expr {$ty - 0.2}]] [snap $xr] [snap [expr {$ty + 0.2}]]
+            sg13g2::hvsubconn_draw
+        } else {
+            rect hvnsc [expr {$x0 - 2.0}] [expr {$ty - 0.2}] $xr [expr {$ty + 0.2}]
+            rect hvnsd [expr {$x0 - 2.07}] [expr {$ty - 0.27}] [expr {$xr + 0.07}] [expr {$ty + 0.27}]
+            rect m1 [expr {$x0 - 2.05}] [expr {$ty - 0.2}] [expr {$xr + 0.05}] [expr {$ty + 0.2}]
+        }
+        via_stack [expr {$x0 - 1.5}] $ty 1 3
+    }
+
+    # Draw each PMOS row's n-well up to its tap
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $placed [expr {2 * $k + 1}]] - row ry
+        if {[dict get $row geometry side] > 0} continue
+        set ty [dict get [lindex $placed [expr {2 * $k + 2}] 2] [dict get $row bulk]]
+        rect nwell [expr {$x0 - 2.8}] [expr {$ry + [dict get $row geometry bottom]}] \
+            [expr {$xr + 0.8}] [expr {$ty + 0.27 + 0.7}]
+    }
+    list $rails $y $xr
+}
+
+# Draw one row: fingers, dummy ties, chain joins and stubs to the rails
+proc draw_row {row x0 ry pitch below above local} {
+    set geometry [dict get $row geometry]
+    set side [dict get $geometry side]
+    lassign [dict get $geometry D] dx dy
+    lassign [dict get $geometry S] sx sy
+    lassign [dict get $geometry G] gx gy
+    set fingers [dict get $row fingers]
+    set n [llength $fingers]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $fingers $i] drain gate source dummy
+        set x [snap [expr {$x0 + ($i + 0.5) * $pitch}]]
+        box values $x $ry $x $ry
+        getcell [dict get $geometry cell] child 0 0
+
+        # Widen the drain and source Metal1 away from the gate (M1.d)
+        foreach tx [list $dx $sx] {
+            rect m1 [expr {$x + $tx - 0.13}] [expr {$ry + $dy - $side * 0.35}] \
+                [expr {$x + $tx + 0.13}] [expr {$ry + $dy + $side * 0.1}]
+        }
+
+        # Tie a dummy's drain and source to its gate, and give its drain Metal2 area
+        if {$dummy} {
+            foreach tx [list $dx $sx] {
+                rect m1 [expr {$x + $tx - 0.13}] [expr {$ry + $dy}] [expr {$x + $tx + 0.13}] [expr {$ry + $gy + $side * 0.08}]
+            }
+            rect m1 [expr {$x + $dx - 0.13}] [expr {$ry + $gy - 0.08}] [expr {$x + $sx + 0.13}] [expr {$ry + $gy + 0.08}]
+            rect m2 [expr {$x + $dx - 0.1}] [expr {$ry + $dy - $side * 0.6}] [expr {$x + $dx + 0.1}] [expr {$ry + $dy + $side * 0.15}]
+        }
+
+        # Join a chain net to the next finger's drain, on both metals for M2.d
+        if {$source in $local} {
+            set next [expr {$x + $pitch}]
+            rect m1 [expr {$x + $sx - 0.13}] [expr {$ry + $sy - $side * 0.3}] \
+                [expr {$next + $dx + 0.13}] [expr {$ry + $sy + $side * 0.05}]
+            rect m2 [expr {$x + $sx - 0.1}] [expr {$ry + $sy - 0.145}] \
+                [expr {$next + $dx + 0.1}] [expr {$ry + $sy + 0.145}]
+        }
+
+        # Run stubs to the rails
+        set toward [expr {$side > 0 ? $above : $below}]
+        set away [expr {$side > 0 ? $below : $above}]
+        if {!$dummy} {
+            if {$drain ni $local} {
+                stub [expr {$x + $dx}] [expr {$ry + $dy}] [dict get $toward $drain]
+            }
+
+            # Land the gate via off the poly contact row, on a pad that clears M1.a
+            set vy [expr {$ry + $gy + $side * 0.05}]
+            rect via1 [expr {$x + $gx - 0.1}] [expr {$vy - 0.1}] [expr {$x + $gx + 0.1}] [expr {$vy + 0.1}]
+            rect m1 [expr {$x + $gx - 0.15}] [expr {$ry + $gy - $side * 0.08}] [expr {$x + $gx + 0.15}] [expr {$ry + $gy + $side * 0.25}]
+            stub [expr {$x + $gx}] [expr {$vy - $side * 0.15}] [dict get $toward $gate]
+        }
+        if {$source ni $local} {
+            stub [expr {$x + $sx}] [expr {$ry + $sy}] [dict get $away $source]
+        }
+    }
+}
+
+# Metal2 stub from a terminal to its Metal3 rail
+#
+# A short stub is lengthened back over its terminal to meet M2.d.
+proc stub {x y ry} {
+    set sign [expr {$ry > $y ? 1 : -1}]
+    set end [expr {$ry + $sign * 0.15}]
+    if {abs($end - $y) < 0.75} {
+        set y [expr {$end - $sign * 0.75}]
+    }
+    rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $end
+    rect via2 [expr {$x - 0.1}] [expr {$ry - 0.1}] [expr {$x + 0.1}] [expr {$ry + 0.1}]
+}
+
+# Make one unit capacitor and measure its bottom plate
+proc unit_cap {w l} {
+    global units
+    set key [list $w $l]
+    if {![info exists units($key)]} {
+        if {$w > 30.0 || $l > 30.0} {
+            error "unit capacitor $w x $l um is over the generator's 30 um"
+        }
+        set cell [magic::gencell_makecell sg13g2::cap_cmim w [format %.3f $w] l [format %.3f $l]]
+        set parent [cellname list self]
+        load $cell
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        load $parent
+        set units($key) [dict create cell $cell hx $x2 hy $y2]
+    }
+    return $units($key)
+}
+
+# Draw the capacitors as a common-centroid array in two rows
+#
+# Each capacitor is split into four units of half its sides, so the area is
+# exact. Row 0 reads A B C D D C B A and row 1 D C B A A B C D, with a dummy
+# column at each end. Bottom plates run to rails below row 0 and above row 1,
+# top plates to rails in the channel between the rows.
+proc draw_caps {elements names y0 x0} {
+    global rail_pitch
+    set dummy_net [lindex [dict get $elements [lindex $names 0] nets] 1]
+    set pattern {{0 1 2 3 3 2 1 0} {3 2 1 0 0 1 2 3}}
+    set unit {}
+    set hx 0
+    set hy 0
+    foreach name $names {
+        set element [dict get $elements $name]
+        set geometry [unit_cap [expr {[dict get $element w] / 2.0}] [expr {[dict get $element l] / 2.0}]]
+        lappend unit $geometry
+        set hx [expr {max($hx, [dict get $geometry hx])}]
+        set hy [expr {max($hy, [dict get $geometry hy])}]
+    }
+    set largest [lindex $unit 0]
+    foreach geometry $unit {
+        if {[dict get $geometry hx] * [dict get $geometry hy] > [dict get $largest hx] * [dict get $largest hy]} {
+            set largest $geometry
+        }
+    }
+    set pitch [snap [expr {2 * $hx + 1.0}]]
+
+    # List the units: column, row, geometry, top net, bottom net, dummy
+    set placed {}
+    for {set row 0} {$row < 2} {incr row} {
+        lappend placed [list 0 $row $largest $dummy_net $dummy_net 1]
+        set column 1
+        foreach index [lindex $pattern $row] {
+            lassign [dict get $elements [lindex $names $index] nets] top bottom
+            lappend placed [list $column $row [lindex $unit $index] $top $bottom 0]
+            incr column
+        }
+        lappend placed [list $column $row $largest $dummy_net $dummy_net 1]
+    }
+    set columns [expr {[llength [lindex $pattern 0]] + 2}]
+
+    # Rails: bottom plates of row 0, top plates, bottom plates of row 1
+    set nets {{} {} {}}
+    foreach item $placed {
+        lassign $item column row geometry top bottom dummy
+        lset nets [expr {2 * $row}] [lsort -unique [concat [lindex $nets [expr {2 * $row}]] $bottom]]
+        if {!$dummy} {
+            lset nets 1 [lsort -unique [concat [lindex $nets 1] $top]]
+        }
+    }
+    set rails {}
+    set channel {}
+    set y [expr {$y0 + 0.5}]
+    foreach k {0 1 2} {
+        set ys {}
+        foreach net [lindex $nets $k] {
+            dict set ys $net [snap $y]
+            lappend rails [list $net [snap $y]]
+            set y [expr {$y + $rail_pitch}]
+        }
+        lappend channel $ys
+        set y [expr {$y - $rail_pitch}]
+        if {$k == 0} {
+            set centre0 [snap [expr {$y + 0.8 + $hy}]]
+            set y [expr {$centre0 + $hy + 1.24 + 0.6}]
+        } elseif {$k == 1} {
+            set centre1 [snap [expr {$y + 0.6 + 1.24 + $hy}]]
+            set y [expr {$centre1 + $hy + 0.8}]
+        }
+    }
+    set height [expr {$y + 0.5}]
+
+    # Place the units and run their plates to the rails
+    foreach item $placed {
+        lassign $item column row geometry top bottom dummy
+        set cx [snap [expr {$x0 + ($column + 0.5) * $pitch}]]
+        set cy [expr {$row ? $centre1 : $centre0}]
+        set ux [dict get $geometry hx]
+        set uy [dict get $geometry hy]
+        box values $cx $cy $cx $cy
+        getcell [dict get $geometry cell] child 0 0
+
+        # Bottom plate: Metal5 tab outwards to its rail
+        set out [expr {$row ? 1 : -1}]
+        set ry [dict get [lindex $channel [expr {2 * $row}]] $bottom]
+        rect m5 [expr {$cx - 0.4}] [expr {$cy + $out * ($uy - 0.3)}] [expr {$cx + 0.4}] [expr {$ry + $out * 0.3}]
+        via_stack $cx $ry 3 5
+
+        # Top plate: TopMetal1 tab inwards onto a Metal5 pad with TopVia1
+        set in [expr {-$out}]
+        set tx [snap [expr {$cx + $in * ($ux - 0.8) / 2.0}]]
+        set edge [expr {$cy + $in * $uy}]
+        rect m6 [expr {$tx - 0.82}] [expr {$edge - $in * 1.3}] [expr {$tx + 0.82}] [expr {$edge + $in * 1.24}]
+        rect m5 [expr {$tx - 0.31}] [expr {$edge + $in * 0.3}] [expr {$tx + 0.31}] [expr {$edge + $in * 0.92}]
+        rect via5 [expr {$tx - 0.31}] [expr {$edge + $in * 0.3}] [expr {$tx + 0.31}] [expr {$edge + $in * 0.92}]
+        set py [expr {$edge + $in * 0.61}]
+        if {$dummy} {
+            rect m5 [expr {$tx - 0.31}] [expr {$edge - $in * 0.3}] [expr {$tx + 0.31}] [expr {$edge + $in * 0.92}]
+        } else {
+            set ry [dict get [lindex $channel 1] $top]
+            rect via4 [expr {$tx - 0.1}] [expr {$py - 0.1}] [expr {$tx + 0.1}] [expr {$py + 0.1}]
+            rect m4 [expr {$tx - 0.2}] [expr {$py - $in * 0.2}] [expr {$tx + 0.2}] [expr {$ry + $in * 0.2}]
+            rect via3 [expr {$tx - 0.1}] [expr {$ry - 0.1}] [expr {$tx + 0.1}] [expr {$ry + 0.1}]
+        }
+    }
+    list $rails $height [expr {$x0 + $columns * $pitch}]
+}
+
+# Plan the rows and capacitors of a leaf cell
+proc plan {cell elements} {
+    set names [dict keys $elements]
+    switch $cell {
+        gm_unit {
+            set rows [list [make_row $elements MSW_N] [make_row $elements {MN_P MN_N}] \
+                [make_row $elements {MP_P MP_N}] [make_row $elements MSW_P]]
+            set caps {}
+        }
+        cm_load {
+            set rows [list [make_row $elements MSW_N] \
+                [make_row $elements {MNS_P MNS_N MNX_P MNX_N}] \
+                [make_row $elements {MPS_P MPS_N MPX_P MPX_N}] [make_row $elements MSW_P]]
+            set caps {}
+        }
+        cap_bank {
+            set rows [list [make_row $elements {MS_P MS_N}] \
+                [make_row $elements [lsort -dictionary [lsearch -all -inline $names MB*_P]] 0] \
+                [make_row $elements [lsort -dictionary [lsearch -all -inline $names MB*_N]] 0]]
+            set caps {CF_P CF_N CS_P CS_N}
+        }
+        default {
+            error "no layout plan for $cell"
+        }
+    }
+    list $rows $caps
+}
+
+# Draw a leaf cell for one set of parameters
+#
+# Every rail is Metal3. Port rails reach the cell's left edge (x = 0), where
+# the top level picks them up. An inner net with more than one rail is joined
+# by a Metal4 strap in the left margin.
+proc draw_leaf {name cell subckt params} {
+    global margin rail_half
+    set elements [size_elements $subckt $params]
+    lassign [plan $cell $elements] rows caps
+    set pins [dict get $subckt pins]
+
+    cellname create $name
+    load $name
+    set x0 [expr {$margin + 2.0}]
+    lassign [draw_rows $rows 0.0 $x0 {}] rails y xr
+    if {[llength $caps] > 0} {
+        lassign [draw_caps $elements $caps [expr {$y + 1.0}] $x0] more y xcaps
+        set rails [concat $rails $more]
+        set xr [expr {max($xr, $xcaps)}]
+    }
+
+    # Join inner nets with straps
+    set strap {}
+    foreach rail $rails {
+        lassign $rail net ry
+        if {$net ni $pins} {
+            dict lappend strap $net $ry
+        }
+    }
+    set sx 0.5
+    dict for {net ys} $strap {
+        if {[llength $ys] < 2} {
+            dict unset strap $net
+            continue
+        }
+        rect m4 [expr {$sx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$sx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        foreach ry $ys {
+            rect via3 [expr {$sx - 0.1}] [expr {$ry - 0.1}] [expr {$sx + 0.1}] [expr {$ry + 0.1}]
+        }
+        dict set strap $net $sx
+        set sx [expr {$sx + 1.0}]
+    }
+    if {$sx > $margin} {
+        error "$name: $sx um of straps do not fit the $margin um margin"
+    }
+
+    # Paint the rails
+    set ports {}
+    foreach rail $rails {
+        lassign $rail net ry
+        if {$net in $pins} {
+            set start 0.0
+            dict lappend ports $net $ry
+        } elseif {[dict exists $strap $net]} {
+            set start [expr {[dict get $strap $net] - 0.3}]
+        } else {
+            set start [expr {$x0 - 1.8}]
+        }
+        rect m3 $start [expr {$ry - $rail_half}] $xr [expr {$ry + $rail_half}]
+    }
+    dict create ports $ports height $y width $xr
+}
+
+# Read the schematic
+set top [read_subckt spice/biquad_hq.spice biquad_hq]
+set leaves {}
+foreach cell {gm_unit cm_load cap_bank} {
+    dict set leaves $cell [read_subckt build/netlist/$cell.spice $cell]
+}
+
+# Draw one leaf cell for each distinct set of parameters
+set instances {}
+foreach card [dict get $top cards] {
+    lassign [parse_card $card] nets cell params
+    if {![dict exists $leaves $cell]} {
+        error "no layout for the subcircuit $cell of [lindex $card 0]"
+    }
+    set subckt [dict get $leaves $cell]
+    if {[llength $nets] != [llength [dict get $subckt pins]]} {
+        error "[lindex $card 0]: [llength $nets] nets for [llength [dict get $subckt pins]] pins of $cell"
+    }
+    set name $cell
+    dict for {key value} $params {
+        append name _$key[regsub -all {[^A-Za-z0-9]} [string map {. p} $value] {}]
+    }
+    if {![info exists drawn($name)]} {
+        set drawn($name) [draw_leaf $name $cell $subckt $params]
+    }
+    lappend instances [list [lindex $card 0] $name $nets [dict get $subckt pins]]
+}
+
+# Stack the leaf cells, inputs at the bottom and outputs at the top
+set order {xcapa xcma_a xcma_b xgq_a xgq_b xgin_a xgin_b xgba_a xgba_b xgab_a xgab_b xcmb_a xcmb_b xcapb}
+set stack {}
+foreach name $order {
+    set found [lsearch -index 0 -inline $instances $name]
+    if {$found ne ""} {lappend stack $found}
+}
+foreach instance $instances {
+    if {[lindex $instance 0] ni $order} {lappend stack $instance}
+}
+
+cellname create biquad_hq
+load biquad_hq
+set y 0.0
+set taps {}
+foreach instance $stack {
+    lassign $instance name leaf nets pins
+    box values 0 $y 0 $y
+    getcell $leaf child 0 0
+    dict for {pin ys} [dict get $drawn($leaf) ports] {
+        set net [lindex $nets [lsearch -exact $pins $pin]]
+        foreach ry $ys {
+            dict lappend taps $net [expr {$y + $ry}]
+        }
+    }
+    set y [snap [expr {$y + [dict get $drawn($leaf) height] + 2.0}]]
+}
+
+# Run a Metal4 bus for each net left of the stack, ports labelled on it
+set pins [dict get $top pins]
+set i 0
+foreach net [concat $pins [lsort [dict keys $taps]]] {
+    if {![dict exists $taps $net] || [info exists bus($net)]} continue
+    set bx [snap [expr {-2.0 - $i * $bus_pitch}]]
+    set bus($net) $bx
+    incr i
+    set ys [dict get $taps $net]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    rect m4 [expr {$bx - $bus_half}] $low [expr {$bx + $bus_half}] $high
+    foreach ry $ys {
+        rect m3 [expr {$bx - $bus_half}] [expr {$ry - $rail_half}] 0 [expr {$ry + $rail_half}]
+        rect via3 [expr {$bx - 0.1}] [expr {$ry - 0.1}] [expr {$bx + 0.1}] [expr {$ry + 0.1}]
+    }
+    if {$net in $pins} {
+        box values [snap [expr {$bx - $bus_half}]] [snap $low] [snap [expr {$bx + $bus_half}]] [snap [expr {$low + 1.0}]]
+        label $net c m4
+        port make
+    }
+}
+foreach pin $pins {
+    if {![info exists bus($pin)]} {
+        error "port $pin of biquad_hq reaches no leaf cell"
+    }
+}
+
+file mkdir [file dirname $output]
+gds write $output
+puts "wrote $output"
+quit -noprompt
