@@ -9,12 +9,13 @@ drc off
 set output build/layout/biquad_hq.gds
 
 # Rail, stub and bus dimensions in um
-set rail_pitch 0.8
-set rail_half 0.19
-set finger_gap 0.6
+set rail_pitch 1.6
+set channel_pitch 3.0
+set rail_half 0.15
+set finger_gap 0.4
 set margin 4.0
-set bus_pitch 1.4
-set bus_half 0.3
+set bus_pitch 3.0
+set bus_half 0.25
 
 proc snap {value} {
     expr {round($value / 0.005) * 0.005}
@@ -207,19 +208,38 @@ proc make_row {elements names {dummies 1}} {
     dict create geometry $geometry fingers $fingers bulk $bulk
 }
 
+# Sort nets with the P side ahead of the N side, so a pair's rails are not neighbours
+proc side_sort {nets} {
+    set keyed {}
+    foreach net [lsort -unique $nets] {
+        set last [string index $net end]
+        lappend keyed [list [expr {$last eq "P" ? 0 : $last eq "N" ? 1 : 2}] $net]
+    }
+    lmap item [lsort -index 0 -integer $keyed] {lindex $item 1}
+}
+
 # Sort a bank's rails: lower row only, both rows, upper row only
 proc bank_order {lower upper} {
     set order {}
-    foreach net [lsort -unique $lower] {
+    foreach net [side_sort $lower] {
         if {$net ni $upper} {lappend order $net}
     }
-    foreach net [lsort -unique $lower] {
+    foreach net [side_sort $lower] {
         if {$net in $upper} {lappend order $net}
     }
-    foreach net [lsort -unique $upper] {
+    foreach net [side_sort $upper] {
         if {$net ni $lower} {lappend order $net}
     }
     return $order
+}
+
+# Record how far a rail must run to the right
+proc reach {ry x} {
+    global reach
+    set key [format %.3f $ry]
+    if {![dict exists $reach $key] || [dict get $reach $key] < $x} {
+        dict set reach $key $x
+    }
 }
 
 # Nets that only join a source to the next finger's drain
@@ -381,6 +401,7 @@ proc draw_rows {rows y0 x0 taps} {
             rect m1 [expr {$x0 - 2.05}] [expr {$ty - 0.2}] [expr {$xr + 0.05}] [expr {$ty + 0.2}]
         }
         via_stack [expr {$x0 - 1.5}] $ty 1 3
+        reach $ty [expr {$x0 - 1.5}]
     }
 
     # Draw each PMOS row's n-well up to its tap
@@ -464,6 +485,7 @@ proc stub {x y ry} {
     }
     rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $end
     rect via2 [expr {$x - 0.1}] [expr {$ry - 0.1}] [expr {$x + 0.1}] [expr {$ry + 0.1}]
+    reach $ry $x
 }
 
 # Make one unit capacitor and measure its bottom plate
@@ -492,7 +514,7 @@ proc unit_cap {w l} {
 # column at each end. Bottom plates run to rails below row 0 and above row 1,
 # top plates to rails in the channel between the rows.
 proc draw_caps {elements names y0 x0} {
-    global rail_pitch
+    global channel_pitch
     set dummy_net [lindex [dict get $elements [lindex $names 0] nets] 1]
     set pattern {{0 1 2 3 3 2 1 0} {3 2 1 0 0 1 2 3}}
     set unit {}
@@ -531,9 +553,9 @@ proc draw_caps {elements names y0 x0} {
     set nets {{} {} {}}
     foreach item $placed {
         lassign $item column row geometry top bottom dummy
-        lset nets [expr {2 * $row}] [lsort -unique [concat [lindex $nets [expr {2 * $row}]] $bottom]]
+        lset nets [expr {2 * $row}] [side_sort [concat [lindex $nets [expr {2 * $row}]] $bottom]]
         if {!$dummy} {
-            lset nets 1 [lsort -unique [concat [lindex $nets 1] $top]]
+            lset nets 1 [side_sort [concat [lindex $nets 1] $top]]
         }
     }
     set rails {}
@@ -544,10 +566,10 @@ proc draw_caps {elements names y0 x0} {
         foreach net [lindex $nets $k] {
             dict set ys $net [snap $y]
             lappend rails [list $net [snap $y]]
-            set y [expr {$y + $rail_pitch}]
+            set y [expr {$y + $channel_pitch}]
         }
         lappend channel $ys
-        set y [expr {$y - $rail_pitch}]
+        set y [expr {$y - $channel_pitch}]
         if {$k == 0} {
             set centre0 [snap [expr {$y + 0.8 + $hy}]]
             set y [expr {$centre0 + $hy + 1.24 + 0.6}]
@@ -573,6 +595,7 @@ proc draw_caps {elements names y0 x0} {
         set ry [dict get [lindex $channel [expr {2 * $row}]] $bottom]
         rect m5 [expr {$cx - 0.4}] [expr {$cy + $out * ($uy - 0.3)}] [expr {$cx + 0.4}] [expr {$ry + $out * 0.3}]
         via_stack $cx $ry 3 5
+        reach $ry $cx
 
         # Top plate: TopMetal1 tab inwards onto a Metal5 pad with TopVia1
         set in [expr {-$out}]
@@ -589,6 +612,7 @@ proc draw_caps {elements names y0 x0} {
             rect via4 [expr {$tx - 0.1}] [expr {$py - 0.1}] [expr {$tx + 0.1}] [expr {$py + 0.1}]
             rect m4 [expr {$tx - 0.2}] [expr {$py - $in * 0.2}] [expr {$tx + 0.2}] [expr {$ry + $in * 0.2}]
             rect via3 [expr {$tx - 0.1}] [expr {$ry - 0.1}] [expr {$tx + 0.1}] [expr {$ry + 0.1}]
+            reach $ry $tx
         }
     }
     list $rails $height [expr {$x0 + $columns * $pitch}]
@@ -628,7 +652,8 @@ proc plan {cell elements} {
 # the top level picks them up. An inner net with more than one rail is joined
 # by a Metal4 strap in the left margin.
 proc draw_leaf {name cell subckt params} {
-    global margin rail_half
+    global margin rail_half reach
+    set reach {}
     set elements [size_elements $subckt $params]
     lassign [plan $cell $elements] rows caps
     set pins [dict get $subckt pins]
@@ -681,7 +706,7 @@ proc draw_leaf {name cell subckt params} {
         } else {
             set start [expr {$x0 - 1.8}]
         }
-        rect m3 $start [expr {$ry - $rail_half}] $xr [expr {$ry + $rail_half}]
+        rect m3 $start [expr {$ry - $rail_half}] [expr {[dict get $reach [format %.3f $ry]] + 0.3}] [expr {$ry + $rail_half}]
     }
     dict create ports $ports height $y width $xr
 }
@@ -742,10 +767,11 @@ foreach instance $stack {
     set y [snap [expr {$y + [dict get $drawn($leaf) height] + 2.0}]]
 }
 
-# Run a Metal4 bus for each net left of the stack, ports labelled on it
+# Run a Metal4 bus for each net left of the stack, ports labelled on it.
+# Supplies and controls sit between the two sides of each signal pair.
 set pins [dict get $top pins]
 set i 0
-foreach net [concat $pins [lsort [dict keys $taps]]] {
+foreach net [concat {INP VSS INN VDD OUTP VDDI OUTN EN40 AP EN40B AN SEL10} [lsort [dict keys $taps]]] {
     if {![dict exists $taps $net] || [info exists bus($net)]} continue
     set bx [snap [expr {-2.0 - $i * $bus_pitch}]]
     set bus($net) $bx
