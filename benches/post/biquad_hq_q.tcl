@@ -8,7 +8,10 @@ measure::main {
     set logf [measure::log10s $freq "frequency"]
     measure::log10s $mag "|H|"
     set h0 [lindex $mag 0]
-    set turn [lmap value $phase {expr {$value - [lindex $phase 0]}}]
+
+    # Take the DC phase as the multiple of 180 degrees nearest the first point
+    set dc [expr {180.0 * round([lindex $phase 0] / 180.0)}]
+    set turn [lmap value $phase {expr {$value - $dc}}]
 
     # Take w0 where the phase has turned by 90 degrees from DC
     measure::figure hq_w0_mhz {
