@@ -1,15 +1,11 @@
 # High-Q biquad layout
-#
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/biquad_hq.tcl
-# Every size is read from spice/biquad_hq.spice and build/netlist/*.spice.
 
 units microns
 drc off
 set output build/layout/biquad_hq.gds
 
 # Rail, stub and bus dimensions in um
-set rail_pitch 1.6
+set rail_pitch 1.2
 set channel_pitch 3.0
 set rail_half 0.15
 set finger_gap 0.4
@@ -100,6 +96,8 @@ proc read_subckt {path name} {
             return [dict create pins $pins defaults $defaults cards $cards]
         } elseif {$inside && [string match {x*} $first]} {
             lappend cards $line
+        } elseif {$inside && $first ne "" && ![string match {[*.]*} $first]} {
+            error "$path: $name has an element that is not drawn: $line"
         }
     }
     error "no subcircuit $name in $path"
@@ -151,7 +149,7 @@ proc finger_cell {model w l} {
     load $cell
     select top cell
     lassign [box values] x1 y1 x2 y2
-    set geometry [dict create cell $cell side $side w $w bottom $y1 top $y2]
+    set geometry [dict create cell $cell side $side bottom $y1 top $y2]
     foreach terminal {D S G} {
         findlabel $terminal
         lassign [box values] x y
@@ -186,15 +184,16 @@ proc make_row {elements names {dummies 1}} {
     set model [dict get $first model]
     set w [expr {[dict get $first w] / [dict get $first ng]}]
     set l [dict get $first l]
+    set bulk [lindex [dict get $first nets] 3]
     foreach name $names {
         set element [dict get $elements $name]
         set fw [expr {[dict get $element w] / [dict get $element ng]}]
-        if {[dict get $element model] ne $model || abs($fw - $w) > 1e-6 || abs([dict get $element l] - $l) > 1e-6} {
-            error "$name does not match [lindex $names 0] in model, finger width or length"
+        if {[dict get $element model] ne $model || abs($fw - $w) > 1e-6 || abs([dict get $element l] - $l) > 1e-6
+                || [lindex [dict get $element nets] 3] ne $bulk} {
+            error "$name does not match [lindex $names 0] in model, finger width, length or bulk"
         }
     }
     set geometry [finger_cell $model $w $l]
-    set bulk [lindex [dict get $first nets] 3]
     set fingers {}
     foreach name [interleave $elements $names] {
         lassign [dict get $elements $name nets] drain gate source
@@ -305,8 +304,8 @@ proc via_stack {x y bottom top} {
 # Draw the rows of a block with a rail bank below, between and above them
 #
 # Returns the rails as a list of {net y} and the height used.
-proc draw_rows {rows y0 x0 taps} {
-    global rail_pitch rail_half finger_gap
+proc draw_rows {rows y0 x0} {
+    global rail_pitch finger_gap
     set local [local_nets $rows]
 
     # Collect the nets of each bank
@@ -462,11 +461,13 @@ proc draw_row {row x0 ry pitch below above local} {
                 stub [expr {$x + $dx}] [expr {$ry + $dy}] [dict get $toward $drain]
             }
 
-            # Land the gate via off the poly contact row, on a pad that clears M1.a
+            # Land the gate via off the poly contact row, on a pad that clears M1.a,
+            # and shift it towards the source to keep it off the drain stub
+            set vx [expr {$x + $gx + max(0.0, $sx - 0.39)}]
             set vy [expr {$ry + $gy + $side * 0.05}]
-            rect via1 [expr {$x + $gx - 0.1}] [expr {$vy - 0.1}] [expr {$x + $gx + 0.1}] [expr {$vy + 0.1}]
-            rect m1 [expr {$x + $gx - 0.15}] [expr {$ry + $gy - $side * 0.08}] [expr {$x + $gx + 0.15}] [expr {$ry + $gy + $side * 0.25}]
-            stub [expr {$x + $gx}] [expr {$vy - $side * 0.15}] [dict get $toward $gate]
+            rect via1 [expr {$vx - 0.1}] [expr {$vy - 0.1}] [expr {$vx + 0.1}] [expr {$vy + 0.1}]
+            rect m1 [expr {$vx - 0.15}] [expr {$ry + $gy - $side * 0.08}] [expr {$vx + 0.15}] [expr {$ry + $gy + $side * 0.25}]
+            stub $vx [expr {$vy - $side * 0.15}] [dict get $toward $gate]
         }
         if {$source ni $local} {
             stub [expr {$x + $sx}] [expr {$ry + $sy}] [dict get $away $source]
@@ -661,7 +662,7 @@ proc draw_leaf {name cell subckt params} {
     cellname create $name
     load $name
     set x0 [expr {$margin + 2.0}]
-    lassign [draw_rows $rows 0.0 $x0 {}] rails y xr
+    lassign [draw_rows $rows 0.0 $x0] rails y xr
     if {[llength $caps] > 0} {
         lassign [draw_caps $elements $caps [expr {$y + 1.0}] $x0] more y xcaps
         set rails [concat $rails $more]
@@ -735,6 +736,7 @@ foreach card [dict get $top cards] {
     }
     if {![info exists drawn($name)]} {
         set drawn($name) [draw_leaf $name $cell $subckt $params]
+        puts "drew $name"
     }
     lappend instances [list [lindex $card 0] $name $nets [dict get $subckt pins]]
 }
@@ -753,7 +755,7 @@ foreach instance $instances {
 cellname create biquad_hq
 load biquad_hq
 set y 0.0
-set taps {}
+set landings {}
 foreach instance $stack {
     lassign $instance name leaf nets pins
     box values 0 $y 0 $y
@@ -761,39 +763,39 @@ foreach instance $stack {
     dict for {pin ys} [dict get $drawn($leaf) ports] {
         set net [lindex $nets [lsearch -exact $pins $pin]]
         foreach ry $ys {
-            dict lappend taps $net [expr {$y + $ry}]
+            dict lappend landings $net [expr {$y + $ry}]
         }
     }
     set y [snap [expr {$y + [dict get $drawn($leaf) height] + 2.0}]]
 }
 
-# Run a Metal4 bus for each net left of the stack, ports labelled on it.
-# Supplies and controls sit between the two sides of each signal pair.
-set pins [dict get $top pins]
+# Run a Metal4 bus for each net left of the stack. Supplies and controls
+# sit between the two sides of each signal pair.
 set i 0
-foreach net [concat {INP VSS INN VDD OUTP VDDI OUTN EN40 AP EN40B AN SEL10} [lsort [dict keys $taps]]] {
-    if {![dict exists $taps $net] || [info exists bus($net)]} continue
+foreach net [concat {INP VSS INN VDD OUTP VDDI OUTN EN40 AP EN40B AN SEL10} [lsort [dict keys $landings]]] {
+    if {![dict exists $landings $net] || [info exists bus($net)]} continue
     set bx [snap [expr {-2.0 - $i * $bus_pitch}]]
-    set bus($net) $bx
-    incr i
-    set ys [dict get $taps $net]
+    set ys [dict get $landings $net]
     set low [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
     set high [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    set bus($net) [list $bx $low]
+    incr i
     rect m4 [expr {$bx - $bus_half}] $low [expr {$bx + $bus_half}] $high
     foreach ry $ys {
         rect m3 [expr {$bx - $bus_half}] [expr {$ry - $rail_half}] 0 [expr {$ry + $rail_half}]
         rect via3 [expr {$bx - 0.1}] [expr {$ry - 0.1}] [expr {$bx + 0.1}] [expr {$ry + 0.1}]
     }
-    if {$net in $pins} {
-        box values [snap [expr {$bx - $bus_half}]] [snap $low] [snap [expr {$bx + $bus_half}]] [snap [expr {$low + 1.0}]]
-        label $net c m4
-        port make
-    }
 }
-foreach pin $pins {
+
+# Label the ports in the subcircuit's order, on their buses' Metal4
+foreach pin [dict get $top pins] {
     if {![info exists bus($pin)]} {
         error "port $pin of biquad_hq reaches no leaf cell"
     }
+    lassign $bus($pin) bx low
+    box values [snap [expr {$bx - $bus_half}]] [snap $low] [snap [expr {$bx + $bus_half}]] [snap [expr {$low + 1.0}]]
+    label $pin c m4
+    port make
 }
 
 file mkdir [file dirname $output]
