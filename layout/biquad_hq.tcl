@@ -234,10 +234,10 @@ proc bank_order {lower upper} {
 
 # Record how far a rail must run to the right
 proc reach {ry x} {
-    global reach
+    global rail_reach
     set key [format %.3f $ry]
-    if {![dict exists $reach $key] || [dict get $reach $key] < $x} {
-        dict set reach $key $x
+    if {![dict exists $rail_reach $key] || [dict get $rail_reach $key] < $x} {
+        dict set rail_reach $key $x
     }
 }
 
@@ -598,7 +598,9 @@ proc draw_caps {elements names y0 x0} {
         via_stack $cx $ry 3 5
         reach $ry $cx
 
-        # Top plate: TopMetal1 tab inwards onto a Metal5 pad with TopVia1
+        # Top plate: TopMetal1 tab inwards onto a Metal5 pad with TopVia1. The
+        # pad keeps 0.3 um off the bottom plate, so its Via4 is over 0.81 um from
+        # the MIM (MIM.i), and the tab covers it by 0.32 um at 1.64 um wide.
         set in [expr {-$out}]
         set tx [snap [expr {$cx + $in * ($ux - 0.8) / 2.0}]]
         set edge [expr {$cy + $in * $uy}]
@@ -653,8 +655,8 @@ proc plan {cell elements} {
 # the top level picks them up. An inner net with more than one rail is joined
 # by a Metal4 strap in the left margin.
 proc draw_leaf {name cell subckt params} {
-    global margin rail_half reach
-    set reach {}
+    global margin rail_half rail_reach
+    set rail_reach {}
     set elements [size_elements $subckt $params]
     lassign [plan $cell $elements] rows caps
     set pins [dict get $subckt pins]
@@ -707,7 +709,7 @@ proc draw_leaf {name cell subckt params} {
         } else {
             set start [expr {$x0 - 1.8}]
         }
-        rect m3 $start [expr {$ry - $rail_half}] [expr {[dict get $reach [format %.3f $ry]] + 0.3}] [expr {$ry + $rail_half}]
+        rect m3 $start [expr {$ry - $rail_half}] [expr {[dict get $rail_reach [format %.3f $ry]] + 0.3}] [expr {$ry + $rail_half}]
     }
     dict create ports $ports height $y width $xr
 }
