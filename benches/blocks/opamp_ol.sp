@@ -4,7 +4,6 @@ Tuning op-amp open-loop response
 .lib cornerRES.lib res_typ
 .param vdd=3.3
 .param vcm=0.93 vctrl=1.3
-.temp 27
 .include build/netlist/gm_unit.spice
 .include build/netlist/tune_opamp.spice
 .include build/netlist/rail_pass.spice

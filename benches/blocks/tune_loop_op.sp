@@ -3,7 +3,6 @@ Tuning loop operating point
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=3.3
-.temp 27
 .include build/netlist/gm_unit.spice
 .include build/netlist/cm_load.spice
 .include build/netlist/tune_opamp.spice

@@ -4,7 +4,6 @@ Tuning loop start-up from a zero rail
 .lib cornerRES.lib res_typ
 .param vdd=3.3
 .param range40=0 tramp=1u
-.temp 27
 .include build/netlist/gm_unit.spice
 .include build/netlist/cm_load.spice
 .include build/netlist/tune_opamp.spice

@@ -70,6 +70,21 @@ Other targets:
 | `make refcentre` | loop and startup benches at tt with the reference centre at VCM - 0.1 V and VCM + 0.1 V |
 | `make railstep` | a 100 uA rail load step at tt, both ranges |
 | `make block BENCH=name` | one block bench of `benches/blocks/` at tt, in `build/run/name` |
+| `make crossings` | every block bench, ac and hd3 once at each crossing corner, both ranges where a bench has them |
+| `make range-switch` | RANGE switched from 40 MHz to 10 MHz and back while running, at ss_cold, ss_hot and ff_cold |
+| `make startup-1ms` | start-up from a 1 ms supply ramp at every locked corner, both ranges |
+| `make tune-mc` | the tuning loop alone, 100 mismatch samples at tt in both rail loads: sigma of G, op-amp offset and VDDI |
+| `make hd3-mc` | HD3 and HD2 with 10 mismatch samples at ss_cold and ff_cold, both ranges |
+| `make refcentre-all`, `make railstep-all` | `make refcentre` and `make railstep` at every locked corner |
+
+The last six targets make recorded runs outside sign-off. `make refcentre-all` and
+`make railstep-all` use `signoff/filter.toml`. The others use `benches/records.toml`,
+which adds the crossing corners (ss and ff devices against the other passives, sf,
+fs, and ff at 3.0 V and 85 C) to the locked ones. CI does not run that file, and
+its rows gate nothing. Each target uses at most 4 cores (`RECORD_JOBS`), prints a
+table of every figure by corner and leaves it in `build/records/`. `CORNERS`,
+`RANGES` and `SAMPLES` replace a target's own, for example
+`make range-switch CORNERS=tt`.
 
 CI (`.ci/run`) installs the Debian packages it uses, builds the netlists, runs
 `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs
@@ -93,9 +108,9 @@ CI (`.ci/run`) installs the Debian packages it uses, builds the netlists, runs
 |---|---|
 | `xschem/` | leaf cells: gm_unit, cm_load, cap_bank, range_driver, tune_opamp, rail_pass, bias |
 | `spice/` | levels above the leaves: biquad_lq, biquad_hq, tune_loop, gmc_filter (with gmc_core, the filter with the tuning loop open for the loop bench) |
-| `benches/` | whole-filter testbenches, their shared fixture and their measurement scripts (`benches/post/`) |
-| `benches/blocks/` | block testbenches: one unit's gm and flicker corner, each biquad's Q, w0 and CM loop gain, the op-amp's open loop, the tuning loop alone |
-| `tools/` | the measurement library used by `benches/post/` |
+| `benches/` | whole-filter testbenches, their shared fixture, their measurement scripts (`benches/post/`) and the configuration of the recorded runs (`records.toml`) |
+| `benches/blocks/` | block testbenches: one unit's gm and flicker corner, each biquad's Q, w0 and CM loop gain, the op-amp's open loop, the tuning loop alone and under mismatch |
+| `tools/` | the measurement library used by `benches/post/`, and the scripts that run and tabulate the recorded runs |
 | `tests/` | tests of the measurement code |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table, design failures, recorded runs (`doc/runs.rst`) |
