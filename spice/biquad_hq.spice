@@ -29,7 +29,7 @@ xcmb_b OUTP OUTN EN40 EN40B VDDI VSS cm_load nc=5 nx=5
 * Square sides in um. Node totals with parasitics are 3.23 pF per side at 10 MHz and 1.61 pF
 * at 40 MHz, set so that w0 is 10 and 40 MHz at G = 200 uS (tt). The fixed part at B leaves
 * out the 0.5 pF ADC load on OUTP and OUTN.
-xcapa AP AN SEL10 VDD VSS cap_bank wf=30.51u lf=30.51u ws=33.31u ls=33.31u
-xcapb OUTP OUTN SEL10 VDD VSS cap_bank wf=24.94u lf=24.94u ws=33.29u ls=33.29u
+xcapa AP AN SEL10 VDD VSS cap_bank wf=24.29u lf=24.29u ws=33.19u ls=33.19u
+xcapb OUTP OUTN SEL10 VDD VSS cap_bank wf=22.57u lf=22.57u ws=35.29u ls=35.29u
 
 .ends biquad_hq

@@ -30,8 +30,8 @@ xcmb_b OUTP OUTN EN40 EN40B VDDI VSS cm_load nc=4 nx=4
 * integrating capacitors
 * Square sides in um. Node totals with parasitics are 3.29 pF per side at 10 MHz and 1.64 pF
 * at 40 MHz, set so that w0 is 10 and 40 MHz at G = 200 uS (tt).
-xcapa AP AN SEL10 VDD VSS cap_bank wf=30.34u lf=30.34u ws=33.76u ls=33.76u
-xcapb OUTP OUTN SEL10 VDD VSS cap_bank wf=31.33u lf=31.33u ws=33.64u ls=33.64u
+xcapa AP AN SEL10 VDD VSS cap_bank wf=30.23u lf=30.23u ws=34.86u ls=34.86u
+xcapb OUTP OUTN SEL10 VDD VSS cap_bank wf=29.00u lf=29.00u ws=33.17u ls=33.17u
 
 * estimated wire loads
 xwap AP VSS cparasitic c=20f

@@ -3,7 +3,7 @@ Biquad AC response in both ranges
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
 .param range40=0
-.param vddi=1.9391
+.param vddi=1.8367
 .include build/netlist/gm_unit.spice
 .include build/netlist/cm_load.spice
 .include build/netlist/cap_bank.spice
@@ -34,19 +34,30 @@ r2n sn in2n 200
 r3p sp in3p 200
 r3n sn in3n 200
 
-* low-Q biquad alone
+* low-Q biquad loaded as in the filter, by the high-Q input and the wire between them
 xlq in1p in1n o1p o1n en40 en40b sel10 vdd vddi 0 biquad_lq
+xw1p o1p 0 cparasitic c=20f
+xw1n o1n 0 cparasitic c=20f
+xld o1p o1n d1p d1n en40 en40b sel10 vdd vddi 0 biquad_hq
+xl1p d1p 0 cap_cmim w=18.2u l=18.2u
+xl1n d1n 0 cap_cmim w=18.2u l=18.2u
 
 * high-Q biquad alone, ADC load
 xhq in2p in2n o2p o2n en40 en40b sel10 vdd vddi 0 biquad_hq
 xl2p o2p 0 cap_cmim w=18.2u l=18.2u
 xl2n o2n 0 cap_cmim w=18.2u l=18.2u
+xw2p o2p 0 cparasitic c=15f
+xw2n o2n 0 cparasitic c=15f
 
 * cascade
 xc1 in3p in3n m3p m3n en40 en40b sel10 vdd vddi 0 biquad_lq
 xc2 m3p m3n o3p o3n en40 en40b sel10 vdd vddi 0 biquad_hq
 xl3p o3p 0 cap_cmim w=18.2u l=18.2u
 xl3n o3n 0 cap_cmim w=18.2u l=18.2u
+xw3p m3p 0 cparasitic c=20f
+xw3n m3n 0 cparasitic c=20f
+xw4p o3p 0 cparasitic c=15f
+xw4n o3n 0 cparasitic c=15f
 
 * unit transconductance in the selected range
 xga gp gn gop gon vdd 0 vddi 0 gm_unit nf=8

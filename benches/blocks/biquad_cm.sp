@@ -3,7 +3,7 @@ Biquad common-mode loop gain and step
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
 .param range40=0
-.param vddi=1.9391
+.param vddi=1.8367
 .include build/netlist/gm_unit.spice
 .include build/netlist/cm_load.spice
 .include build/netlist/cap_bank.spice

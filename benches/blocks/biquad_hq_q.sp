@@ -1,5 +1,5 @@
 High-Q biquad Q and w0 from an AC sweep
-.param vdd=3.3 range40=0 vddi=1.94
+.param vdd=3.3 range40=0 vddi=1.8367
 .include build/netlist/gm_unit.spice
 .include build/netlist/cm_load.spice
 .include build/netlist/cap_bank.spice
