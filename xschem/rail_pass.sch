@@ -28,7 +28,7 @@ C {sg13g2_pr/rhigh.sym} 120 -60 0 0 {name=RDEG w=1e-6 l=18e-6 model=rhigh body=V
 T {25 k limits the driver to about 80 uA at 3.0 V, so the pass current stays below 3.5 mA at start-up} 160 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -90 0 0 {name=l13 lab=SD}
 C {lab_pin.sym} 120 -30 0 0 {name=l14 lab=VSS}
-T {rail decoupling, 7 x 7.1 pF} 600 -130 0 0 0.2 0.2 {}
+T {rail decoupling, 3 x 7.1 pF, sized by the 2f ripple at ff_cold in the 40 MHz range} 600 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -60 0 0 {name=CD1 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -90 0 0 {name=l22 lab=VDDI}
 C {lab_pin.sym} 600 -30 0 0 {name=l23 lab=VSS}
@@ -38,15 +38,6 @@ C {lab_pin.sym} 700 -30 0 0 {name=l25 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 -60 0 0 {name=CD3 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -90 0 0 {name=l26 lab=VDDI}
 C {lab_pin.sym} 800 -30 0 0 {name=l27 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 900 -60 0 0 {name=CD4 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -90 0 0 {name=l28 lab=VDDI}
-C {lab_pin.sym} 900 -30 0 0 {name=l29 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1000 -60 0 0 {name=CD5 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -90 0 0 {name=l30 lab=VDDI}
-C {lab_pin.sym} 1000 -30 0 0 {name=l31 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1100 -60 0 0 {name=CD6 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -90 0 0 {name=l32 lab=VDDI}
-C {lab_pin.sym} 1100 -30 0 0 {name=l33 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1200 -60 0 0 {name=CD7 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -90 0 0 {name=l34 lab=VDDI}
 C {lab_pin.sym} 1200 -30 0 0 {name=l35 lab=VSS}
