@@ -41,10 +41,20 @@ block: netlists
 test:
 	tclsh tests/run.tcl
 
-# Whole filter at typical, both ranges, every bench
-BENCHES := ac noise hd3 power psrr loop startup cmstep function
+# Whole filter at typical, both ranges, every bench. The power rows each hold
+# in one range, and --at would judge both rows at every range given, so the
+# power bench runs each row at its own range instead. Every bench runs even
+# after one fails, and the target fails at the end. SIMFLAGS passes more
+# options to signoff sim (for example SIMFLAGS="-j 2 --samples 0").
+BENCHES := ac noise hd3 psrr loop startup cmstep function
+SIMFLAGS ?=
 sim-tt: netlists
-	@for b in $(BENCHES); do signoff sim signoff/filter.toml $$b --corner tt --at range40=0,1 || exit 1; done
+	@status=0; \
+	for b in $(BENCHES); do \
+		signoff sim signoff/filter.toml $$b --corner tt --at range40=0,1 $(SIMFLAGS) || status=1; \
+	done; \
+	signoff sim signoff/filter.toml power --corner tt $(SIMFLAGS) || status=1; \
+	exit $$status
 
 # Loop and start-up at tt with the reference centre off VCM by -0.1 V and +0.1 V
 refcentre: netlists
