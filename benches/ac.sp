@@ -13,7 +13,13 @@ Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 
 .control
 echo "fnom $&fnom" > meta.txt
-op
+
+* Check the operating point at rest
+tran 200n 10u 0 200n
+let vddi = v(xdut.xcore.vddi)
+let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
+wrdata opcheck.dat vddi oaob
+
 ac dec 40 100k 400meg
 let mag = abs(v(outp)-v(outn))
 wrdata ac.dat mag

@@ -7,13 +7,23 @@ Vdd VDD 0 {vdd}
 Iiref 0 IREF 20u
 Vrange rsrc 0 {range40*vdd}
 Ecm cmbase 0 VCM 0 1
-Vstep cm cmbase pwl(0 0 0.5u 0 0.501u 0.1)
+* Common-mode step, applied after the operating point check
+Vstep cm cmbase pwl(0 0 1 0)
 Vsig sig 0 dc 0
 Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 
 .control
 echo "tstep 0.5e-6" > meta.txt
 echo "band 0.005" >> meta.txt
+
+* Check the operating point before the step
+tran 200n 10u 0 200n
+let vddi = v(xdut.xcore.vddi)
+let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
+wrdata opcheck.dat vddi oaob
+
+* Step the input common mode by 100 mV at 0.5 us
+alter @vstep[pwl] = [ 0 0 0.5u 0 0.501u 0.1 ]
 save outp outn
 tran 1n 3u 0 2n
 let vcmout = (v(outp)+v(outn))/2

@@ -9,8 +9,9 @@ Vdd VDD 0 {vdd}
 Iiref 0 IREF 20u
 Vrange rsrc 0 {range40*vdd}
 Ecm cm 0 VCM 0 1
-Vsig1 sig mid dc 0 sin(0 0.05 {fnomp/5})
-Vsig2 mid 0 dc 0 sin(0 0.05 {4*fnomp})
+* Tones at rest until the operating point check has run
+Vsig1 sig mid dc 0 sin(0 0 {fnomp/5})
+Vsig2 mid 0 dc 0 sin(0 0 {4*fnomp})
 Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 
 .control
@@ -19,10 +20,21 @@ let f2 = 4*fnom
 let tstart = 20/fnom
 let tstop = 30/fnom
 let tmax = 1/(40*f2)
-echo "f1 $&f1" > meta.txt
+echo "fnom $&fnom" > meta.txt
+echo "f1 $&f1" >> meta.txt
 echo "f2 $&f2" >> meta.txt
 echo "tstart $&tstart" >> meta.txt
 echo "tstop $&tstop" >> meta.txt
+
+* Check the operating point with the tones off
+tran 200n 10u 0 200n
+let vddi = v(xdut.xcore.vddi)
+let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
+wrdata opcheck.dat vddi oaob
+
+* Apply both tones, 50 mV each
+alter @vsig1[sin] = [ 0 0.05 $&f1 ]
+alter @vsig2[sin] = [ 0 0.05 $&f2 ]
 save inp inn outp outn
 let tsave = tstart - 10*tmax
 tran $&tmax $&tstop $&tsave $&tmax

@@ -8,7 +8,8 @@ Vdd VDD 0 {vdd}
 Iiref 0 IREF 20u
 Vrange rsrc 0 {range40*vdd}
 Ecm cm 0 VCM 0 1
-Vsig sig 0 dc 0 ac 1 sin(0 0.1 2e6)
+* Tone at rest, set after the operating point check
+Vsig sig 0 dc 0 ac 1 sin(0 0 2e6)
 Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 
 .control
@@ -20,8 +21,13 @@ echo "f0 $&f0" > meta.txt
 echo "tstart $&tstart" >> meta.txt
 echo "tstop $&tstop" >> meta.txt
 
+* Check the operating point with the tone off
+tran 200n 10u 0 200n
+let vddi = v(xdut.xcore.vddi)
+let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
+wrdata opcheck.dat vddi oaob
+
 * Set the input for 150 mV peak differential output from the AC gain at f0
-op
 ac lin 1 $&f0 $&f0
 let amp = 0.15/abs(v(outp)-v(outn))
 echo "amp_in $&amp" >> meta.txt

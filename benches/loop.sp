@@ -16,7 +16,12 @@ Vinject CTRL OPOUT dc 0 ac 1
 Iinject 0 CTRL dc 0 ac 0
 
 .control
-op
+* Check the operating point at rest
+tran 200n 10u 0 200n
+let vddi = v(xdut.vddi)
+let oaob = v(xdut.xtune.oa) - v(xdut.xtune.ob)
+wrdata opcheck.dat vddi oaob
+
 ac dec 20 10 200meg
 let tvre = real(-v(opout)/v(ctrl))
 let tvim = imag(-v(opout)/v(ctrl))

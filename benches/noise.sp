@@ -15,7 +15,13 @@ Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 let fstop = 2*fnom
 echo "fstart 1e4" > meta.txt
 echo "fstop $&fstop" >> meta.txt
-op
+
+* Check the operating point at rest
+tran 200n 10u 0 200n
+let vddi = v(xdut.xcore.vddi)
+let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
+wrdata opcheck.dat vddi oaob
+
 let fsweep = 1.1*fstop
 noise v(outp,outn) vsig dec 50 10k $&fsweep
 setplot noise1

@@ -16,6 +16,13 @@ echo "vdd $&vddv" > meta.txt
 echo "iref 20e-6" >> meta.txt
 echo "tstart 1e-6" >> meta.txt
 echo "tstop 2e-6" >> meta.txt
+
+* Check the operating point at rest
+tran 200n 10u 0 200n
+let vddi = v(xdut.xcore.vddi)
+let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
+wrdata opcheck.dat vddi oaob
+
 save vdd#branch
 tran 1n 2u 0 5n
 let idd = -i(vdd)

@@ -12,7 +12,13 @@ Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 
 .control
 echo "fpsrr 1e6" > meta.txt
-op
+
+* Check the operating point at rest
+tran 200n 10u 0 200n
+let vddi = v(xdut.xcore.vddi)
+let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
+wrdata opcheck.dat vddi oaob
+
 ac dec 20 100k 10meg
 let gain = abs(v(outp)-v(outn))
 wrdata psrr.dat gain

@@ -10,12 +10,21 @@ Ecm cm 0 VCM 0 1
 Vsig sig 0 dc 0
 Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 
-* Extra 100 uA of rail load, about 10% in the 40 MHz range, with a 10 ns edge
-Istep xdut.xcore.vddi 0 pwl(0 0 5u 0 5.01u 100u)
+* Rail load step, applied after the operating point check
+Istep xdut.xcore.vddi 0 pwl(0 0 1 0)
 
 .control
 echo "tstep 5e-6" > meta.txt
 echo "band 0.001" >> meta.txt
+
+* Check the operating point before the step
+tran 200n 10u 0 200n
+let vddi = v(xdut.xcore.vddi)
+let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
+wrdata opcheck.dat vddi oaob
+
+* Add 100 uA of rail load at 5 us, about 10% in the 40 MHz range, with a 10 ns edge
+alter @istep[pwl] = [ 0 0 5u 0 5.01u 100u ]
 save xdut.xcore.vddi
 tran 10n 105u 0 50n
 let vddi = v(xdut.xcore.vddi)

@@ -10,6 +10,8 @@ Ecm cm 0 VCM 0 1
 Vsig sig 0 dc 0
 Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 
+* No operating point check here. The run starts from a zero rail with uic,
+* so there is no operating point to judge.
 .control
 echo "tramp 1e-6" > meta.txt
 echo "tol 0.01" >> meta.txt

@@ -27,12 +27,15 @@ proc record {ok name detail} {
 set helpers {
     set cases [file join $root tests cases]
 
-    # Make an empty case folder
+    # Make a case folder with a settled operating point record and the
+    # simulator log of a plain operating point
     proc folder {name} {
         global scratch
         set dir [file join $scratch $name]
         file delete -force $dir
         file mkdir $dir
+        write_opcheck $dir
+        write_file [file join $dir run.log] "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
         return $dir
     }
 
@@ -62,6 +65,16 @@ set helpers {
             append text "$key [format %.6E $value]\n"
         }
         write_file $path $text
+    }
+
+    # Write the operating point check, 1.95 V on VDDI and a 40 mV offset on
+    # OA - OB, each plus a drift given as a function of time
+    proc write_opcheck {dir {vddi {t {expr {0.0}}}} {oaob {t {expr {0.0}}}} {stop 10e-6}} {
+        set time [timesweep $stop 0.2e-6]
+        set columns [list \
+            [lmap t $time {expr {1.95 + [apply $vddi $t]}}] \
+            [lmap t $time {expr {0.04 + [apply $oaob $t]}}]]
+        write_table [file join $dir opcheck.dat] $time $columns
     }
 
     proc logsweep {start stop perdecade} {
@@ -157,7 +170,25 @@ set helpers {
     # Run the shared input faults on a good case
     #
     # make writes a good case into a folder and returns the data file name.
-    proc input_faults {name make} {
+    # Pass settled 0 for a script that judges no operating point.
+    proc input_faults {name make {settled 1}} {
+        if {$settled} {
+            set dir [folder $name-nocheck]
+            $make $dir
+            file delete [file join $dir opcheck.dat]
+            refused "$name: missing opcheck.dat" [post $name $dir]
+
+            foreach {fault vddi oaob} {
+                "VDDI drifting" {t {expr {-0.15e-3 * $t / 10e-6}}} {t {expr {0.0}}}
+                "OA - OB drifting" {t {expr {0.0}}} {t {expr {0.15e-3 * $t / 10e-6}}}
+            } {
+                set dir [folder $name-[string map {" " -} $fault]]
+                $make $dir
+                write_opcheck $dir $vddi $oaob
+                refused "$name: $fault" [post $name $dir]
+            }
+        }
+
         set dir [folder $name-missing]
         set data [$make $dir]
         file delete [file join $dir $data]

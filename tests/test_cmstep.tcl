@@ -40,17 +40,17 @@ foreach {label first second expected} {
 # Refuse a ringing output
 set dir [folder cmstep-ring]
 step $dir {x {expr {1.0 + 0.02 * sin(2 * acos(-1) * $x / 50e-9)}}}
-refused "cmstep: never settles" [post cmstep $dir]
+refused "cmstep: never settles" [post cmstep $dir] cm_settle_ns
 
 # Refuse an output still drifting at the end
 set dir [folder cmstep-drift]
 step $dir {x {expr {1.0 - 0.1 * exp(-$x / 20e-9) + 2e5 * $x}}}
-refused "cmstep: still drifting" [post cmstep $dir]
+refused "cmstep: still drifting" [post cmstep $dir] cm_settle_ns
 
 # Refuse an entry in the last tenth of the window
 set dir [folder cmstep-late]
 step $dir {x {expr {1.0 + 0.05 * max(0.0, 1 - abs($x - 450e-9) / 20e-9)}}}
-refused "cmstep: entry in the last tenth" [post cmstep $dir]
+refused "cmstep: entry in the last tenth" [post cmstep $dir] cm_settle_ns
 
 # Refuse a step after the data
 set dir [folder cmstep-after]

@@ -25,12 +25,12 @@ near "psrr: gain 2 gives -6 dB" [post psrr $dir] psrr_db [expr {-20 * log10(2.0)
 # Refuse a frequency outside the sweep
 set dir [folder psrr-outside]
 sweep $dir 1e9 {f {expr {0.01}}}
-refused "psrr: fpsrr outside the sweep" [post psrr $dir]
+refused "psrr: fpsrr outside the sweep" [post psrr $dir] psrr_db
 
 # Refuse a zero gain
 set dir [folder psrr-zero]
 sweep $dir 1e6 {f {expr {0.0}}}
-refused "psrr: zero gain" [post psrr $dir]
+refused "psrr: zero gain" [post psrr $dir] psrr_db
 
 proc good {dir} {
     sweep $dir 1e6 {f {expr {0.01}}}

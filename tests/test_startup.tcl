@@ -83,4 +83,5 @@ near "startup: ringing rail not started" $result started 0 0 -partial
 proc good {dir} {
     record_startup $dir tstop 60e-6
 }
-input_faults startup good
+# Judge no operating point, the run starts from a zero rail
+input_faults startup good 0

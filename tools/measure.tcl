@@ -4,6 +4,10 @@ namespace eval measure {
     variable tool [file rootname [file tail $::argv0]]
     variable failed {}
     variable number_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
+
+    # Operating point check at rest
+    variable settle_window 10e-6
+    variable drift_limit 0.1e-3
 }
 
 # Report a measurement fault
@@ -279,15 +283,16 @@ proc measure::grid_size {xs start stop top_bin} {
     expr {max(2 * $inside, 64 * $top_bin, 256)}
 }
 
-# Take DFT bin amplitudes (cycles per window) of uniform samples
+# Take DFT bins (cycles per window) of uniform samples as phasors
 #
-# Bin 0 gives the mean.
-proc measure::bins {samples wanted} {
+# Each bin gives {re im} of A exp(j phi) for a tone A cos(w t + phi), with t
+# from the first sample. Bin 0 gives {mean 0}.
+proc measure::phasors {samples wanted} {
     set count [llength $samples]
     set result {}
     foreach bin $wanted {
         if {$bin == 0} {
-            lappend result [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+            lappend result [list [expr {[tcl::mathop::+ {*}$samples] / double($count)}] 0.0]
             continue
         }
         set omega [expr {2 * acos(-1) * $bin / $count}]
@@ -299,16 +304,65 @@ proc measure::bins {samples wanted} {
             set im [expr {$im - $sample * sin($omega * $k)}]
             incr k
         }
-        lappend result [expr {2 * hypot($re, $im) / $count}]
+        lappend result [list [expr {2 * $re / $count}] [expr {2 * $im / $count}]]
     }
     return $result
 }
 
-# Resample a window and return amplitudes at the given bins
-proc measure::spectrum {xs ys start stop wanted} {
+# Turn phasors into amplitudes, the mean for bin 0
+proc measure::amplitudes {wanted phasors} {
+    lmap bin $wanted phasor $phasors {
+        lassign $phasor re im
+        expr {$bin == 0 ? $re : hypot($re, $im)}
+    }
+}
+
+# Take DFT bin amplitudes (cycles per window) of uniform samples
+#
+# Bin 0 gives the mean.
+proc measure::bins {samples wanted} {
+    amplitudes $wanted [phasors $samples $wanted]
+}
+
+# Resample a window and return phasors at the given bins
+proc measure::phasor_spectrum {xs ys start stop wanted} {
     set count [grid_size $xs $start $stop [extreme $wanted max]]
     set step [expr {($stop - $start) / $count}]
-    bins [resample $xs $ys $start $step $count] $wanted
+    phasors [resample $xs $ys $start $step $count] $wanted
+}
+
+# Resample a window and return amplitudes at the given bins
+proc measure::spectrum {xs ys start stop wanted} {
+    amplitudes $wanted [phasor_spectrum $xs $ys $start $stop $wanted]
+}
+
+# Divide two phasors: {magnitude phase}, the phase in radians within +-pi
+proc measure::ratio {numerator denominator} {
+    lassign $numerator a b
+    lassign $denominator c d
+    if {$c == 0 && $d == 0} {
+        fail "division by a zero phasor"
+    }
+    list [expr {hypot($a, $b) / hypot($c, $d)}] [wrap [expr {atan2($b, $a) - atan2($d, $c)}]]
+}
+
+proc measure::wrap {angle} {
+    set pi [expr {acos(-1)}]
+    expr {$angle - 2 * $pi * round($angle / (2 * $pi))}
+}
+
+# Ideal Butterworth lowpass of an order at x = f / fc: {magnitude phase}
+proc measure::butterworth {order x} {
+    set pi [expr {acos(-1)}]
+    set phase 0.0
+    for {set k 1} {2 * $k <= $order} {incr k} {
+        set damping [expr {2 * sin((2 * $k - 1) * $pi / (2 * $order))}]
+        set phase [expr {$phase - atan2($damping * $x, 1 - $x * $x)}]
+    }
+    if {$order % 2} {
+        set phase [expr {$phase - atan($x)}]
+    }
+    list [expr {1 / sqrt(1 + $x ** (2 * $order))}] $phase
 }
 
 # Find level crossings of ys, linear between points
@@ -377,6 +431,58 @@ proc measure::after_step {xs ys tstep band} {
         fail "band $band is not positive"
     }
     average $xs $ys [expr {$stop - 0.05 * ($stop - $tstep)}] $stop
+}
+
+# Judge the operating point by a check transient at rest
+#
+# opcheck.dat holds VDDI and V(OA) - V(OB) from the operating point on.
+# ngspice's transient fallback stops before the tuning loop settles. Near
+# 11 kHz of loop unity gain an error of 1 mV in OA - OB moves OA - OB by about
+# 0.5 mV and VDDI by 0.65 mV in 10 us, so each must move by less than
+# drift_limit over at least settle_window. OA - OB itself is the op-amp's
+# offset and is not judged.
+#
+# Each analysis finds its own operating point, and one may fall back where
+# the check transient did not, so run.log must show no transient operating
+# point at all.
+proc measure::operating_point {dir} {
+    variable settle_window
+    variable drift_limit
+    set path [file join $dir opcheck.dat]
+    lassign [table $path 2 10] time vddi oaob
+    set length [expr {[lindex $time end] - [lindex $time 0]}]
+    if {$length < $settle_window * (1 - 1e-5)} {
+        fail [format "%s: covers %.3g us at rest, the check needs %.3g us" $path [expr {$length * 1e6}] [expr {$settle_window * 1e6}]]
+    }
+
+    # Take the largest excursion from the starting point
+    set drifts {}
+    foreach values [list $vddi $oaob] {
+        set first [lindex $values 0]
+        set drift 0.0
+        foreach value $values {
+            set drift [expr {max($drift, abs($value - $first))}]
+        }
+        lappend drifts $drift
+    }
+    lassign $drifts vddi_drift oaob_drift
+    if {$vddi_drift >= $drift_limit || $oaob_drift >= $drift_limit} {
+        fail [format "operating point not settled: at rest VDDI moves %.4g mV and V(OA) - V(OB) %.4g mV in %.3g us, the limit is %.3g mV" \
+            [expr {$vddi_drift * 1e3}] [expr {$oaob_drift * 1e3}] [expr {$length * 1e6}] [expr {$drift_limit * 1e3}]]
+    }
+
+    # Refuse a transient operating point in any analysis
+    set log [file join $dir run.log]
+    if {[regexp -nocase {transient op started} [slurp $log]]} {
+        fail "$log: an analysis started from ngspice's transient operating point, which stops before the tuning loop settles"
+    }
+
+    figure op_drift_vddi_mv {
+        expr {$vddi_drift * 1e3}
+    }
+    figure op_drift_oaob_mv {
+        expr {$oaob_drift * 1e3}
+    }
 }
 
 # Print one figure or record its failure

@@ -11,6 +11,9 @@ measure::main {
     set final [measure::after_step $time $vcm $tstep $band]
     set stop [lindex $time end]
 
+    # Refuse an unsettled operating point
+    measure::operating_point $dir
+
     measure::figure cm_settle_ns {
         expr {([measure::settle $time $vcm $tstep $stop $final $band] - $tstep) * 1e9}
     }

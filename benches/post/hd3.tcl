@@ -15,6 +15,9 @@ measure::main {
         [list $cycles [expr {2 * $cycles}] [expr {3 * $cycles}]]] a1 a2 a3
     lassign [measure::spectrum $time $vddi $start $stop [list 0 [expr {2 * $cycles}]]] rail ripple
 
+    # Refuse an unsettled operating point
+    measure::operating_point $dir
+
     measure::figure vout_pp_mv {
         expr {2 * $a1 * 1e3}
     }

@@ -63,6 +63,9 @@ measure::main {
         }
     }
 
+    # Refuse an unsettled operating point
+    measure::operating_point $dir
+
     measure::figure phase_margin_deg {
         lindex $worst 0
     }

@@ -62,6 +62,9 @@ measure::main {
     }
     lassign [measure::span $freq $fstart $fstop "band"] low high
 
+    # Refuse an unsettled operating point
+    measure::operating_point $dir
+
     # Split at 1 MHz
     measure::figure vn_out_uv {
         expr {sqrt([integral $freq $density $low $high]) * 1e6}

@@ -15,6 +15,9 @@ measure::main {
         measure::fail "mean supply current [format %.4g $mean] A is negative, idd must be positive out of the supply"
     }
 
+    # Refuse an unsettled operating point
+    measure::operating_point $dir
+
     measure::figure power_mw {
         expr {($mean + $iref) * $vdd * 1e3}
     }

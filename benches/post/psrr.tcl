@@ -7,6 +7,9 @@ measure::main {
     set fpsrr [dict get [measure::meta [file join $dir meta.txt] fpsrr] fpsrr]
     lassign [measure::table [file join $dir psrr.dat] 1 2] freq gain
 
+    # Refuse an unsettled operating point
+    measure::operating_point $dir
+
     # Interpolate the gain in dB over log frequency
     measure::figure psrr_db {
         if {$fpsrr < [lindex $freq 0] || $fpsrr > [lindex $freq end]} {

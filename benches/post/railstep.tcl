@@ -35,6 +35,9 @@ measure::main {
         set back [expr {max($back, $past)}]
     }
 
+    # Refuse an unsettled operating point
+    measure::operating_point $dir
+
     measure::figure rail_step_mv {
         expr {abs([lindex $values $peak] - $before) * 1e3}
     }
