@@ -48,4 +48,4 @@ refused "biquad_hq_q: zero magnitude" [post biquad_hq_q $dir]
 proc good {dir} {
     biquad $dir 1.307 10e6
 }
-input_faults biquad_hq_q good
+input_faults biquad_hq_q good 0

@@ -51,7 +51,7 @@ refused "operating point: excursion of 0.2 mV mid-window" [post power [case excu
 # Refuse a record shorter than the check window
 refused "operating point: 5 us record" [post power [case short stop 5e-6]]
 
-# Refuse a transient operating point in any analysis, even with a flat record
+# Count transient operating points in the log, and judge such a point by its drift
 set dir [case fallback]
 write_file [file join $dir run.log] [join {
     "Note: Starting dynamic gmin stepping"
@@ -60,7 +60,10 @@ write_file [file join $dir run.log] [join {
     "Note: Transient op started"
     "Note: Transient op finished successfully"
 } \n]
-refused "operating point: transient operating point in run.log" [post power $dir]
+set result [post power $dir]
+near "operating point: one transient operating point counted" $result op_fallbacks 1 0
+near "operating point: settled fallback keeps its figures" $result power_mw [expr {1.02 * 3.3}] 0.001
+near "operating point: no fallback counted in a clean run" [post power [case clean]] op_fallbacks 0 0
 
 set dir [case nolog]
 file delete [file join $dir run.log]

@@ -116,4 +116,4 @@ refused "range_switch: switches out of order" [post range_switch $dir]
 proc good {dir} {
     record_switch $dir
 }
-input_faults range_switch good
+input_faults range_switch good 0

@@ -64,4 +64,4 @@ refused "tune_loop_mc: record shorter than the hold" [post tune_loop_mc $dir]
 proc good {dir} {
     record_loop $dir 206e-6
 }
-input_faults tune_loop_mc good
+input_faults tune_loop_mc good 0
