@@ -3,6 +3,7 @@ Filter AC response and cutoff error
 .csparam fnom={10e6+30e6*range40}
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
+.include benches/guess.spice
 
 Vdd VDD 0 {vdd}
 Iiref 0 IREF 20u

@@ -2,6 +2,7 @@ Filter output common-mode settling after a 100 mV input step
 .param range40=0 refoff=0 vdd=3.3
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
+.include benches/guess.spice
 
 Vdd VDD 0 {vdd}
 Iiref 0 IREF 20u

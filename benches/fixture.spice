@@ -19,9 +19,3 @@ Rrange rsrc RANGE 1k
 Xcload_p OUTP 0 cap_cmim w=18.2u l=18.2u
 Xcload_n OUTN 0 cap_cmim w=18.2u l=18.2u
 
-* Start the operating point near the tuned rail. From all nodes at zero,
-* Newton, gmin and source stepping all fail on the closed tuning loop in the
-* 10 MHz range, and ngspice falls back to a transient that stops before the
-* loop has settled. These are first guesses only: the solution is a DC one.
-.nodeset v(xdut.xcore.vddi)=1.9 v(xdut.ctrl)=1.0 v(xdut.xcore.xtune.pgate)={vdd-0.9}
-.nodeset v(vcm)=0.95 v(xdut.xcore.xtune.oa)=0.95 v(xdut.xcore.xtune.ob)=0.95

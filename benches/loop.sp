@@ -10,6 +10,10 @@ Ecm cm 0 VCM 0 1
 Vsig sig 0 dc 0
 Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN OPOUT CTRL VDD 0 gmc_core
 
+* First guess of the operating point, as benches/guess.spice for the open core
+.nodeset v(xdut.vddi)=1.9 v(ctrl)=1.0 v(xdut.xtune.pgate)=2.5
+.nodeset v(vcm)=0.95 v(xdut.xtune.oa)=0.95 v(xdut.xtune.ob)=0.95
+
 * Middlebrook injection between the op-amp output and the driver gate: a
 * series voltage, then a shunt current, each alone
 Vinject CTRL OPOUT dc 0 ac 1

@@ -3,6 +3,7 @@ Filter supply power from a transient at rest
 .csparam vddv={vdd}
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
+.include benches/guess.spice
 
 Vdd VDD 0 {vdd}
 Iiref 0 IREF 20u

@@ -2,6 +2,7 @@ Filter differential supply rejection at 1 MHz
 .param range40=0 refoff=0 vdd=3.3
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
+.include benches/guess.spice
 
 Vdd VDD 0 dc {vdd} ac 1
 Iiref 0 IREF 20u

@@ -59,6 +59,30 @@ xw3n m3n 0 cparasitic c=20f
 xw4p o3p 0 cparasitic c=15f
 xw4n o3n 0 cparasitic c=15f
 
+* node DM conductance: one node of a copy held at +-1 mV about cm, the other node at cm
+vdmp dmp cm dc 1m
+vdmn dmn cm dc -1m
+xgla cm cm glap glan en40 en40b sel10 vdd vddi 0 biquad_lq
+vglap xgla.ap dmp 0
+vglan xgla.an dmn 0
+vglaop glap cm 0
+vglaon glan cm 0
+xglb cm cm glbp glbn en40 en40b sel10 vdd vddi 0 biquad_lq
+vglbap xglb.ap cm 0
+vglban xglb.an cm 0
+vglbop glbp dmp 0
+vglbon glbn dmn 0
+xgha cm cm ghap ghan en40 en40b sel10 vdd vddi 0 biquad_hq
+vghap xgha.ap dmp 0
+vghan xgha.an dmn 0
+vghaop ghap cm 0
+vghaon ghan cm 0
+xghb cm cm ghbp ghbn en40 en40b sel10 vdd vddi 0 biquad_hq
+vghbap xghb.ap cm 0
+vghban xghb.an cm 0
+vghbop ghbp dmp 0
+vghbon ghbn dmn 0
+
 * unit transconductance in the selected range
 xga gp gn gop gon vdd 0 vddi 0 gm_unit nf=8
 xgb gp gn gop gon en40 en40b vddi 0 gm_unit nf=8
@@ -80,12 +104,33 @@ foreach r 0 1
     let fnom = 40e6
   end
   op
+
+  * node currents of the held copies, at DC
+  let raw = -(i(vglap) - i(vglan))/2e-3
+  set gdmla = "$&raw"
+  let raw = -(i(vglbop) - i(vglbon))/2e-3
+  set gdmlb = "$&raw"
+  let raw = -(i(vghap) - i(vghan))/2e-3
+  set gdmha = "$&raw"
+  let raw = -(i(vghbop) - i(vghbon))/2e-3
+  set gdmhb = "$&raw"
+
   ac dec 200 100k 1g
 
   * G from the probe unit at the lowest frequency
   let g = abs(real(i(vgon)[0] - i(vgop)[0]))
   let g_us = g*1e6
   echo "g_us_$tag = $&g_us"
+
+  * node DM conductance in units of G (positive means damping)
+  let gdm = $gdmla/g
+  echo "gdm_lq_a_$tag = $&gdm"
+  let gdm = $gdmlb/g
+  echo "gdm_lq_b_$tag = $&gdm"
+  let gdm = $gdmha/g
+  echo "gdm_hq_a_$tag = $&gdm"
+  let gdm = $gdmhb/g
+  echo "gdm_hq_b_$tag = $&gdm"
 
   * w0 where the phase crosses -90 degrees, Q as |H(w0)| over |H(0)|, C from G and H(0)
   * A measure that fails keeps its preset of -1, so it prints as a failing figure.

@@ -3,6 +3,8 @@ Tuning loop operating point
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=3.3
+* reference centre off VCM by the centring tolerance of the port table
+.param refoff=0.03
 .include build/netlist/gm_unit.spice
 .include build/netlist/cm_load.spice
 .include build/netlist/tune_opamp.spice
@@ -31,10 +33,10 @@ von outn rc 0
 vdd vdd 0 {vdd}
 x10 vdd loop_bench nf=104
 x40 vdd loop_bench nf=208
-x10lo vdd loop_bench nf=104 centre=-0.1
-x10hi vdd loop_bench nf=104 centre=0.1
-x40lo vdd loop_bench nf=208 centre=-0.1
-x40hi vdd loop_bench nf=208 centre=0.1
+x10lo vdd loop_bench nf=104 centre={-refoff}
+x10hi vdd loop_bench nf=104 centre={refoff}
+x40lo vdd loop_bench nf=208 centre={-refoff}
+x40hi vdd loop_bench nf=208 centre={refoff}
 
 .control
 op
@@ -62,6 +64,15 @@ foreach case 10 40 10lo 10hi 40lo 40hi
   echo "i_pass_ma_$case = $&ipass"
   echo "g_probe_us_$case = $&gprobe"
   echo "g_probe_err_pct_$case = $&gerr"
+end
+
+* G with the centre off VCM, against G with it centred
+foreach range 10 40
+  let gc = -(i(v.x{$range}.vop) - i(v.x{$range}.von))
+  let glo = 100*(-(i(v.x{$range}lo.vop) - i(v.x{$range}lo.von))/gc - 1)
+  let ghi = 100*(-(i(v.x{$range}hi.vop) - i(v.x{$range}hi.von))/gc - 1)
+  echo "g_shift_pct_{$range}lo = $&glo"
+  echo "g_shift_pct_{$range}hi = $&ghi"
 end
 .endc
 .end
