@@ -18,6 +18,9 @@ echo "tstep 0.5e-6" > meta.txt
 echo "band 0.005" >> meta.txt
 
 * Check the operating point before the step
+* A DC point met only to reltol 1e-4 can sit 0.15 mV off on the rail, which
+* the 0.1 mV drift limit would refuse, so the point is solved to 1e-5.
+option reltol=1e-5
 tran 200n 10u 0 200n
 let vddi = v(xdut.xcore.vddi)
 let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
@@ -26,6 +29,7 @@ wrdata opcheck.dat vddi oaob
 * Step the input common mode by 100 mV at 0.5 us
 alter @vstep[pwl] = [ 0 0 0.5u 0 0.501u 0.1 ]
 save outp outn
+option reltol=1e-4
 tran 1n 3u 0 2n
 let vcmout = (v(outp)+v(outn))/2
 wrdata cmstep.dat vcmout

@@ -28,6 +28,9 @@ echo "tstart $&tstart" >> meta.txt
 echo "tstop $&tstop" >> meta.txt
 
 * Check the operating point with the tones off
+* A DC point met only to reltol 1e-4 can sit 0.15 mV off on the rail, which
+* the 0.1 mV drift limit would refuse, so the point is solved to 1e-5.
+option reltol=1e-5
 tran 200n 10u 0 200n
 let vddi = v(xdut.xcore.vddi)
 let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
@@ -38,6 +41,7 @@ alter @vsig1[sin] = [ 0 0.05 $&f1 ]
 alter @vsig2[sin] = [ 0 0.05 $&f2 ]
 save inp inn outp outn
 let tsave = tstart - 10*tmax
+option reltol=1e-4
 tran $&tmax $&tstop $&tsave $&tmax
 let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)

@@ -23,6 +23,9 @@ echo "tstart $&tstart" >> meta.txt
 echo "tstop $&tstop" >> meta.txt
 
 * Check the operating point with the tone off
+* A DC point met only to reltol 1e-4 can sit 0.15 mV off on the rail, which
+* the 0.1 mV drift limit would refuse, so the point is solved to 1e-5.
+option reltol=1e-5
 tran 200n 10u 0 200n
 let vddi = v(xdut.xcore.vddi)
 let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
@@ -36,6 +39,7 @@ alter @vsig[sin] = [ 0 $&amp $&f0 ]
 
 save outp outn xdut.xcore.vddi
 let tsave = tstart - 10*tmax
+option reltol=1e-4
 tran $&tmax $&tstop $&tsave $&tmax
 let vdiff = v(outp)-v(outn)
 let vddi = v(xdut.xcore.vddi)

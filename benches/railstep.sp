@@ -19,6 +19,9 @@ echo "tstep 5e-6" > meta.txt
 echo "band 0.001" >> meta.txt
 
 * Check the operating point before the step
+* A DC point met only to reltol 1e-4 can sit 0.15 mV off on the rail, which
+* the 0.1 mV drift limit would refuse, so the point is solved to 1e-5.
+option reltol=1e-5
 tran 200n 10u 0 200n
 let vddi = v(xdut.xcore.vddi)
 let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
@@ -27,6 +30,7 @@ wrdata opcheck.dat vddi oaob
 * Add 100 uA of rail load at 5 us, about 10% in the 40 MHz range, with a 10 ns edge
 alter @istep[pwl] = [ 0 0 5u 0 5.01u 100u ]
 save xdut.xcore.vddi
+option reltol=1e-4
 tran 10n 105u 0 50n
 let vddi = v(xdut.xcore.vddi)
 wrdata railstep.dat vddi

@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work, with each finding worked as a concrete
-failing case. The table gives the case, its severity, the fix built into the
-circuit (or the reason for none) and the run that covers it. Rows that name
-corner runs or mismatch runs beyond the locked rows are covered by later work,
-named in the last column, and are listed in ``signoff/pending`` until then.
+failing case, and the first circuit and the revised plan were reviewed again
+in the same way (rows R11 to R21). The table gives the case, its severity, the
+fix built into the circuit (or the reason for none) and the test or run that
+covers it. Recorded runs are in ``doc/runs.rst`` and ``doc/crossings.rst``, and
+anything still open is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +22,8 @@ named in the last column, and are listed in ``signoff/pending`` until then.
        so fc error reaches 27% at ff_hot.
      - high
      - Replica of two A units (``tune_loop``), 150 mV per side, L = 0.8 um.
-     - ``fc_error`` row, 10 mismatch samples at every locked corner. The
-       100-sample ``tune_loop`` mismatch run is later corner work (pending).
+     - ``fc_error`` row, 10 mismatch samples at every locked corner.
+       ``make tune-mc``: 100 samples of ``tune_loop`` alone.
    * - R2
      - Flicker noise from 10 kHz was left out of the noise budget.
      - medium
@@ -35,15 +36,16 @@ named in the last column, and are listed in ``signoff/pending`` until then.
      - high
      - Replica load ``cm_load`` with 12 self-connected and 4 cross-coupled
        fingers per side, CM conductance equal to the replica gm.
-     - ``make refcentre``: loop and startup at tt with the reference centre at
-       VCM - 0.1 V and VCM + 0.1 V, both ranges. Other corners are later work.
+     - ``make refcentre-all``: loop and startup at every locked corner with the
+       reference centre at the edges of its tolerance, both ranges, and G of
+       ``tune_loop_op`` there and at sf and fs.
    * - R4
      - A voltage-mode pass gate slews for 85 to 260 us after power-up.
      - medium
      - Current-mode gate drive in ``rail_pass``, pass current limited to N
        times the driver's maximum.
      - ``startup`` row (1 us ramp) prints settle time, peak VDDI and peak
-       supply current. The 1 ms ramp at every corner is later corner work.
+       supply current. ``make startup-1ms``: 1 ms ramp at every corner.
    * - R5
      - The rail is highest at ss, 85 C and lowest at ff, 0 C, and the first
        corner list had neither.
@@ -56,24 +58,25 @@ named in the last column, and are listed in ``signoff/pending`` until then.
      - low
      - RANGE settles within 100 us (port table), bleeders on the switched
        plates in ``cap_bank``.
-     - ``range_switch`` bench at ss_cold, ss_hot and ff_cold, later corner
-       work (pending).
+     - ``make range-switch``: RANGE switched both ways while running,
+       the first switch after power-up included, at ss_cold, ss_hot and
+       ff_cold.
    * - R7
      - The op-amp's right-half-plane zero and second pole sit near the
        crossover, about 40 degrees margin at ss_cold.
      - high
      - Replica DM load of half its gm, current-mode gate drive, nulling
        resistor in ``tune_opamp``, design target 60 degrees.
-     - ``loop_pm`` row, both ranges, every locked corner. ``make railstep``
-       steps the rail load at tt in both ranges; the other corners are later
-       corner work (pending).
+     - ``loop_pm`` row, both ranges, every locked corner. ``make
+       railstep-all`` steps the rail load at every locked corner.
    * - R8
      - An RC-filtered pass gate leaves PSRR at 32 to 35 dB.
      - medium
      - Pass gate hung from the driver's diode-connected PMOS at VDD, 50 pF
        rail decoupling.
      - ``psrr`` row with 10 samples at every locked corner. The crossing ff at
-       3.0 V and 85 C is later corner work (pending).
+       3.0 V and 85 C needs mismatch samples and is listed in
+       ``signoff/pending``.
    * - R9
      - A 1% 2f rail ripple alone gives HD3 of -40.5 dBc.
      - low
@@ -85,3 +88,81 @@ named in the last column, and are listed in ``signoff/pending`` until then.
      - c = 1.0 G in ``biquad_lq`` and 1.25 G in ``biquad_hq``.
      - ``cm_step`` row, and ``benches/blocks/biquad_cm.sp`` prints each
        biquad's CM loop gain.
+   * - R11
+     - Unbalanced inverters (Kn/Kp near 1.6) move G by +5.9% and -2.1% for a
+       reference centre 0.1 V off VCM.
+     - medium
+     - PMOS finger 1.1 um in ``gm_unit``, ``cm_load`` and the VCM generator,
+       banks re-centred. The rest of the shift changes sign with temperature
+       and n-to-p skew, so the centring tolerance is 30 mV (R21).
+     - ``make refcentre-all``: G of ``tune_loop_op`` within 1% of its centred
+       value at every locked corner and at sf and fs.
+   * - R12
+     - The 10 MHz range operating point comes from ngspice's transient
+       fallback, which stops before the loop settles.
+     - medium
+     - Degeneration resistors removed from the op-amp, bleeders always on, a
+       first guess of the operating point. It still falls back at ff_cold,
+       where the faster loop settles within the fallback (pending).
+     - Every whole-filter bench refuses a run whose VDDI or V(OA) - V(OB)
+       drifts 0.1 mV in 10 us at rest and prints the count of fallbacks
+       (``tests/test_operating_point.tcl`` tests the refusal).
+   * - R13
+     - The estimated wire loads of the high-Q biquad are 10 to 15 times too
+       small.
+     - low
+     - Banks re-centred on the extracted netlist.
+     - ``fc_error`` on the extracted biquad; extracted and estimated
+       capacitance in ``doc/runs.rst``.
+   * - R14
+     - The bank switch gives 0.53 degrees at 10 MHz at ss_hot with wcs
+       passives.
+     - low
+     - Switch widened from 24 um to 32 um.
+     - ``biquad_ac`` at ss_hot prints Q in the 10 MHz range
+       (``doc/crossings.rst``).
+   * - R15
+     - Q set by coarse damping steps and output conductance leaves 0.22 dB
+       and 0.39 dB of droop at fc/2.
+     - low
+     - Q and w0 of each section set by the ratio and product of its node
+       capacitances, gain by the input cell.
+     - ``ac`` prints the gain at fc/2, its deviation from the ideal and the
+       peaking; ``biquad_ac`` prints Q, w0 and each node's DM conductance.
+   * - R16
+     - An inverted output, a P/N width skew and cut damping pass every row.
+     - medium
+     - Passband gain in phase with the ideal response at fc/5; peaking
+       printed; HD2 recorded over mismatch.
+     - ``tests/test_function.tcl`` feeds an inverted output; ``make hd3-mc``.
+   * - R17
+     - The Miller capacitor and the rail decoupling are oversized for a chip
+       with one filter per channel.
+     - low
+     - Miller capacitor 2.5 pF, decoupling sized by R20, capacitor area in
+       the README.
+     - ``loop_pm`` row; ``hd3`` prints ``ripple2f_pct``.
+   * - R18
+     - The op-amp's offset (sigma 16.8 mV) moves G by 1.7% a sigma, and fc
+       sigma reaches 3.7%.
+     - high
+     - Undegenerated long input pair and long mirror (offset sigma 2.1 mV).
+     - ``make tune-mc``; ``ac`` with 30 samples at tt, both ranges
+       (``doc/runs.rst``).
+   * - R19
+     - One cross-coupled finger too many turns the node's DM conductance
+       negative.
+     - medium
+     - No cancellation by whole fingers (R15).
+     - ``biquad_ac`` prints each node's DM conductance.
+   * - R20
+     - Cutting the decoupling to 7 pF may leave 0.65% 2f ripple at ff_cold.
+     - medium
+     - Decoupling of three 7.1 pF capacitors, sized by the ripple at ff_cold.
+     - ``hd3`` prints ``ripple2f_pct`` at every corner, both ranges.
+   * - R21
+     - With the wider PMOS a 0.1 V centre error puts one replica input 0.25 V
+       off its trip point, and G moves about 0.8% more at ff_cold.
+     - low
+     - Centring tolerance of REFP and REFN narrowed to 30 mV.
+     - ``make refcentre-all`` at ff_cold.
