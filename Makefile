@@ -105,7 +105,7 @@ ifneq ($(filter-out 1 2 3 4,$(RECORD_JOBS)),)
 $(error RECORD_JOBS is $(RECORD_JOBS), the recorded runs may use at most 4 cores)
 endif
 
-.PHONY: crossings range-switch startup-1ms tune-mc hd3-mc refcentre-all railstep-all
+.PHONY: crossings range-switch startup-1ms tune-mc hd3-mc refcentre-all railstep-all psrr-crossing
 
 # Run signoff sim into build/records/$(1) with the configuration, benches and
 # options $(2), then print its figure table, corners in the order of CORNERS
@@ -175,3 +175,7 @@ railstep-all: CORNERS ?= $(LOCKED)
 railstep-all: RANGES ?= 0,1
 railstep-all: netlists
 	$(call record,railstep,signoff/filter.toml railstep --corner $(CORNERS) --at range40=$(RANGES))
+
+# Supply rejection with 10 mismatch samples at ff, 3.0 V and 85 C
+psrr-crossing: netlists
+	$(call record_rows,psrr_crossing,$(RECORDS) psrr_mc --corner ff_hot_3v0 --at range40=0$(comma)1 --samples 10)

@@ -74,9 +74,8 @@ anything still open is listed in ``signoff/pending``.
      - medium
      - Pass gate hung from the driver's diode-connected PMOS at VDD, 50 pF
        rail decoupling.
-     - ``psrr`` row with 10 samples at every locked corner. The crossing ff at
-       3.0 V and 85 C needs mismatch samples and is listed in
-       ``signoff/pending``.
+     - ``psrr`` row with 10 samples at every locked corner. ``make
+       psrr-crossing``: 10 samples at ff, 3.0 V and 85 C.
    * - R9
      - A 1% 2f rail ripple alone gives HD3 of -40.5 dBc.
      - low

@@ -1,92 +1,259 @@
 Recorded runs
 =============
 
-These runs sit outside the locked rows. Each was run once, with the command
-given, on the schematic netlists. The circuit was that of commit 1d66c02.
+These runs sit outside the locked rows and were each run once, with the make
+target named, on the circuit of commit b001064: the schematic netlists of the
+leaf cells and the extracted high-Q biquad. Their configuration is
+``benches/records.toml``, except where ``signoff/filter.toml`` is named, and each
+target leaves its tables in ``build/records/``.
 
-Reference centre off VCM
-------------------------
+Extracted capacitance of the high-Q biquad
+------------------------------------------
 
-``make refcentre`` runs the loop and startup testbenches at tt in both ranges
-with the centre of REFP and REFN at VCM - 0.1 V and VCM + 0.1 V (parameter
-``refoff``). The cutoff came from ``signoff sim signoff/filter.toml ac --corner tt
---at range40=0,1 --at refoff=-0.1,0.1 --samples 0``.
+The wiring capacitance of the drawn high-Q biquad was read from its extracted
+netlist (``build/signoff/filter/spec/ac/*/cells.spice`` of the full sign-off
+run of commit 44fce07, whose layout is the same). The differential capacitance
+of a side counts the capacitance between P and N twice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node pair
+     - Wiring to all other nets, per side (fF)
+     - Between P and N (fF)
+     - Differential, per side (fF)
+     - Schematic estimate, per side (fF)
+   * - AP / AN
+     - 256 / 263
+     - 51
+     - 307 / 313
+     - 20
+   * - OUTP / OUTN
+     - 181 / 183
+     - 33
+     - 214 / 216
+     - 15
+
+Both capacitor banks were re-centred on the extracted netlist at tt (see
+``doc/failures.rst``). With them ``signoff sim signoff/biquad_hq.toml hq --corner
+tt --at range40=0,1`` gave w0 of 10.00 MHz and 39.97 MHz and Q of 1.308 and
+1.309, and ``biquad_ac`` through ``benches/records.toml`` at tt a cascade within
+0.2% of nominal at the fixed tt rail.
+
+Tuning loop under mismatch
+--------------------------
+
+``make tune-mc`` runs the tuning loop alone, with its bias block, a
+self-biased rail load and a probe A unit, over 100 fixed-seed mismatch samples
+at tt in both rail loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Range
+   * - G of the probe unit against 200 uS (%)
+     - +1.25
+     - 1.60
+     - -2.61 to +4.61
+   * - V(OA) - V(OB) (mV)
+     - 0.0
+     - 2.12
+     - -4.18 to +3.99
+   * - VDDI (V)
+     - 1.837
+     - 0.0087
+     -
+
+The op-amp's offset sigma fell from 16.8 mV to 2.1 mV, which moves G by about
+0.4% a sigma. The sigma of G, 1.60%, misses the design target of 1.5%. It
+includes the mismatch of the single probe unit, which a filter section does
+not see because its cutoff depends on many units. The cutoff spread of the
+whole filter is the figure that matters, and is given next.
+
+Cutoff spread at tt
+-------------------
+
+``signoff sim signoff/filter.toml ac --corner tt --at range40=0,1 --samples 30``
+gave the cutoff over 30 fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
 
    * - Range
-     - Centre
-     - Phase margin (deg)
-     - Unity gain (kHz)
-     - Settling (us)
-     - VDDI (V)
-     - Cutoff error (%)
+     - Cutoff error, range (%)
+     - Sigma (%)
+     - DC gain, range (dB)
    * - 10 MHz
-     - VCM - 0.1 V
-     - 89.8
-     - 15.9
-     - 17.1
-     - 1.982
-     - +4.6
-   * - 10 MHz
-     - VCM + 0.1 V
-     - 89.8
-     - 18.8
-     - 11.2
-     - 1.924
-     - -3.1
+     - -4.18 to +4.28
+     - 1.76
+     - -0.07 to +0.53
    * - 40 MHz
-     - VCM - 0.1 V
-     - 90.0
-     - 9.8
-     - 34.4
-     - 1.982
-     - +3.2
-   * - 40 MHz
-     - VCM + 0.1 V
-     - 90.0
-     - 11.7
-     - 26.9
-     - 1.924
-     - -4.5
+     - -3.28 to +4.38
+     - 1.67
+     - +0.02 to +0.39
 
-The loop stays stable and starts up in every case. G does not stay within 1% of
-200 uS: the ``tune_loop_op`` block testbench gives +5.9% and -2.1% at tt, and the
-cutoff moves by up to 4.6%. This is listed in ``signoff/pending`` and in
-``doc/failures.rst``.
+Before the op-amp's offset was reduced, the same run gave 3.5% and 3.7%. The
+design target of 1.5% is still missed, and the item is listed in
+``signoff/pending``. What remains is the replica's own mismatch (two A units) and
+that of the capacitors and units in the sections.
 
-Tuning loop at ss_hot and ff_cold
----------------------------------
+Harmonics under mismatch
+------------------------
 
-The ``tune_loop_op``, ``tune_loop_pm`` and ``tune_loop_startup`` block testbenches
-were run once at ss_hot and ff_cold with their model lines changed by hand (the
-copies were not kept). VDDI settled at 2.18 V at ss_hot and 1.77 V at ff_cold. At
-ss_hot in the 40 MHz range the pass device had 0.82 V across it against a
-saturation voltage of 0.29 V. The phase margin was 89 to 90 degrees and the
-rail settled within 34 us with no overshoot.
+``make hd3-mc`` runs the hd3 testbench with 10 mismatch samples at ss_cold and
+ff_cold in both ranges, and prints HD2 beside HD3, because harmonic imaging
+reads the second harmonic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - HD3, 10 samples (dBc)
+     - HD2, 10 samples (dBc)
+     - 2f rail ripple (% of VDDI)
+   * - ss_cold, 10 MHz
+     - -49.8 to -49.1
+     - -62.4 to -55.6
+     - 0.129 to 0.140
+   * - ss_cold, 40 MHz
+     - -50.8 to -50.4
+     - -73.5 to -56.9
+     - 0.108 to 0.112
+   * - ff_cold, 10 MHz
+     - -50.5 to -49.7
+     - -64.3 to -56.1
+     - 0.183 to 0.200
+   * - ff_cold, 40 MHz
+     - -51.1 to -50.7
+     - -69.9 to -57.9
+     - 0.159 to 0.165
+
+Mismatch raises HD2 from below -84 dBc to -55.6 dBc at worst, while HD3 moves
+by less than 1 dB. The 2f ripple reaches its 0.2% budget at ff_cold in the
+10 MHz range (0.1997% in the worst sample), with three 7.1 pF decoupling
+capacitors on the rail.
+
+Reference centre at the edges of its tolerance
+----------------------------------------------
+
+``make refcentre-all`` runs the loop and startup testbenches with the centre of
+REFP and REFN 30 mV below and above VCM at every locked corner, both ranges,
+and ``tune_loop_op`` there and at sf and fs. G is given against its value with
+the reference centred.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - G shift, 30 mV below / above (%)
+     - Phase margin, 10 MHz / 40 MHz (deg)
+     - Started, every case
+   * - tt
+     - +0.00 / +0.13
+     - 79.2 / 84.0
+     - 1
+   * - ss_cold
+     - +0.27 / -0.12
+     - 81.1 / 85.1
+     - 1
+   * - ss_hot
+     - -0.34 / +0.49
+     - 83.1 / 86.2
+     - 1
+   * - ff_hot
+     - -0.31 / +0.46
+     - 77.0 / 82.6
+     - 1
+   * - ff_cold
+     - +0.34 / -0.23
+     - 73.6 / 80.6
+     - 1
+   * - sf, 0 C / 85 C
+     - -0.01 / +0.14, -0.54 / +0.69
+     - (crossings)
+     - (crossings)
+   * - fs, 0 C / 85 C
+     - +0.60 / -0.48, -0.11 / +0.26
+     - (crossings)
+     - (crossings)
+
+G stays within 0.7% of its centred value everywhere, against the 1% asked.
+With a 0.1 V or 50 mV tolerance it did not (``doc/failures.rst``), so the port
+table gives 30 mV.
+
+RANGE switching
+---------------
+
+``make range-switch`` powers the filter up in the 40 MHz range, switches RANGE
+to 10 MHz at 151 us (the first switch after power-up) and back at 301 us,
+through the fixture's 1 kohm driver. Settling is to 1 mV on VDDI and 5 mV on the
+output common mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDI step and settling, to 10 MHz
+     - CM step and settling, to 10 MHz
+     - VDDI step and settling, to 40 MHz
+     - CM step and settling, to 40 MHz
+   * - ss_cold
+     - +189 mV, 5.3 us
+     - +89 mV, 3.4 us
+     - -149 mV, 6.8 us
+     - -70 mV, 3.4 us
+   * - ss_hot
+     - +279 mV, 8.5 us
+     - +138 mV, 5.5 us
+     - -215 mV, 11.0 us
+     - -105 mV, 5.9 us
+   * - ff_cold
+     - +173 mV, 2.1 us
+     - +82 mV, 1.5 us
+     - -139 mV, 2.8 us
+     - -65 mV, 1.4 us
+
+Every switch settles within 11 us, against the 100 us of the port table.
+
+Start-up from a 1 ms supply ramp
+--------------------------------
+
+``make startup-1ms`` ramps VDD, IREF and RANGE over 1 ms at every locked corner,
+both ranges. The rail follows the ramp and is within 1% of its final value
+when the ramp ends in every case, with no overshoot (peak VDDI equals the final
+value, 1.685 V at ff_cold to 2.022 V at ss_hot). The peak supply current is
+0.59 mA to 1.37 mA.
 
 Rail load step
 --------------
 
-``make railstep`` adds 100 uA of load to VDDI with a 10 ns edge at tt and
-prints the rail's excursion, its settling to within 1 mV of its final value and
-its overshoot past that value.
+``make railstep-all`` adds 100 uA of load to VDDI with a 10 ns edge at every
+locked corner (``signoff/filter.toml``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Range
-     - Excursion (mV)
-     - Settling (us)
-     - Overshoot (%)
-   * - 10 MHz
-     - 61.9
-     - 35.0
-     - 0.0003
-   * - 40 MHz
-     - 35.2
-     - 49.4
-     - 0.017
+   * - Corner
+     - Excursion, 10 / 40 MHz (mV)
+     - Settling to 1 mV, 10 / 40 MHz (us)
+   * - tt
+     - 63.4 / 35.7
+     - 2.6 / 4.2
+   * - ss_cold
+     - 65.2 / 36.5
+     - 3.4 / 5.3
+   * - ss_hot
+     - 64.2 / 36.6
+     - 5.3 / 7.9
+   * - ff_hot
+     - 62.5 / 35.3
+     - 2.2 / 3.5
+   * - ff_cold
+     - 63.4 / 35.5
+     - 1.2 / 2.3
 
-The rail recovers without ringing in both ranges.
+The overshoot past the final value is below 0.0001% everywhere, so the rail
+recovers without ringing.
