@@ -67,7 +67,9 @@ Other targets:
 |---|---|
 | `make netlists` | netlists every leaf schematic into `build/netlist/CELL.spice` |
 | `make signoff` | `signoff run signoff/filter.toml`, every row at every corner |
-| `make refcentre` | loop and startup benches at tt with the reference centre at VCM - 0.1 V and VCM + 0.1 V |
+| `make refcentre` | loop and startup benches at tt with the reference centre 30 mV below and above VCM, the edges of its tolerance |
+| `make layout` | draws the high-Q biquad with Magic into `build/layout/biquad_hq.gds` and writes its LVS netlist |
+| `make layout-png` | renders `doc/biquad_hq_layout.png` from the built GDS with KLayout (`layout/render.py`) |
 | `make railstep` | a 100 uA rail load step at tt, both ranges |
 | `make block BENCH=name` | one block bench of `benches/blocks/` at tt, in `build/run/name` |
 | `make crossings` | every block bench, ac and hd3 once at each crossing corner, both ranges where a bench has them |
@@ -75,9 +77,11 @@ Other targets:
 | `make startup-1ms` | start-up from a 1 ms supply ramp at every locked corner, both ranges |
 | `make tune-mc` | the tuning loop alone, 100 mismatch samples at tt in both rail loads: sigma of G, op-amp offset and VDDI |
 | `make hd3-mc` | HD3 and HD2 with 10 mismatch samples at ss_cold and ff_cold, both ranges |
-| `make refcentre-all`, `make railstep-all` | `make refcentre` and `make railstep` at every locked corner |
+| `make refcentre-all`, `make railstep-all` | `make refcentre` and `make railstep` at every locked corner, and the replica's G with the centre off VCM there and at sf and fs |
+| `make psrr-crossing` | supply rejection with 10 mismatch samples at ff, 3.0 V and 85 C |
 
-The last six targets make recorded runs outside sign-off. `make refcentre-all` and
+The last eight targets make recorded runs outside sign-off, whose results are in
+`doc/runs.rst` and `doc/crossings.rst`. `make refcentre-all` and
 `make railstep-all` use `signoff/filter.toml`. The others use `benches/records.toml`,
 which adds the crossing corners (ss and ff devices against the other passives, sf,
 fs, and ff at 3.0 V and 85 C) to the locked ones. CI does not run that file, and
@@ -90,6 +94,14 @@ CI (`.ci/run`) installs the Debian packages it uses, builds the netlists, runs
 `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs
 `make test`. On a clean clone with 8 cores it took about 6.5 minutes (6 min 39 s in the last run).
 
+Each configuration also plants its faults, patches under `tests/faults/` that
+`signoff run` applies to a copy: in `signoff/filter.toml` the common-mode loads at
+the low-Q biquad's output with three self-connected and five cross-coupled
+fingers, which `function_tt` must catch, and in `signoff/biquad_hq.toml` the
+gates of one P/N finger pair swapped in every drawn gm_unit, which LVS must
+catch. The faults check runs the whole specification again on a clean copy, so
+it roughly doubles the time of the filter's sign-off.
+
 ## Ports of gmc_filter
 
 | Port | Direction | Description |
@@ -99,7 +111,7 @@ CI (`.ci/run`) installs the Debian packages it uses, builds the netlists, runs
 | VCM | out | inverter trip point, the common mode the driving stage must use, no DC load |
 | RANGE | in | 0 selects 10 MHz, 1 selects 40 MHz, VDD-level CMOS, static, settles within 100 us of a change |
 | IREF | in | 20 uA into the pin |
-| REFP, REFN | in | tuning reference, V(REFP) - V(REFN) = 300 mV, centred on VCM |
+| REFP, REFN | in | tuning reference, V(REFP) - V(REFN) = 300 mV, centred within 30 mV of VCM |
 | VDD, VSS | supply | 3.0 V to 3.6 V, ground |
 
 ## Layout of the repository
@@ -111,6 +123,7 @@ CI (`.ci/run`) installs the Debian packages it uses, builds the netlists, runs
 | `benches/` | whole-filter testbenches, their shared fixture, their measurement scripts (`benches/post/`) and the configuration of the recorded runs (`records.toml`) |
 | `benches/blocks/` | block testbenches: one unit's gm and flicker corner, each biquad's Q, w0 and CM loop gain, the op-amp's open loop, the tuning loop alone and under mismatch |
 | `tools/` | the measurement library used by `benches/post/`, and the scripts that run and tabulate the recorded runs |
-| `tests/` | tests of the measurement code |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, design failures, recorded runs (`doc/runs.rst`) |
+| `tests/` | tests of the measurement code, and the planted faults of sign-off (`tests/faults/`) |
+| `signoff/` | sign-off configurations (`filter.toml` for the whole filter, `biquad_hq.toml` for the drawn biquad), the locked limits and the pending list |
+| `layout/` | the Magic script that draws the high-Q biquad, and the script that renders its picture |
+| `doc/` | design review table, design failures, recorded runs (`doc/runs.rst`), crossings (`doc/crossings.rst`), layout picture |
