@@ -45,6 +45,17 @@ set helpers {
         close $channel
     }
 
+    # Rewrite the middle line of a data file, edit being a script on its words
+    proc edit_middle_line {path edit} {
+        set channel [open $path r]
+        set lines [split [string trimright [read $channel]] \n]
+        close $channel
+        set middle [expr {[llength $lines] / 2}]
+        set words [regexp -all -inline {\S+} [lindex $lines $middle]]
+        lset lines $middle [join [eval $edit] " "]
+        write_file $path "[join $lines \n]\n"
+    }
+
     # Write vectors in wrdata layout, a scale column before each
     proc write_table {path scale vectors} {
         set lines {}
@@ -204,14 +215,7 @@ set helpers {
             "text in a column" {lreplace $words 1 1 1.0e-3V}
         } {
             set dir [folder $name-[string map {" " -} $fault]]
-            set path [file join $dir [$make $dir]]
-            set channel [open $path r]
-            set lines [split [string trimright [read $channel]] \n]
-            close $channel
-            set middle [expr {[llength $lines] / 2}]
-            set words [regexp -all -inline {\S+} [lindex $lines $middle]]
-            lset lines $middle [join [eval $edit] " "]
-            write_file $path "[join $lines \n]\n"
+            edit_middle_line [file join $dir [$make $dir]] $edit
             refused "$name: $fault" [post $name $dir]
         }
 

@@ -84,14 +84,7 @@ foreach {fault edit} {
     "text in a column" {lreplace $words 1 1 1.95V}
 } {
     set dir [case [string map {" " -} $fault]]
-    set path [file join $dir opcheck.dat]
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
-    set middle [expr {[llength $lines] / 2}]
-    set words [regexp -all -inline {\S+} [lindex $lines $middle]]
-    lset lines $middle [join [eval $edit] " "]
-    write_file $path "[join $lines \n]\n"
+    edit_middle_line [file join $dir opcheck.dat] $edit
     refused "operating point: $fault" [post power $dir]
 }
 
