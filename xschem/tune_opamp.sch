@@ -24,7 +24,7 @@ C {lab_pin.sym} 200 -170 0 1 {name=l14 lab=TAIL}
 C {lab_pin.sym} 200 -140 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} 200 -110 0 1 {name=l16 lab=X1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 380 -140 0 0 {name=MP2 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {long undegenerated pair: gm near 4 uS and 20 um2 against offset} 420 -170 0 0 0.2 0.2 {}
+T {long undegenerated pair, 32 um2 against offset} 420 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 -140 0 0 {name=l17 lab=INP}
 C {lab_pin.sym} 400 -170 0 1 {name=l18 lab=TAIL}
 C {lab_pin.sym} 400 -140 0 1 {name=l19 lab=TAIL}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 200 10 0 1 {name=l22 lab=X1}
 C {lab_pin.sym} 200 40 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 200 70 0 1 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 40 0 0 {name=MN4 l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {long mirror: low gm, so its mismatch refers to the input divided by about 2} 420 10 0 0 0.2 0.2 {}
+T {long mirror: low gm, so little of its threshold mismatch reaches the input} 420 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 40 0 0 {name=l25 lab=X1}
 C {lab_pin.sym} 400 10 0 1 {name=l26 lab=X2}
 C {lab_pin.sym} 400 40 0 1 {name=l27 lab=VSS}
