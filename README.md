@@ -20,31 +20,42 @@ reference voltage. Devices are sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh on
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/filter.toml` at commit 1d66c02,
-on the schematic netlists of every block (no extracted layout yet), at the five locked
-corners (tt, ss_cold, ss_hot, ff_hot, ff_cold), both ranges, with 10 fixed-seed
-mismatch samples for fc_error and psrr. The run took 6 minutes on 8 cores.
+The table is `build/signoff/filter/spec/table.md` of `signoff run
+signoff/filter.toml`, run by `.ci/run` on a clean clone of commit 9a6ce09 at the
+five locked corners (tt, ss_cold, ss_hot, ff_hot, ff_cold), both ranges, with 10
+fixed-seed mismatch samples for fc_error and psrr. The verdict was SIGNOFF OPEN,
+with model_fc the only open row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency against 10 MHz or 40 MHz, untrimmed | -20 to 20 | 14.095 | % | ff_cold range40=0 sample 8 | -13.834 | 14.095 | met (schematic) |
-| integrated differential output noise, 10 kHz to 2 fc | at most 450 | 346.93 | uV rms | ff_hot range40=1 | 244.44 | 346.93 | met |
-| same, stretch | at most 350 | 346.93 | uV rms | ff_hot range40=1 | 244.44 | 346.93 | met (stretch) |
-| HD3 at 300 mV pp differential output, tone at fc/5 | at most -40 | -51.566 | dBc | ss_cold range40=0 | -56.417 | -51.566 | met |
-| same, stretch | at most -46 | -51.566 | dBc | ss_cold range40=0 | -56.417 | -51.566 | met (stretch) |
-| supply power, 40 MHz range | at most 7 | 4.1301 | mW | tt range40=1 | 4.1301 | 4.1301 | met |
-| supply power, 10 MHz range | at most 4 | 2.5515 | mW | tt range40=0 | 2.5515 | 2.5515 | met |
-| differential supply rejection at 1 MHz, mismatch samples | at least 30 | 67.651 | dB | ss_hot range40=0 sample 4 | 67.651 | 97.336 | met |
-| phase margin of the tuning loop | at least 50 | 89.004 | deg | ff_hot range40=0 | 89.004 | 90.142 | met |
+| -3 dB frequency against 10 MHz or 40 MHz, untrimmed (extracted high-Q biquad) | -20 to 20 | 12.71 | % | ff_cold range40=0 sample 8 | -12.263 | 12.71 | met |
+| integrated differential output noise, 10 kHz to 2 fc | at most 450 | 332.23 | uV rms | ff_hot range40=1 | 230.56 | 332.23 | met |
+| same, stretch | at most 350 | 332.23 | uV rms | ff_hot range40=1 | 230.56 | 332.23 | met (stretch) |
+| HD3 at 300 mV pp differential output, tone at fc/5 | at most -40 | -49.627 | dBc | ss_cold range40=0 | -54.45 | -49.627 | met |
+| same, stretch | at most -46 | -49.627 | dBc | ss_cold range40=0 | -54.45 | -49.627 | met (stretch) |
+| supply power, 40 MHz range | at most 7 | 3.6442 | mW | tt range40=1 | 3.6442 | 3.6442 | met |
+| supply power, 10 MHz range | at most 4 | 2.2762 | mW | tt range40=0 | 2.2762 | 2.2762 | met |
+| differential supply rejection at 1 MHz, mismatch samples | at least 30 | 63.428 | dB | ff_cold range40=0 sample 4 | 63.428 | 90.284 | met |
+| phase margin of the tuning loop | at least 50 | 73.527 | deg | ff_cold range40=0 | 73.527 | 86.216 | met |
 | start-up from a zero rail | at least 1 | 1 |  | every corner | 1 | 1 | met |
-| output CM settled within 5 mV after a 100 mV input CM step | at most 1000 | 129.82 | ns | ss_hot range40=0 | 26.046 | 129.82 | met |
-| differential gain at fc/5, whole filter by transient (tt) | -1 to 1 | 0.1257 | dB | tt range40=0 | 0.023769 | 0.1257 | met |
-| rejection at 4 times the nominal cutoff | at least 30 | 44.72 | dB | ff_cold range40=0 | 44.72 | 52.186 | met |
+| output CM settled within 5 mV after a 100 mV input CM step | at most 1000 | 165.68 | ns | ss_cold range40=0 | 31.082 | 165.68 | met |
+| differential gain at fc/5 in phase with the ideal response, whole filter by transient (tt) | -1 to 1 | 0.25813 | dB | tt range40=0 | 0.17219 | 0.25813 | met |
+| rejection at 4 times the nominal cutoff | at least 30 | 44.884 | dB | ff_cold range40=0 | 44.884 | 52.002 | met |
 | model cutoff against the transistors' cutoff | -5 to 5 |  | % |  |  |  | not built (pending) |
 
-The fc_error row of the specification asks for the extracted high-Q biquad. That
-biquad is not drawn yet, so the figure above is from its schematic. Every item not
-built or not met is listed in `signoff/pending`, which CI prints.
+The fc_error, noise, hd3, psrr, cm_step and function figures are simulated on the
+extracted high-Q biquad (Magic, capacitance only) and the schematic netlists of
+every other block. The power, loop and start-up figures use the same netlists.
+The model row is not built yet. Every item not built or not met is listed in
+`signoff/pending`, which CI prints. `signoff run signoff/biquad_hq.toml` signs off
+the drawn biquad alone: DRC, LVS, extraction and its Q at every corner (SIGNOFF
+PASS).
+
+The filter holds about 31,000 um2 of cap_cmim: 15,000 um2 in the four
+capacitor banks, 14,300 um2 of rail decoupling (three 7.1 pF capacitors, sized by
+the 2f rail ripple) and 1,700 um2 for the op-amp's Miller capacitor. The first
+circuit had 56,000 um2, most of it in 50 pF of decoupling. The drawn high-Q
+biquad occupies 0.11 mm2.
 
 ## Use
 
@@ -90,17 +101,21 @@ table of every figure by corner and leaves it in `build/records/`. `CORNERS`,
 `RANGES` and `SAMPLES` replace a target's own, for example
 `make range-switch CORNERS=tt`.
 
-CI (`.ci/run`) installs the Debian packages it uses, builds the netlists, runs
-`signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs
-`make test`. On a clean clone with 8 cores it took about 6.5 minutes (6 min 39 s in the last run).
+CI (`.ci/run`) installs the Debian packages it uses, builds the netlists and the
+layout, runs `signoff run` on each configuration in `signoff/`, prints
+`signoff/pending` and runs `make test`. On a clean clone of commit 9a6ce09 with
+8 cores and an empty HOME it took 40 minutes (2380 s to the end of sign-off, of
+which 36 minutes went to the filter's specification and 3 minutes to its planted
+fault), and the tests took 32 s more.
 
 Each configuration also plants its faults, patches under `tests/faults/` that
 `signoff run` applies to a copy: in `signoff/filter.toml` the common-mode loads at
 the low-Q biquad's output with three self-connected and five cross-coupled
 fingers, which `function_tt` must catch, and in `signoff/biquad_hq.toml` the
 gates of one P/N finger pair swapped in every drawn gm_unit, which LVS must
-catch. The faults check runs the whole specification again on a clean copy, so
-it roughly doubles the time of the filter's sign-off.
+catch. In a whole `signoff run` the filter's fault took 3 minutes. With
+`--only faults` the check first runs the whole specification on a clean copy,
+which takes as long as the sign-off itself.
 
 ## Ports of gmc_filter
 
