@@ -18,4 +18,3 @@ Rrange rsrc RANGE 1k
 * ADC sampling capacitors, 0.5 pF a side
 Xcload_p OUTP 0 cap_cmim w=18.2u l=18.2u
 Xcload_n OUTN 0 cap_cmim w=18.2u l=18.2u
-
