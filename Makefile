@@ -56,9 +56,12 @@ sim-tt: netlists
 	signoff sim signoff/filter.toml power --corner tt $(SIMFLAGS) || status=1; \
 	exit $$status
 
-# Loop and start-up at tt with the reference centre at the edges of its tolerance
+# Reference centre at the edges of its tolerance in the port table
+REFOFF := -0.03,0.03
+
+# Loop and start-up at tt with the reference centre off VCM
 refcentre: netlists
-	@for b in loop startup; do signoff sim signoff/filter.toml $$b --corner tt --at range40=0,1 --at refoff=-0.03,0.03 || exit 1; done
+	@for b in loop startup; do signoff sim signoff/filter.toml $$b --corner tt --at range40=0,1 --at refoff=$(REFOFF) || exit 1; done
 
 signoff: netlists
 	signoff run signoff/filter.toml
@@ -167,7 +170,7 @@ hd3-mc: netlists
 refcentre-all: CORNERS ?= $(LOCKED)
 refcentre-all: RANGES ?= 0,1
 refcentre-all: netlists
-	$(call record,refcentre,signoff/filter.toml loop startup --corner $(CORNERS) --at range40=$(RANGES) --at refoff=-0.03$(comma)0.03)
+	$(call record,refcentre,signoff/filter.toml loop startup --corner $(CORNERS) --at range40=$(RANGES) --at refoff=$(REFOFF))
 	$(call record,refcentre_g,$(RECORDS) tune_loop_op --corner $(CORNERS)$(comma)sf_cold$(comma)sf_hot$(comma)fs_cold$(comma)fs_hot --samples 0)
 
 # Rail load step at every locked corner
