@@ -5,38 +5,38 @@ V {}
 S {}
 E {}
 T {Bias and VCM generator} 0 -560 0 0 0.4 0.4 {}
-T {NMOS fingers carry 5 uA each, PMOS fingers 5 uA each} 0 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MNR l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS fingers carry 5 uA each, PMOS fingers 5 uA each; mirror devices 8 um long for matching (G moves 0.6% a sigma with 4 um), cascodes 4 um} 0 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MNR l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {IREF diode; Vgs near 0.95 V matches the IOB drain at VCM} 0 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 0 0 0 {name=l1 lab=IREF}
 C {lab_pin.sym} 120 -30 0 1 {name=l2 lab=IREF}
 C {lab_pin.sym} 120 0 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 30 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MNOB l=4u w=48u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {3 IREF out of OB} 340 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MNOB l=8u w=288u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {9 IREF out of OB, six replica units} 340 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 0 0 0 {name=l5 lab=IREF}
 C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=IOB}
 C {lab_pin.sym} 320 0 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 30 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MNOP l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MNOP l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {op-amp bias 5 uA} 540 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 0 0 0 {name=l9 lab=IREF}
 C {lab_pin.sym} 520 -30 0 1 {name=l10 lab=IOPAMP}
 C {lab_pin.sym} 520 0 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 520 30 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MNGD l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MNGD l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {gate-drive bias 5 uA, keeps 0.2 mA in the pass device} 740 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 0 0 0 {name=l13 lab=IREF}
 C {lab_pin.sym} 720 -30 0 1 {name=l14 lab=IGD}
 C {lab_pin.sym} 720 0 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 720 30 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNA l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNA l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {drain at PB, two PMOS Vsg below VDD, close to the IREF diode voltage} 940 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 0 0 0 {name=l17 lab=IREF}
 C {lab_pin.sym} 920 -30 0 1 {name=l18 lab=PB}
 C {lab_pin.sym} 920 0 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 920 30 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MPA l=4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MPA l=8u w=64u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {stacked PMOS diodes bias the OA source and its cascode} 800 -370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -300 0 0 {name=l21 lab=PA}
 C {lab_pin.sym} 920 -330 0 1 {name=l22 lab=VDD}
@@ -47,13 +47,13 @@ C {lab_pin.sym} 880 -160 0 0 {name=l45 lab=PB}
 C {lab_pin.sym} 920 -190 0 1 {name=l46 lab=PA}
 C {lab_pin.sym} 920 -160 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 920 -130 0 1 {name=l48 lab=PB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MPOA l=4u w=96u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {3 IREF into OA} 1140 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MPOA l=8u w=576u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {9 IREF into OA} 1140 -330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 -300 0 0 {name=l25 lab=PA}
 C {lab_pin.sym} 1120 -330 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 1120 -300 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1120 -270 0 1 {name=l28 lab=PC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -160 0 0 {name=MPC l=4u w=96u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -160 0 0 {name=MPC l=4u w=288u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {cascode holds the MPOA drain at PA; the uncascoded copy was 2% high with OA near 0.93 V} 1140 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 -160 0 0 {name=l49 lab=PB}
 C {lab_pin.sym} 1120 -190 0 1 {name=l50 lab=PC}
