@@ -21,7 +21,8 @@ anything still open is listed in ``signoff/pending``.
      - A one-unit replica at short L copies about 5% gm error into every cell,
        so fc error reaches 27% at ff_hot.
      - high
-     - Replica of two A units (``tune_loop``), 150 mV per side, L = 0.8 um.
+     - Replica of A units (``tune_loop``), 150 mV per side, L = 0.8 um, six
+       units since R18.
      - ``fc_error`` row, 10 mismatch samples at every locked corner.
        ``make tune-mc``: 100 samples of ``tune_loop`` alone.
    * - R2
@@ -34,8 +35,9 @@ anything still open is listed in ``signoff/pending``.
      - A replica loaded by self-connected inverters alone turns a 0.25 V
        reference centre error into an op-amp input out of range.
      - high
-     - Replica load ``cm_load`` with 12 self-connected and 4 cross-coupled
-       fingers per side, CM conductance equal to the replica gm.
+     - Replica load ``cm_load`` with 6 self-connected and 2 cross-coupled
+       fingers per replica unit and side, CM conductance equal to the replica
+       gm.
      - ``make refcentre-all``: loop and startup at every locked corner with the
        reference centre at the edges of its tolerance, both ranges, and G of
        ``tune_loop_op`` there and at sf and fs.
@@ -146,6 +148,10 @@ anything still open is listed in ``signoff/pending``.
        sigma reaches 3.7%.
      - high
      - Undegenerated long input pair and long mirror (offset sigma 2.1 mV).
+       The remaining spread (fc sigma 1.76%) came from the replica's and its
+       load's offsets and the bias mirrors, so the replica is six A units with
+       its load scaled, driven by 9 IREF, and the bias mirrors are 8 um long
+       (G sigma 1.13%, fc sigma 1.38% and 1.29%).
      - ``make tune-mc``; ``ac`` with 30 samples at tt, both ranges
        (``doc/runs.rst``).
    * - R19

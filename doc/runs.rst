@@ -45,7 +45,8 @@ Tuning loop under mismatch
 
 ``make tune-mc`` runs the tuning loop alone, with its bias block, a
 self-biased rail load and a probe A unit, over 100 fixed-seed mismatch samples
-at tt in both rail loads.
+at tt in both rail loads. The figures below are from commit 6cf3813, with the
+six-unit replica and the 8 um bias mirrors.
 
 .. list-table::
    :header-rows: 1
@@ -55,50 +56,50 @@ at tt in both rail loads.
      - Sigma
      - Range
    * - G of the probe unit against 200 uS (%)
-     - +1.25
-     - 1.60
-     - -2.61 to +4.61
+     - +1.06
+     - 1.13
+     - -2.15 to +3.41
    * - V(OA) - V(OB) (mV)
-     - 0.0
-     - 2.12
-     - -4.18 to +3.99
+     - +0.20
+     - 1.88
+     - -4.94 to +3.92
    * - VDDI (V)
      - 1.837
-     - 0.0087
-     -
+     - 0.0058
+     - 1.822 to 1.850
 
-The op-amp's offset sigma fell from 16.8 mV to 2.1 mV, which moves G by about
-0.4% a sigma. The sigma of G, 1.60%, misses the design target of 1.5%. It
-includes the mismatch of the single probe unit, which a filter section does
-not see because its cutoff depends on many units. The cutoff spread of the
-whole filter is the figure that matters, and is given next.
+The sigma of G meets the design target of 1.5%. It includes the mismatch of
+the single probe unit (about 0.67% a sigma), which a filter section does not see
+in full because its cutoff depends on several units. With the two-unit replica
+and 4 um mirrors of commit b001064 the same run gave 1.60% (mean +1.25%), and
+``doc/failures.rst`` gives the split of the variance between the blocks.
 
 Cutoff spread at tt
 -------------------
 
 ``signoff sim signoff/filter.toml ac --corner tt --at range40=0,1 --samples 30``
-gave the cutoff over 30 fixed-seed mismatch samples.
+gave the cutoff over 30 fixed-seed mismatch samples, on commit 6cf3813.
 
 .. list-table::
    :header-rows: 1
 
    * - Range
+     - Cutoff error, mean (%)
      - Cutoff error, range (%)
      - Sigma (%)
-     - DC gain, range (dB)
    * - 10 MHz
-     - -4.18 to +4.28
-     - 1.76
-     - -0.07 to +0.53
+     - +0.07
+     - -3.07 to +3.32
+     - 1.38
    * - 40 MHz
-     - -3.28 to +4.38
-     - 1.67
-     - +0.02 to +0.39
+     - +0.48
+     - -2.03 to +4.58
+     - 1.29
 
-Before the op-amp's offset was reduced, the same run gave 3.5% and 3.7%. The
-design target of 1.5% is still missed, and the item is listed in
-``signoff/pending``. What remains is the replica's own mismatch (two A units) and
-that of the capacitors and units in the sections.
+Both meet the design target of 1.5%. With the two-unit replica (commit b001064)
+the same run gave 1.76% and 1.67%, and before the op-amp's offset was reduced
+3.5% and 3.7%. What remains is mostly the mismatch of the units and capacitors
+in the sections.
 
 Harmonics under mismatch
 ------------------------

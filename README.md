@@ -21,27 +21,28 @@ reference voltage. Devices are sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh on
 ## Results
 
 The table is `build/signoff/filter/spec/table.md` of `signoff run
-signoff/filter.toml`, run by `.ci/run` on a clean clone of commit 9a6ce09 at the
-five locked corners (tt, ss_cold, ss_hot, ff_hot, ff_cold), both ranges, with 10
-fixed-seed mismatch samples for fc_error and psrr. The verdict was SIGNOFF OPEN,
-with model_fc the only open row.
+signoff/filter.toml` on commit 6cf3813 (the six-unit replica), at the five locked
+corners (tt, ss_cold, ss_hot, ff_hot, ff_cold), both ranges, with 10 fixed-seed
+mismatch samples for fc_error and psrr. The verdict was SIGNOFF OPEN, with
+model_fc the only open row. The last clean-clone run of `.ci/run` (commit
+9cca8e5, two-unit replica) gave the same verdict.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency against 10 MHz or 40 MHz, untrimmed (extracted high-Q biquad) | -20 to 20 | 12.71 | % | ff_cold range40=0 sample 8 | -12.263 | 12.71 | met |
-| integrated differential output noise, 10 kHz to 2 fc | at most 450 | 332.23 | uV rms | ff_hot range40=1 | 230.56 | 332.23 | met |
-| same, stretch | at most 350 | 332.23 | uV rms | ff_hot range40=1 | 230.56 | 332.23 | met (stretch) |
-| HD3 at 300 mV pp differential output, tone at fc/5 | at most -40 | -49.627 | dBc | ss_cold range40=0 | -54.45 | -49.627 | met |
-| same, stretch | at most -46 | -49.627 | dBc | ss_cold range40=0 | -54.45 | -49.627 | met (stretch) |
-| supply power, 40 MHz range | at most 7 | 3.6442 | mW | tt range40=1 | 3.6442 | 3.6442 | met |
-| supply power, 10 MHz range | at most 4 | 2.2762 | mW | tt range40=0 | 2.2762 | 2.2762 | met |
-| differential supply rejection at 1 MHz, mismatch samples | at least 30 | 63.428 | dB | ff_cold range40=0 sample 4 | 63.428 | 90.284 | met |
-| phase margin of the tuning loop | at least 50 | 73.527 | deg | ff_cold range40=0 | 73.527 | 86.216 | met |
-| start-up from a zero rail | at least 1 | 1 |  | every corner | 1 | 1 | met |
-| output CM settled within 5 mV after a 100 mV input CM step | at most 1000 | 165.68 | ns | ss_cold range40=0 | 31.082 | 165.68 | met |
-| differential gain at fc/5 in phase with the ideal response, whole filter by transient (tt) | -1 to 1 | 0.25813 | dB | tt range40=0 | 0.17219 | 0.25813 | met |
-| rejection at 4 times the nominal cutoff | at least 30 | 44.884 | dB | ff_cold range40=0 | 44.884 | 52.002 | met |
-| model cutoff against the transistors' cutoff | -5 to 5 |  | % |  |  |  | not built (pending) |
+| -3 dB frequency against 10 MHz or 40 MHz, untrimmed, with the extracted high-Q biquad | at least -20, at most 20 | 12.31 | % | ff_cold range40=0 sample 1 | -11.691 | 12.31 | met |
+| integrated differential output noise, 10 kHz to twice the cutoff, from .noise | at most 450 | 332.24 | uV rms | ff_hot range40=1 | 230.61 | 332.24 | met |
+| integrated differential output noise, stretch | at most 350 | 332.24 | uV rms | ff_hot range40=1 | 230.61 | 332.24 | met (stretch) |
+| HD3 at 300 mV peak-to-peak differential output, tone at one fifth of the cutoff, transient | at most -40 | -50.61 | dBc | ss_cold range40=0 | -54.825 | -50.61 | met |
+| HD3 at 300 mV peak-to-peak differential output, stretch | at most -46 | -50.61 | dBc | ss_cold range40=0 | -54.825 | -50.61 | met (stretch) |
+| supply power in the 40 MHz range, from a transient | at most 7 | 4.981 | mW | tt range40=1 | 4.981 | 4.981 | met |
+| supply power in the 10 MHz range, from a transient | at most 4 | 3.6095 | mW | tt range40=0 | 3.6095 | 3.6095 | met |
+| differential supply rejection at 1 MHz, over fixed-seed mismatch samples | at least 30 | 65.645 | dB | ff_cold range40=0 sample 4 | 65.645 | 89.777 | met |
+| phase margin of the replica-gm tuning loop | at least 50 | 78.356 | deg | ff_cold range40=0 | 78.356 | 86.998 | met |
+| 1 when the tuning loop brings the rail up from 0 V and settles on its target | at least 1 | 1 |  | tt range40=0 | 1 | 1 | met |
+| output common mode settled within 5 mV after a 100 mV input common-mode step | at most 1000 | 148.43 | ns | ss_cold range40=0 | 30.041 | 148.43 | met |
+| differential gain at one fifth of the cutoff, whole filter by transient | at least -1, at most 1 | 0.25761 | dB | tt range40=0 | 0.17196 | 0.25761 | met |
+| rejection at four times the nominal cutoff against the passband tone, whole filter by transient | at least 30 | 44.941 | dB | ff_cold range40=0 | 44.941 | 51.901 | met |
+| model cutoff against the transistors' cutoff at the same corner | at least -5, at most 5 |  | % |  |  |  | not measured |
 
 The fc_error, noise, hd3, psrr, cm_step and function figures are simulated on the
 extracted high-Q biquad (Magic, capacitance only) and the schematic netlists of
