@@ -41,6 +41,40 @@ block: netlists
 test:
 	tclsh tests/run.tcl
 
+# Real-number model under Icarus, without the kit. iverilog exits 0 after a
+# warning, so its error output is judged instead. vvp can also exit 0 after a
+# run-time error, so each task must print its figures or its verdict too.
+MODEL_DIR := build/model
+MODEL_PARAMS ?= model/example_tt.params
+MODEL_SOURCES := model/gmc_filter.sv model/gmc_filter_tb.sv
+MODEL_IMAGE := $(MODEL_DIR)/gmc_filter_tb.vvp
+
+.PHONY: model model-lint
+
+$(MODEL_IMAGE): $(MODEL_SOURCES)
+	@mkdir -p $(MODEL_DIR)
+	@rm -f $@
+	iverilog -g2012 -Wall -o $@ $(MODEL_SOURCES) 2> $(MODEL_DIR)/iverilog.log \
+		|| { cat $(MODEL_DIR)/iverilog.log; exit 1; }
+	@if [ -s $(MODEL_DIR)/iverilog.log ]; then \
+		cat $(MODEL_DIR)/iverilog.log; rm -f $@; echo "iverilog warned, no $@"; exit 1; fi
+
+# Cutoff in both ranges and the self-check, from MODEL_PARAMS
+model: $(MODEL_IMAGE)
+	@status=0; \
+	for task in "fc +range40=0" "fc +range40=1" check; do \
+		log=$(MODEL_DIR)/$$(echo $$task | tr -c 'a-z0-9\n' _).log; \
+		echo "== model $$task"; \
+		vvp -n $(MODEL_IMAGE) +task=$$task +gmc_params=$(MODEL_PARAMS) > $$log 2>&1; code=$$?; \
+		cat $$log; \
+		[ $$code -eq 0 ] && grep -Eq '^model_fc_hz = |checks passed, 0 failed$$' $$log || status=1; \
+	done; \
+	exit $$status
+
+model-lint:
+	verilator --lint-only --timing -Wall model/gmc_filter.sv
+	verilator --lint-only --timing -Wall --top-module gmc_filter_tb $(MODEL_SOURCES)
+
 # Whole filter at typical, both ranges, every bench. The power rows each hold
 # in one range, and --at would judge both rows at every range given, so the
 # power bench runs each row at its own range instead. Every bench runs even

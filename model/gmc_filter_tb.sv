@@ -1,0 +1,510 @@
+// Testbench of the gm-C filter model
+`timescale 1s/1fs
+
+module gmc_filter_tb;
+
+    localparam real STEP = 0.1e-9;
+    localparam real PI = 3.14159265358979323846;
+    localparam real VCM_LEVEL = 0.9;
+    localparam real TONE = 0.1;
+    localparam real STEP_SIZE = 0.1;
+    localparam int NOISE_SAMPLES = 65536;
+    localparam int NOISE_DECIMATION = 5;
+
+    // The range check waits out RANGE_SETTLE twice, so it is shortened from
+    // the port table's 100 us to 2 us here.
+    localparam real RANGE_SETTLE = 2e-6;
+
+    real inp;
+    real inn;
+    real vcm;
+    logic range40;
+    real outp;
+    real outn;
+    logic overload;
+
+    real drive;
+    real shift;
+    real phase;
+    int passed;
+    int failed;
+
+    gmc_filter #(
+        .STEP(STEP),
+        .RANGE_SETTLE(RANGE_SETTLE)
+    ) dut (
+        .inp(inp),
+        .inn(inn),
+        .vcm(vcm),
+        .range40(range40),
+        .outp(outp),
+        .outn(outn),
+        .overload(overload)
+    );
+
+    // Apply the input, then wait for the model step that takes it
+    //
+    // The testbench runs half a step after the model, so every input is
+    // taken at the next model step and no read races a write.
+    task automatic tick();
+        inp = vcm + shift + 0.5 * drive;
+        inn = vcm + shift - 0.5 * drive;
+        #(STEP);
+    endtask
+
+    function automatic real output_diff();
+        return outp - outn;
+    endfunction
+
+    function automatic real nominal_hz(bit range);
+        return range ? 40e6 : 10e6;
+    endfunction
+
+    // Analytic magnitude of the continuous cascade
+    function automatic real cascade_gain(bit range, real freq);
+        real gain;
+        real x;
+        gain = 1.0;
+        for (int section = 0; section < 2; section++) begin
+            x = freq / dut.natural_hz[2 * range + section];
+            gain *= dut.dc_gain[2 * range + section]
+                    / $sqrt((1.0 - x * x) ** 2 + (x / dut.quality[2 * range + section]) ** 2);
+        end
+        return gain;
+    endfunction
+
+    // Half-power frequency of the continuous cascade against its gain at fnom/20
+    function automatic real analytic_fc(bit range);
+        real target;
+        real low;
+        real high;
+        real middle;
+        low = nominal_hz(range) / 20.0;
+        target = cascade_gain(range, low) / $sqrt(2.0);
+        high = low;
+        while (cascade_gain(range, high) > target && high < 1e4 * low) high *= 2.0;
+        for (int i = 0; i < 200; i++) begin
+            middle = $sqrt(low * high);
+            if (cascade_gain(range, middle) > target) low = middle;
+            else high = middle;
+        end
+        return $sqrt(low * high);
+    endfunction
+
+    // Slowest decay time of either section
+    function automatic real slowest_time(bit range);
+        real rate;
+        real longest;
+        real q;
+        longest = 0.0;
+        for (int section = 0; section < 2; section++) begin
+            q = dut.quality[2 * range + section];
+            rate = PI * dut.natural_hz[2 * range + section] / q;
+            if (q < 0.5) rate *= 1.0 - $sqrt(1.0 - 4.0 * q * q);
+            if (1.0 / rate > longest) longest = 1.0 / rate;
+        end
+        return longest;
+    endfunction
+
+    function automatic int settle_steps(bit range);
+        return int'(12.0 * slowest_time(range) / STEP);
+    endfunction
+
+    // Output noise of the continuous cascade, each section's density shaped
+    // by the sections after it
+    function automatic real analytic_noise_rms(bit range);
+        localparam int POINTS = 20000;
+        real first;
+        real last;
+        real freq;
+        real previous_freq;
+        real density;
+        real previous_density;
+        real total;
+        real x;
+        real lq_shape;
+        real hq_shape;
+        first = nominal_hz(range) * 1e-4;
+        last = nominal_hz(range) * 1e3;
+        total = 0.0;
+        previous_freq = 0.0;
+        previous_density = 0.0;
+        for (int i = 0; i <= POINTS; i++) begin
+            freq = i == 0 ? 0.0 : first * (last / first) ** (real'(i - 1) / (POINTS - 1));
+            x = freq / dut.natural_hz[2 * range];
+            lq_shape = 1.0 / ((1.0 - x * x) ** 2 + (x / dut.quality[2 * range]) ** 2);
+            x = freq / dut.natural_hz[2 * range + 1];
+            hq_shape = 1.0 / ((1.0 - x * x) ** 2 + (x / dut.quality[2 * range + 1]) ** 2);
+            density = dut.noise_vrthz[2 * range] ** 2 * lq_shape * dut.dc_gain[2 * range + 1] ** 2 * hq_shape
+                      + dut.noise_vrthz[2 * range + 1] ** 2 * hq_shape;
+            if (i > 0) total += 0.5 * (density + previous_density) * (freq - previous_freq);
+            previous_freq = freq;
+            previous_density = density;
+        end
+        return $sqrt(total);
+    endfunction
+
+    // Fit a sine and cosine at the tone to the output after settling
+    //
+    // A least-squares fit keeps the amplitude exact in a window that holds a
+    // fractional number of periods.
+    task automatic sine_gain(input real freq, input int settle, input int window, output real gain);
+        real y;
+        real s;
+        real c;
+        real ss;
+        real cc;
+        real sc;
+        real ys;
+        real yc;
+        real det;
+        real a;
+        real b;
+        ss = 0.0;
+        cc = 0.0;
+        sc = 0.0;
+        ys = 0.0;
+        yc = 0.0;
+        for (int k = 0; k < settle + window; k++) begin
+            phase += 2.0 * PI * freq * STEP;
+            if (phase > 2.0 * PI) phase -= 2.0 * PI;
+            drive = TONE * $sin(phase);
+            tick();
+            if (k >= settle) begin
+                y = output_diff();
+                s = $sin(phase);
+                c = $cos(phase);
+                ss += s * s;
+                cc += c * c;
+                sc += s * c;
+                ys += y * s;
+                yc += y * c;
+            end
+        end
+        det = ss * cc - sc * sc;
+        a = (ys * cc - yc * sc) / det;
+        b = (yc * ss - ys * sc) / det;
+        gain = $sqrt(a * a + b * b) / TONE;
+    endtask
+
+    // Measure the gain at a tone over one whole period after settling
+    task automatic tone_gain(input bit range, input real freq, output real gain);
+        sine_gain(freq, settle_steps(range), int'(1.0 / (freq * STEP)), gain);
+    endtask
+
+    // Find the model's half-power frequency against its gain at fnom/20 by
+    // bisection in log frequency down to a 0.1% bracket, then interpolate
+    // log gain across the bracket
+    task automatic model_fc(input bit range, output real fc, output real reference);
+        real target;
+        real low;
+        real high;
+        real middle;
+        real gain;
+        real low_gain;
+        real high_gain;
+        tone_gain(range, nominal_hz(range) / 20.0, reference);
+        target = reference / $sqrt(2.0);
+        low = nominal_hz(range) / 4.0;
+        high = nominal_hz(range) * 4.0;
+        tone_gain(range, low, low_gain);
+        if (low_gain <= target)
+            $fatal(1, "gmc_filter_tb: gain %g at %g Hz is already below the half-power level %g", low_gain, low, target);
+        tone_gain(range, high, high_gain);
+        if (high_gain >= target)
+            $fatal(1, "gmc_filter_tb: gain %g at %g Hz is still above the half-power level %g", high_gain, high, target);
+        while (high / low > 1.001) begin
+            middle = $sqrt(low * high);
+            tone_gain(range, middle, gain);
+            if (gain > target) begin
+                low = middle;
+                low_gain = gain;
+            end else begin
+                high = middle;
+                high_gain = gain;
+            end
+        end
+        fc = low * (high / low) ** ($ln(target / low_gain) / $ln(high_gain / low_gain));
+    endtask
+
+    task automatic rest(input int steps);
+        drive = 0.0;
+        for (int k = 0; k < steps; k++) tick();
+    endtask
+
+    function automatic bit range_plusarg();
+        int value;
+        if (!$value$plusargs("range40=%d", value) || (value != 0 && value != 1))
+            $fatal(1, "gmc_filter_tb: give +range40=0 or +range40=1");
+        return value[0];
+    endfunction
+
+    function automatic int open_output();
+        string path;
+        int channel;
+        if (!$value$plusargs("out=%s", path))
+            $fatal(1, "gmc_filter_tb: give +out=FILE");
+        channel = $fopen(path, "w");
+        if (channel == 0)
+            $fatal(1, "gmc_filter_tb: cannot write %s", path);
+        return channel;
+    endfunction
+
+    // Cutoff and passband gain
+    task automatic run_fc();
+        bit range;
+        real fc;
+        real reference;
+        range = range_plusarg();
+        range40 = range;
+        dut.noise_on = 0;
+        rest(settle_steps(range));
+        model_fc(range, fc, reference);
+        $display("model_fc_hz = %.7e", fc);
+        $display("model_dc_gain = %.7e", reference);
+        $display("analytic_fc_hz = %.7e", analytic_fc(range));
+    endtask
+
+    // Output noise at rest
+    task automatic run_noise();
+        bit range;
+        int channel;
+        real y;
+        real sum;
+        real squares;
+        real mean;
+        range = range_plusarg();
+        channel = open_output();
+        range40 = range;
+        rest(settle_steps(range) + int'(1e-6 / STEP));
+
+        // Record one sample every NOISE_DECIMATION steps
+        sum = 0.0;
+        squares = 0.0;
+        $fdisplay(channel, "# differential output noise, range %0d MHz, sample period %g s",
+                  range ? 40 : 10, NOISE_DECIMATION * STEP);
+        $fdisplay(channel, "# time_s vout_v");
+        for (int n = 0; n < NOISE_SAMPLES; n++) begin
+            rest(NOISE_DECIMATION);
+            y = output_diff();
+            sum += y;
+            squares += y * y;
+            $fdisplay(channel, "%.10e %.8e", $realtime - 0.5 * STEP, y);
+        end
+        $fclose(channel);
+        mean = sum / NOISE_SAMPLES;
+        $display("noise_samples = %0d", NOISE_SAMPLES);
+        $display("noise_rms_uv = %.5e", 1e6 * $sqrt(squares / NOISE_SAMPLES - mean * mean));
+        $display("analytic_noise_rms_uv = %.5e", 1e6 * analytic_noise_rms(range));
+    endtask
+
+    // Step response: rise time, overshoot and group delay
+    task automatic run_step();
+        bit range;
+        int channel;
+        int count;
+        real start;
+        real times [$];
+        real values [$];
+        real final_value;
+        real peak;
+        real low_time;
+        real high_time;
+        real delay;
+        real delay_time;
+        real previous_time;
+        real previous_value;
+        real fraction;
+        real level;
+        real expected_delay;
+        real levels [2];
+
+        levels[0] = 0.1;
+        levels[1] = 0.9;
+        range = range_plusarg();
+        channel = open_output();
+        range40 = range;
+        dut.noise_on = 0;
+        rest(settle_steps(range));
+
+        // Take the step half a step before a model step, where the
+        // trapezoidal rule centres its input ramp
+        start = $realtime;
+        count = int'(2.5 * settle_steps(range));
+        drive = STEP_SIZE;
+        for (int k = 0; k < count; k++) begin
+            tick();
+            times.push_back($realtime - 0.5 * STEP - start);
+            values.push_back(output_diff());
+        end
+
+        $fdisplay(channel, "# step of %g V differential at time 0, range %0d MHz", STEP_SIZE, range ? 40 : 10);
+        $fdisplay(channel, "# time_s vout_v");
+        foreach (times[k]) $fdisplay(channel, "%.10e %.8e", times[k], values[k]);
+        $fclose(channel);
+
+        // Find the crossings, the peak and the area above the response
+        final_value = values[count - 1];
+        peak = final_value;
+        low_time = -1.0;
+        high_time = -1.0;
+        delay = 0.0;
+        previous_time = 0.0;
+        previous_value = 0.0;
+        foreach (times[k]) begin
+            if (values[k] > peak) peak = values[k];
+            foreach (levels[j]) begin
+                level = levels[j] * final_value;
+                if (previous_value < level && values[k] >= level) begin
+                    fraction = (level - previous_value) / (values[k] - previous_value);
+                    delay_time = previous_time + fraction * (times[k] - previous_time);
+                    if (j == 0 && low_time < 0.0) low_time = delay_time;
+                    if (j == 1 && high_time < 0.0) high_time = delay_time;
+                end
+            end
+            delay += 0.5 * (2.0 - (values[k] + previous_value) / final_value) * (times[k] - previous_time);
+            previous_time = times[k];
+            previous_value = values[k];
+        end
+        if (low_time < 0.0 || high_time < 0.0)
+            $fatal(1, "gmc_filter_tb: the step response never reaches 90%% of %g V", final_value);
+
+        expected_delay = 0.0;
+        for (int section = 0; section < 2; section++)
+            expected_delay += 1.0 / (2.0 * PI * dut.natural_hz[2 * range + section] * dut.quality[2 * range + section]);
+        $display("step_final_v = %.6e", final_value);
+        $display("rise_time_ns = %.5f", 1e9 * (high_time - low_time));
+        $display("overshoot_pct = %.4f", 100.0 * (peak - final_value) / final_value);
+        $display("group_delay_ns = %.5f", 1e9 * delay);
+        $display("analytic_group_delay_ns = %.5f", 1e9 * expected_delay);
+    endtask
+
+    function automatic void verdict(bit ok, string name, string detail);
+        if (ok) begin
+            passed++;
+            $display("  ok    %s (%s)", name, detail);
+        end else begin
+            failed++;
+            $display("  FAIL  %s: %s", name, detail);
+        end
+    endfunction
+
+    // Self-check: cutoff, range switch and overload
+    task automatic run_check();
+        real fc;
+        real expected_fc;
+        real reference;
+        real gain;
+        real expected;
+        real switched_at;
+        bit range_early;
+        bit range_late;
+        int settle;
+        int flagged;
+        int missed;
+        int events;
+        int excursions;
+        bit outside;
+        bit was_outside;
+
+        passed = 0;
+        failed = 0;
+        range40 = 1'b0;
+        dut.noise_on = 0;
+        rest(settle_steps(0));
+
+        // Check the 10 MHz cutoff against the analytic cascade
+        model_fc(0, fc, reference);
+        expected_fc = analytic_fc(0);
+        verdict(fc / expected_fc - 1.0 < 2e-3 && fc / expected_fc - 1.0 > -2e-3, "10 MHz cutoff",
+                $sformatf("model %.6f MHz, analytic %.6f MHz", fc / 1e6, expected_fc / 1e6));
+        expected = cascade_gain(0, nominal_hz(0) / 20.0);
+        verdict(reference / expected - 1.0 < 1e-3 && reference / expected - 1.0 > -1e-3, "10 MHz passband gain",
+                $sformatf("model %.6f, analytic %.6f at 0.5 MHz", reference, expected));
+
+        // Switch to 40 MHz and back with a 20 MHz tone running
+        settle = int'(RANGE_SETTLE / STEP);
+        for (int target = 1; target >= 0; target--) begin
+            tone_gain(!target[0], 20e6, gain);
+            range40 = target[0];
+            switched_at = $realtime;
+
+            sine_gain(20e6, settle * 2 / 5, settle * 2 / 5, gain);
+            expected = cascade_gain(!target[0], 20e6);
+            verdict(gain / expected - 1.0 < 0.01 && gain / expected - 1.0 > -0.01,
+                    $sformatf("old range kept to %.1f us after switching to %0d MHz",
+                              0.8 * RANGE_SETTLE * 1e6, target[0] ? 40 : 10),
+                    $sformatf("gain %.5f, expected %.5f", gain, expected));
+
+            while ($realtime < switched_at + RANGE_SETTLE - STEP) tick();
+            range_early = dut.range_active;
+            tick();
+            tick();
+            range_late = dut.range_active;
+            verdict(range_early == !target[0] && range_late == target[0],
+                    $sformatf("switch to %0d MHz in effect after %.1f us", target[0] ? 40 : 10, RANGE_SETTLE * 1e6),
+                    $sformatf("range40 in effect %0d one step before, %0d one step after", range_early, range_late));
+
+            tone_gain(target[0], 20e6, gain);
+            expected = cascade_gain(target[0], 20e6);
+            verdict(gain / expected - 1.0 < 0.01 && gain / expected - 1.0 > -0.01,
+                    $sformatf("%0d MHz response after the switch", target[0] ? 40 : 10),
+                    $sformatf("gain %.5f at 20 MHz, expected %.5f", gain, expected));
+        end
+
+        // Run a 200 mV peak-to-peak tone, then a 1.5 V one for three periods,
+        // then rest, then a common-mode shift, checking the flag every step
+        flagged = 0;
+        missed = 0;
+        excursions = 0;
+        was_outside = 0;
+        events = dut.overload_events;
+        phase = 0.0;
+        for (int k = 0; k < int'(2e-6 / STEP); k++) begin
+            real amplitude;
+            real time_now;
+            time_now = k * STEP;
+            amplitude = time_now < 0.4e-6 ? TONE : time_now < 1e-6 ? 0.75 : 0.0;
+            shift = time_now >= 1.4e-6 && time_now < 1.7e-6 ? 0.15 : 0.0;
+            phase += 2.0 * PI * 5e6 * STEP;
+            drive = amplitude * $sin(phase);
+            tick();
+            outside = drive > 0.3 || drive < -0.3 || shift > 0.1;
+            if (outside && !was_outside) excursions++;
+            was_outside = outside;
+            if (overload) flagged++;
+            if (overload != outside) missed++;
+        end
+        events = dut.overload_events - events;
+        verdict(missed == 0 && flagged > 0, "overload follows the input limits",
+                $sformatf("%0d steps flagged, %0d steps wrong", flagged, missed));
+        verdict(events == excursions && events > 0, "one warning per overload event",
+                $sformatf("%0d events, %0d excursions", events, excursions));
+        verdict(!overload, "overload released at rest", $sformatf("overload %b", overload));
+
+        $display("gmc_filter_tb: %0d checks passed, %0d failed", passed, failed);
+        if (failed > 0) $fatal(1, "gmc_filter_tb: %0d checks failed", failed);
+    endtask
+
+    initial begin
+        string name;
+        vcm = VCM_LEVEL;
+        drive = 0.0;
+        shift = 0.0;
+        phase = 0.0;
+        range40 = 1'b0;
+        inp = vcm;
+        inn = vcm;
+        #(0.5 * STEP);
+
+        if (!$value$plusargs("task=%s", name))
+            $fatal(1, "gmc_filter_tb: give +task=fc, noise, step or check");
+        if (name == "fc") run_fc();
+        else if (name == "noise") run_noise();
+        else if (name == "step") run_step();
+        else if (name == "check") run_check();
+        else $fatal(1, "gmc_filter_tb: unknown task %s", name);
+        $finish(0);
+    end
+
+endmodule

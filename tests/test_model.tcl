@@ -1,0 +1,146 @@
+# Real-number model of the filter under Icarus
+
+set model_cases [file join $cases model]
+set build [file join $scratch model]
+file mkdir $build
+set image [file join $build gmc_filter_tb.vvp]
+
+# Run a command, returning its exit status, output and error output
+proc run {args} {
+    global build
+    set errors [file join $build stderr.txt]
+    set status [catch {exec {*}$args 2> $errors} out options]
+    if {$status != 0} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    set channel [open $errors r]
+    set err [read $channel]
+    close $channel
+    dict create status $status out $out err [string trim $err]
+}
+
+proc figures {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+            dict set result $key $value
+        }
+    }
+    return $result
+}
+
+# Half-power frequency of the cascade against its gain at fnom/20, from the
+# section figures of a parameter file
+proc cascade_gain {sections freq} {
+    set gain 1.0
+    foreach {f0 q k} $sections {
+        set x [expr {$freq / $f0}]
+        set gain [expr {$gain * $k / hypot(1 - $x * $x, $x / $q)}]
+    }
+    return $gain
+}
+
+proc expected_fc {sections fnom} {
+    set low [expr {$fnom / 20.0}]
+    set high [expr {$fnom * 4.0}]
+    set target [expr {[cascade_gain $sections $low] / sqrt(2)}]
+    for {set i 0} {$i < 100} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[cascade_gain $sections $middle] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {sqrt($low * $high)}
+}
+
+proc read_params {path} {
+    set channel [open $path r]
+    set values {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*([a-z0-9_]+)\s+(\S+)\s*$} $line -> key value]} {
+            dict set values $key $value
+        }
+    }
+    close $channel
+    return $values
+}
+
+proc sections {values range} {
+    lmap key [list lq${range}_f0_hz lq${range}_q lq${range}_gain hq${range}_f0_hz hq${range}_q hq${range}_gain] {
+        dict get $values $key
+    }
+}
+
+proc within {title figures name expected relative} {
+    if {![dict exists $figures $name]} {
+        record 0 $title "$name not printed"
+        return
+    }
+    set value [dict get $figures $name]
+    set ok [expr {[string is double -strict $value] && abs($value / $expected - 1) <= $relative}]
+    record $ok $title [format "%s = %s, expected %.7g within %g%%" $name $value $expected [expr {100 * $relative}]]
+}
+
+# Compile the model and its testbench, failing on a missing tool or a warning
+set ready 1
+foreach tool {iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {
+        record 0 "model: $tool" "not found on PATH"
+        set ready 0
+    }
+}
+if {$ready} {
+    set result [run iverilog -g2012 -Wall -o $image \
+        [file join $root model gmc_filter.sv] [file join $root model gmc_filter_tb.sv]]
+    set ready [expr {[dict get $result status] == 0 && [dict get $result err] eq "" && [file exists $image]}]
+    record $ready "model: compiles without warnings" \
+        [expr {$ready ? "" : "exit [dict get $result status]: [dict get $result err]"}]
+}
+
+if {$ready} {
+    # Check the cutoff and passband gain of known sections in both ranges
+    set known [file join $model_cases known.params]
+    set values [read_params $known]
+    foreach {range fnom} {10 10e6 40 40e6} {
+        set result [run vvp -n $image +task=fc +range40=[expr {$range == 40}] +gmc_params=$known]
+        if {[dict get $result status] != 0} {
+            record 0 "model: known sections, $range MHz" "exit [dict get $result status]: [dict get $result out]"
+            continue
+        }
+        set printed [figures [dict get $result out]]
+        set sections [sections $values $range]
+        set fc [expected_fc $sections $fnom]
+        within "model: known sections, $range MHz cutoff" $printed model_fc_hz $fc 0.005
+        within "model: known sections, $range MHz analytic cutoff" $printed analytic_fc_hz $fc 1e-5
+        within "model: known sections, $range MHz passband gain" $printed model_dc_gain \
+            [cascade_gain $sections [expr {$fnom / 20.0}]] 1e-3
+    }
+
+    # Refuse a missing or faulty parameter file
+    foreach {label argument pattern} [list \
+        "no parameter file given" {} {no parameter file} \
+        "missing parameter file" +gmc_params=[file join $build none.params] {cannot open} \
+        "unknown key" +gmc_params=[file join $model_cases unknown_key.params] {unknown key hq10_quality} \
+        "bad number" +gmc_params=[file join $model_cases bad_number.params] {lq40_gain is not a number} \
+        "missing key" +gmc_params=[file join $model_cases missing_key.params] {hq40_noise_vrthz given 0 times} \
+        "repeated key" +gmc_params=[file join $model_cases repeated_key.params] {lq10_f0_hz given 2 times} \
+        "zero gain" +gmc_params=[file join $model_cases zero_gain.params] {hq10_gain must be above zero} \
+        "negative noise" +gmc_params=[file join $model_cases negative_noise.params] {lq10_noise_vrthz must not be negative} \
+        "text after a value" +gmc_params=[file join $model_cases extra_text.params] {text after the value of hq40_q} \
+    ] {
+        set result [run vvp -n $image +task=fc +range40=0 {*}$argument]
+        set text "[dict get $result out]\n[dict get $result err]"
+        if {[dict get $result status] == 0} {
+            record 0 "model: $label" "exit status 0"
+        } elseif {![regexp -- $pattern $text]} {
+            record 0 "model: $label" "no message like '$pattern': [string trim $text]"
+        } elseif {[dict exists [figures $text] model_fc_hz]} {
+            record 0 "model: $label" "printed model_fc_hz anyway"
+        } else {
+            record 1 "model: $label" "exit [dict get $result status]"
+        }
+    }
+}
