@@ -80,6 +80,8 @@ Other targets:
 | `make netlists` | netlists every leaf schematic into `build/netlist/CELL.spice` |
 | `make signoff` | `signoff run signoff/filter.toml`, every row at every corner |
 | `make refcentre` | loop and startup benches at tt with the reference centre 30 mV below and above VCM, the edges of its tolerance |
+| `make model` | compiles the real-number model (`model/gmc_filter.sv`) in Icarus and runs its testbench at both ranges from `model/example_tt.params`, without the kit |
+| `make model-lint` | lints the model and its testbench with Verilator |
 | `make layout` | draws the high-Q biquad with Magic into `build/layout/biquad_hq.gds` and writes its LVS netlist |
 | `make layout-png` | renders `doc/biquad_hq_layout.png` from the built GDS with KLayout (`layout/render.py`) |
 | `make railstep` | a 100 uA rail load step at tt, both ranges |
