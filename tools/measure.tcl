@@ -365,6 +365,19 @@ proc measure::butterworth {order x} {
     list [expr {1 / sqrt(1 + $x ** (2 * $order))}] $phase
 }
 
+# Find the first half-power crossing below the gain at the lowest frequency
+#
+# gain is in dB. Returns the frequency of the crossing and the index of the
+# first point past it.
+proc measure::cutoff {freq gain} {
+    set level [expr {[lindex $gain 0] - 10 * log10(2)}]
+    set down [lsearch -inline -index 1 [crossings [log10s $freq "frequency"] $gain $level] down]
+    if {$down eq ""} {
+        fail "no crossing of [format %.2f $level] dB up to [lindex $freq end] Hz"
+    }
+    list [expr {10 ** [lindex $down 0]}] [lindex $down 2]
+}
+
 # Find level crossings of ys, linear between points
 proc measure::crossings {xs ys level} {
     set found {}
@@ -440,12 +453,13 @@ proc measure::after_step {xs ys tstep band} {
 # 11 kHz of loop unity gain an error of 1 mV in OA - OB moves OA - OB by about
 # 0.5 mV and VDDI by 0.65 mV in 10 us, so each must move by less than
 # drift_limit over at least settle_window. OA - OB itself is the op-amp's
-# offset and is not judged.
+# offset and is not judged. A prefix sets the figures apart where one script
+# judges several runs.
 #
 # Each analysis finds its own operating point, and one may fall back where
 # the check transient did not, so run.log must show no transient operating
 # point at all.
-proc measure::operating_point {dir} {
+proc measure::operating_point {dir {prefix ""}} {
     variable settle_window
     variable drift_limit
     set path [file join $dir opcheck.dat]
@@ -477,13 +491,13 @@ proc measure::operating_point {dir} {
     set log [file join $dir run.log]
     set fallbacks [regexp -all -nocase {transient op started} [slurp $log]]
 
-    figure op_fallbacks {
+    figure ${prefix}op_fallbacks {
         set fallbacks
     }
-    figure op_drift_vddi_mv {
+    figure ${prefix}op_drift_vddi_mv {
         expr {$vddi_drift * 1e3}
     }
-    figure op_drift_oaob_mv {
+    figure ${prefix}op_drift_oaob_mv {
         expr {$oaob_drift * 1e3}
     }
 }

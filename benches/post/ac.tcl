@@ -47,12 +47,7 @@ measure::main {
 
     # Find the first half-power crossing
     measure::figure fc_mhz {
-        set level [expr {$dc - 10 * log10(2)}]
-        set down [lsearch -inline -index 1 [measure::crossings $logf $gain $level] down]
-        if {$down eq ""} {
-            measure::fail "no crossing of [format %.2f $level] dB up to [lindex $freq end] Hz"
-        }
-        set fc [expr {10 ** [lindex $down 0]}]
+        lassign [measure::cutoff $freq $gain] fc after
         expr {$fc / 1e6}
     }
     measure::figure fc_error_pct -needs fc_mhz {
@@ -72,7 +67,7 @@ measure::main {
 
     # Find the peaking below the crossing
     measure::figure peaking_db -needs fc_mhz {
-        set last [expr {[lindex $down 2] - 1}]
+        set last [expr {$after - 1}]
         expr {max(0.0, [peak $logf $gain 0 $last] - $dc)}
     }
 }

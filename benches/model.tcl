@@ -1,0 +1,273 @@
+# Filter model fitted to the transistors
+
+set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+source [file join $root benches post model_fit.tcl]
+
+proc progress {message} {
+    puts stderr "model: $message"
+    flush stderr
+}
+
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        measure::fail "$name is not set, run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# Write the simulator start-up file where the run folder has none
+#
+# ngspice reads a .spiceinit in its working folder in place of signoff's, so
+# the copy must load the kit's compiled models as well as set one thread.
+proc spiceinit {dir} {
+    global root
+    set path [file join $dir .spiceinit]
+    if {[file exists $path]} {
+        set text [measure::slurp $path]
+    } elseif {[info exists ::env(SPICE_USERINIT_DIR)] && [file exists [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        set text [measure::slurp [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]
+    } else {
+        set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        set text [string map [list {$PDK_ROOT} $pdk {$ROOT} $root] [measure::slurp [file join $root benches spiceinit]]]
+    }
+    if {![regexp -line {^\s*set\s+num_threads\s*=\s*1\s*$} $text]} {
+        append text "\nset num_threads=1\n"
+    }
+    if {![file exists $path]} {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+}
+
+# Copy the top level without its includes, because the netlist holds the
+# extracted high-Q biquad
+proc top_level {dir} {
+    global root
+    set lines {}
+    foreach line [split [measure::slurp [file join $root spice gmc_filter.spice]] \n] {
+        if {![regexp -nocase {^\s*\.include\s} $line]} {
+            lappend lines $line
+        }
+    }
+    set path [file join $dir gmc_filter.spice]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# Write the deck of one range
+#
+# range40 is set again after the header, because the header holds the run's
+# own range and ngspice keeps the last value. The deck echoes it back with
+# the level on EN40, and the bench checks both.
+proc deck {dir tag range40 top} {
+    global root
+    set includes [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    set params [list ".param range40=$range40 refoff=0" \
+        ".csparam fnom={10e6+30e6*range40}" ".csparam range_seen={range40}"]
+    foreach path [list [file join $root spice biquad_lq.spice] [file join $root spice tune_loop.spice] $top \
+            [file join $root benches fixture.spice] [file join $root benches guess.spice]] {
+        lappend params ".include \"$path\""
+    }
+    set text "Filter sections for the model, range40=$range40\n"
+    foreach path $includes {
+        append text ".include \"$path\"\n"
+    }
+    append text [join $params \n] \n
+    append text [string map [list @ $tag/] {
+Vdd VDD 0 {vdd}
+Iiref 0 IREF 20u
+Vrange rsrc 0 {range40*vdd}
+Ecm cm 0 VCM 0 1
+Vsig sig 0 dc 0 ac 1
+Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+
+.control
+let nstart = fnom/40
+let nstop = fnom/10
+echo "fnom $&fnom" > @meta.txt
+echo "range40 $&range_seen" >> @meta.txt
+
+* Check the operating point at rest
+* A DC point met only to reltol 1e-4 can sit 0.15 mV off on the rail, which
+* the 0.1 mV drift limit would refuse, so the point is solved to 1e-5.
+option reltol=1e-5
+tran 200n 10u 0 200n
+let vddi = v(xdut.xcore.vddi)
+let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
+wrdata @opcheck.dat vddi oaob
+let en40 = v(xdut.xcore.en40)
+let en40_end = en40[length(en40) - 1]
+echo "en40 $&en40_end" >> @meta.txt
+
+* Write the whole filter and each section
+ac dec 40 100k 400meg
+let mag = abs(v(outp) - v(outn))
+let vin = v(inp) - v(inn)
+let vmid = v(xdut.xcore.midp) - v(xdut.xcore.midn)
+let vout = v(outp) - v(outn)
+let lq = vmid / vin
+let hq = vout / vmid
+let lq_re = real(lq)
+let lq_im = imag(lq)
+let hq_re = real(hq)
+let hq_im = imag(hq)
+wrdata @ac.dat mag
+wrdata @sections.dat lq_re lq_im hq_re hq_im
+
+* Write the noise densities at MID and OUT
+noise v(xdut.xcore.midp, xdut.xcore.midn) vsig dec 20 $&nstart $&nstop
+setplot noise1
+wrdata @noise_mid.dat onoise_spectrum
+noise v(outp, outn) vsig dec 20 $&nstart $&nstop
+setplot noise3
+wrdata @noise_out.dat onoise_spectrum
+.endc
+.end
+}]
+    set path [file join $dir $tag deck.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Run one deck from the run folder and refuse any simulator error
+proc simulate {dir tag deck} {
+    set log [file join $dir $tag run.log]
+    foreach name {meta.txt opcheck.dat ac.dat sections.dat noise_mid.dat noise_out.dat} {
+        file delete [file join $dir $tag $name]
+    }
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    if {$status} {
+        measure::fail "$tag: ngspice failed ($message), see $log"
+    }
+    set text [measure::slurp $log]
+    foreach pattern {{(?in)^\s*(error|fatal)\M.*$} {(?in)^.*(simulation interrupted|aborted|timestep too small).*$}} {
+        if {[regexp $pattern $text line]} {
+            measure::fail "$tag: ngspice reported \"[string trim $line]\", see $log"
+        }
+    }
+}
+
+# Check that the deck ran the range it was given
+proc check_range {dir tag range40 vdd} {
+    set meta [measure::meta [file join $dir $tag meta.txt] {fnom range40 en40}]
+    set fnom [expr {10e6 + 30e6 * $range40}]
+    if {[dict get $meta range40] != $range40} {
+        measure::fail "$tag: ngspice saw range40=[dict get $meta range40], not $range40"
+    }
+    if {abs([dict get $meta fnom] - $fnom) > 1e-6 * $fnom} {
+        measure::fail "$tag: ngspice saw fnom=[dict get $meta fnom], not $fnom"
+    }
+    if {([dict get $meta en40] > $vdd / 2) != $range40} {
+        measure::fail "$tag: EN40 sits at [dict get $meta en40] V with range40=$range40"
+    }
+    return $fnom
+}
+
+# Compile and run the model for one range
+proc model_fc {dir params range40} {
+    global root
+    set log [file join $dir model.log]
+    set image [file join $dir model.vvp]
+    file delete $image
+    set sources [list [file join $root model gmc_filter.sv] [file join $root model gmc_filter_tb.sv]]
+    if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources >& $log} message]} {
+        measure::fail "iverilog failed ($message), see $log"
+    }
+    set status [catch {exec vvp $image +gmc_params=$params +task=fc +range40=$range40 2>@1} output]
+    set channel [open $log a]
+    puts $channel $output
+    close $channel
+    if {$status} {
+        measure::fail "the model failed ($output), see $log"
+    }
+    set found [regexp -all -inline -line {^\s*model_fc_hz\s*=\s*(\S+)\s*$} $output]
+    if {[llength $found] != 2} {
+        measure::fail "the model printed [expr {[llength $found] / 2}] lines model_fc_hz = value, expected one, see $log"
+    }
+    measure::number [lindex $found 1] "model_fc_hz"
+}
+
+measure::main {
+    set dir [setting SIGNOFF_DIR]
+    set corner [setting SIGNOFF_CORNER]
+    set vdd [measure::number [setting SIGNOFF_VDD] SIGNOFF_VDD]
+    setting SIGNOFF_HEADER
+    setting SIGNOFF_NETLIST
+    set own [measure::number [setting SIGNOFF_RANGE40] SIGNOFF_RANGE40]
+    if {$own != 0 && $own != 1} {
+        measure::fail "SIGNOFF_RANGE40 is $own, not 0 or 1"
+    }
+    set own [expr {int($own)}]
+
+    # Prepare the run folder
+    spiceinit $dir
+    set top [top_level $dir]
+
+    # Simulate both ranges, one after the other
+    set fnoms {}
+    foreach range40 {0 1} tag {range10 range40} {
+        file mkdir [file join $dir $tag]
+        progress "$corner range40=$range40: simulating"
+        set begun [clock seconds]
+        simulate $dir $tag [deck $dir $tag $range40 $top]
+        dict set fnoms $tag [check_range $dir $tag $range40 $vdd]
+        progress "$corner range40=$range40: done in [expr {[clock seconds] - $begun}] s"
+    }
+
+    # Fit the sections and their noise in each range
+    set values {}
+    foreach tag {range10 range40} range {10 40} {
+        set folder [file join $dir $tag]
+        measure::operating_point $folder ${tag}_
+        set fit [model::sections [file join $folder sections.dat]]
+        set at [expr {[dict get $fnoms $tag] / 20}]
+        set mid [model::density [file join $folder noise_mid.dat] $at]
+        set out [model::density [file join $folder noise_out.dat] $at]
+        foreach section {lq hq} {
+            lassign [dict get $fit $section] gain f0 q
+            dict set values ${section}${range}_f0_hz $f0
+            dict set values ${section}${range}_q $q
+            dict set values ${section}${range}_gain $gain
+        }
+        dict set values lq${range}_noise_vrthz $mid
+        dict set values hq${range}_noise_vrthz [model::own_noise $out $mid [dict get $values hq${range}_gain]]
+    }
+    foreach key [lrange [model::keys] 1 end] {
+        measure::figure $key {
+            dict get $values $key
+        }
+    }
+
+    # Find the transistors' cutoff in the run's own range as the ac bench does
+    set tag [lindex {range10 range40} $own]
+    lassign [measure::table [file join $dir $tag ac.dat] 1 5] freq mag
+    if {[lindex $freq 0] > [dict get $fnoms $tag] / 10} {
+        measure::fail "sweep starts at [lindex $freq 0] Hz, above fnom/10, so the passband gain is not reached"
+    }
+    measure::figure fc_mhz {
+        lassign [measure::cutoff $freq [measure::db $mag "|H|"]] fc
+        expr {$fc / 1e6}
+    }
+
+    # Write the parameters and run the model
+    set params [file join $dir gmc_filter.params]
+    model::write_params $params $corner $values \
+        "Generated by benches/model.tcl at corner $corner from the transistor-level filter\nwith the extracted high-Q biquad, both ranges. Rerun the bench to change it."
+    model::read_params $params
+    progress "$corner: running the model in range40=$own"
+    measure::figure model_fc_mhz {
+        set model [model_fc $dir $params $own]
+        expr {$model / 1e6}
+    }
+    measure::figure fc_error_pct -needs {fc_mhz model_fc_mhz} {
+        expr {100 * ($model - $fc) / $fc}
+    }
+}

@@ -1,0 +1,170 @@
+# Section fits and parameter file of the filter model
+
+source [file join [file dirname [file normalize [info script]]] .. .. tools measure.tcl]
+
+namespace eval model {
+    variable ranges {10 40}
+}
+
+# List the parameter keys in file order, corner first
+proc model::keys {} {
+    variable ranges
+    set keys {corner}
+    foreach range $ranges {
+        foreach section {lq hq} {
+            foreach field {f0_hz q gain} {
+                lappend keys $section${range}_$field
+            }
+        }
+        foreach section {lq hq} {
+            lappend keys $section${range}_noise_vrthz
+        }
+    }
+    return $keys
+}
+
+# Fit a second-order lowpass to its complex response
+#
+# The gain is taken at the lowest frequency and f0 where the phase crosses
+# -90 degrees. Between the two points around the crossing the inverse response
+# is interpolated, its real part linearly in f^2 and its imaginary part
+# linearly in f, which is exact for an ideal biquad. Returns {gain f0 q}.
+proc model::fit {freq re im what} {
+    set pi [expr {acos(-1)}]
+    set gain [expr {hypot([lindex $re 0], [lindex $im 0])}]
+    if {$gain <= 0} {
+        measure::fail "$what: no response at the lowest frequency"
+    }
+
+    # Unwrap the phase from the lowest frequency on
+    set phase [expr {atan2([lindex $im 0], [lindex $re 0]) * 180 / $pi}]
+    if {abs($phase) > 45} {
+        measure::fail "$what: phase [format %.1f $phase] degrees at [lindex $freq 0] Hz, not a lowpass in phase"
+    }
+    set phases [list $phase]
+    for {set i 1} {$i < [llength $freq]} {incr i} {
+        set step [measure::wrap [expr {atan2([lindex $im $i], [lindex $re $i]) - atan2([lindex $im $i-1], [lindex $re $i-1])}]]
+        set phase [expr {$phase + $step * 180 / $pi}]
+        lappend phases $phase
+    }
+
+    # Find the first crossing of -90 degrees
+    set down [lsearch -inline -index 1 [measure::crossings $freq $phases -90.0] down]
+    if {$down eq ""} {
+        measure::fail "$what: phase does not cross -90 degrees up to [lindex $freq end] Hz"
+    }
+    set b [lindex $down 2]
+    set a [expr {$b - 1}]
+
+    # Interpolate the inverse response at the crossing
+    set inverse {}
+    foreach i [list $a $b] {
+        set x [lindex $re $i]
+        set y [lindex $im $i]
+        set power [expr {$x * $x + $y * $y}]
+        lappend inverse [list [expr {$x / $power}] [expr {-$y / $power}]]
+    }
+    lassign $inverse first second
+    lassign $first ra ia
+    lassign $second rb ib
+    set fa [lindex $freq $a]
+    set fb [lindex $freq $b]
+    set f0 [expr {sqrt($fa * $fa + ($fb * $fb - $fa * $fa) * $ra / ($ra - $rb))}]
+    set imaginary [expr {$ia + ($ib - $ia) * ($f0 - $fa) / ($fb - $fa)}]
+    if {$imaginary <= 0} {
+        measure::fail "$what: no damping at f0 [format %.6g $f0] Hz"
+    }
+    list $gain $f0 [expr {1 / ($imaginary * $gain)}]
+}
+
+# Fit both sections from the written responses
+#
+# sections.dat holds the real and imaginary parts of V(MID)/V(IN) and of
+# V(OUT)/V(MID). Returns a dict of section {gain f0 q}.
+proc model::sections {path} {
+    lassign [measure::table $path 4 10] freq lq_re lq_im hq_re hq_im
+    dict create \
+        lq [fit $freq $lq_re $lq_im "$path: low-Q section"] \
+        hq [fit $freq $hq_re $hq_im "$path: high-Q section"]
+}
+
+# Read a noise density at one frequency, as a power law between points
+proc model::density {path at} {
+    lassign [measure::table $path 1 3] freq density
+    foreach value $density {
+        if {$value <= 0} {
+            measure::fail "$path: noise density $value is not positive"
+        }
+    }
+    set logd [measure::log10s $density "$path: density"]
+    set logf [measure::log10s $freq "$path: frequency"]
+    if {[catch {measure::interp $logf $logd [expr {log10($at)}]} value]} {
+        measure::fail "$path: $value"
+    }
+    expr {10 ** $value}
+}
+
+# Take the high-Q section's own noise from the output and mid-point densities
+proc model::own_noise {out mid gain} {
+    set own [expr {$out * $out - ($gain * $mid) ** 2}]
+    if {$own <= 0} {
+        measure::fail [format "output noise %.4g V/rtHz is not above the low-Q section's %.4g V/rtHz times gain %.4g" $out $mid $gain]
+    }
+    expr {sqrt($own)}
+}
+
+# Write the parameter file
+proc model::write_params {path corner values header} {
+    set text ""
+    foreach line [split $header \n] {
+        append text "# $line\n"
+    }
+    append text "\ncorner $corner\n"
+    foreach key [lrange [keys] 1 end] {
+        if {![dict exists $values $key]} {
+            measure::fail "$path: no value for $key"
+        }
+        append text [format "%s %.9g\n" $key [dict get $values $key]]
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Read the parameter file back: every key exactly once, nothing else
+proc model::read_params {path} {
+    set values {}
+    set lineno 0
+    foreach line [split [measure::slurp $path] \n] {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2} {
+            measure::fail "$path:$lineno: garbled, expected a key and a value"
+        }
+        lassign $words key text
+        if {$key ni [keys]} {
+            measure::fail "$path:$lineno: unknown key $key"
+        }
+        if {[dict exists $values $key]} {
+            measure::fail "$path:$lineno: $key given twice"
+        }
+        if {$key eq "corner"} {
+            if {![regexp {^\w+$} $text]} {
+                measure::fail "$path:$lineno: corner \"$text\" is not a word"
+            }
+            dict set values $key $text
+        } else {
+            dict set values $key [measure::number $text "$path:$lineno"]
+        }
+    }
+    foreach key [keys] {
+        if {![dict exists $values $key]} {
+            measure::fail "$path: no value for $key"
+        }
+    }
+    return $values
+}

@@ -1,0 +1,170 @@
+# Section fits and parameter file of the model bench
+
+# Load the fit code as the bench does, which names its messages after argv0
+set argv0 [file join $root benches model.tcl]
+source [file join $root benches post model_fit.tcl]
+
+# Sample a biquad as the deck writes it, 40 points a decade from 100 kHz
+proc biquad {f0 q gain} {
+    set freq [logsweep 1e5 4e8 40]
+    set re {}
+    set im {}
+    foreach f $freq {
+        set x [expr {$f / $f0}]
+        set a [expr {1 - $x * $x}]
+        set b [expr {$x / $q}]
+        set power [expr {$a * $a + $b * $b}]
+        lappend re [expr {$gain * $a / $power}]
+        lappend im [expr {-$gain * $b / $power}]
+    }
+    list $freq $re $im
+}
+
+# Write both sections into a case folder
+proc write_sections {dir lq hq} {
+    lassign [biquad {*}$lq] freq lq_re lq_im
+    lassign [biquad {*}$hq] - hq_re hq_im
+    write_table [file join $dir sections.dat] $freq [list $lq_re $lq_im $hq_re $hq_im]
+    return sections.dat
+}
+
+# Check one fitted value against its known answer within a relative tolerance
+proc close_to {title value expected {tolerance 0.005}} {
+    set error [expr {abs($value - $expected) / abs($expected)}]
+    record [expr {$error <= $tolerance}] $title [format "%.6g, expected %.6g, off by %.3f%%" $value $expected [expr {100 * $error}]]
+}
+
+# Check that a script fails with a message
+proc fails {title script} {
+    set status [catch {uplevel 1 $script} message]
+    record $status $title [expr {$status ? [lindex [split $message \n] 0] : "no error"}]
+}
+
+# Fit the two sections of the 10 MHz Butterworth and of a 40 MHz range
+foreach {name lq hq} {
+    "10 MHz" {10.02e6 0.541 1.057} {10.01e6 1.307 0.975}
+    "40 MHz" {41.3e6 0.518 1.12} {38.7e6 1.42 0.93}
+} {
+    set dir [folder model-[string map {" " ""} $name]]
+    set path [file join $dir [write_sections $dir $lq $hq]]
+    set fit [model::sections $path]
+    foreach section {lq hq} known [list $lq $hq] {
+        lassign $known f0 q gain
+        lassign [dict get $fit $section] fitted_gain fitted_f0 fitted_q
+        close_to "model: $name $section f0" $fitted_f0 $f0
+        close_to "model: $name $section Q" $fitted_q $q
+        close_to "model: $name $section gain" $fitted_gain $gain
+    }
+}
+
+# Fit a biquad with a pole far above f0, as the transistors add
+set dir [folder model-pole]
+set freq [logsweep 1e5 4e8 40]
+set re {}
+set im {}
+foreach f $freq {
+    set x [expr {$f / 10e6}]
+    set p [expr {$f / 2e9}]
+    set a [expr {1 - $x * $x - $x * $p / 1.307}]
+    set b [expr {$x / 1.307 + $p * (1 - $x * $x)}]
+    set power [expr {$a * $a + $b * $b}]
+    lappend re [expr {$a / $power}]
+    lappend im [expr {-$b / $power}]
+}
+write_table [file join $dir sections.dat] $freq [list $re $im $re $im]
+lassign [dict get [model::sections [file join $dir sections.dat]] hq] gain f0 q
+close_to "model: f0 with a pole at 2 GHz" $f0 10e6 0.01
+close_to "model: Q with a pole at 2 GHz" $q 1.307 0.02
+
+# Refuse a section that never reaches -90 degrees
+set dir [folder model-nocross]
+set freq [logsweep 1e5 4e8 40]
+set re [lmap f $freq {expr {1 / (1 + ($f / 1e7) ** 2)}}]
+set im [lmap f $freq {expr {-($f / 1e7) / (1 + ($f / 1e7) ** 2)}}]
+write_table [file join $dir sections.dat] $freq [list $re $im $re $im]
+fails "model: a first-order section is refused" {model::sections [file join $dir sections.dat]}
+
+# Refuse an inverting section
+set dir [folder model-inverting]
+set path [file join $dir [write_sections $dir {10e6 0.541 -1.0} {10e6 1.307 1.0}]]
+fails "model: an inverting section is refused" {model::sections $path}
+
+# Refuse missing, empty and garbled data files
+set dir [folder model-missing]
+fails "model: missing sections.dat" {model::sections [file join $dir sections.dat]}
+set dir [folder model-empty]
+write_file [file join $dir sections.dat] ""
+fails "model: empty sections.dat" {model::sections [file join $dir sections.dat]}
+foreach {fault edit} {
+    "garbled line" {lreplace $words end end}
+    "non-number" {lreplace $words end end nan}
+    "text in a column" {lreplace $words 1 1 1.0e-3V}
+} {
+    set dir [folder model-[string map {" " -} $fault]]
+    set path [file join $dir [write_sections $dir {10e6 0.541 1.0} {10e6 1.307 1.0}]]
+    edit_middle_line $path $edit
+    fails "model: sections.dat, $fault" {model::sections $path}
+}
+
+# Read the noise density between points, as a power law
+set dir [folder model-noise]
+set freq [logsweep 250e3 1e6 20]
+write_table [file join $dir noise.dat] $freq [list [lmap f $freq {expr {20e-9 * sqrt(1 + 1e6 / $f)}}]]
+close_to "model: density at 500 kHz" [model::density [file join $dir noise.dat] 500e3] [expr {20e-9 * sqrt(3)}] 0.002
+fails "model: density outside the sweep" {model::density [file join $dir noise.dat] 2e6}
+close_to "model: own noise of the second section" [model::own_noise 50e-9 30e-9 1.0] 40e-9 1e-9
+fails "model: output noise below the first section's" {model::own_noise 30e-9 40e-9 1.0}
+set dir [folder model-noise-missing]
+fails "model: missing noise file" {model::density [file join $dir noise.dat] 500e3}
+set dir [folder model-noise-garbled]
+write_table [file join $dir noise.dat] $freq [list [lmap f $freq {expr {20e-9}}]]
+edit_middle_line [file join $dir noise.dat] {lreplace $words end end}
+fails "model: garbled noise file" {model::density [file join $dir noise.dat] 500e3}
+set dir [folder model-noise-negative]
+write_table [file join $dir noise.dat] $freq [list [lmap f $freq {expr {-20e-9}}]]
+fails "model: negative noise density" {model::density [file join $dir noise.dat] 500e3}
+
+# Write the parameter file and read it back
+set values {}
+set k 0
+foreach key [lrange [model::keys] 1 end] {
+    dict set values $key [expr {(1.0 + 0.123456789 * [incr k]) * 10.0 ** ($k % 7 - 3)}]
+}
+set dir [folder model-params]
+set path [file join $dir gmc_filter.params]
+model::write_params $path ss_cold $values "Generated by benches/model.tcl at corner ss_cold"
+set back [model::read_params $path]
+record [expr {[dict get $back corner] eq "ss_cold"}] "model: corner read back" [dict get $back corner]
+set worst 0.0
+foreach key [dict keys $values] {
+    set worst [expr {max($worst, abs([dict get $back $key] / [dict get $values $key] - 1))}]
+}
+record [expr {$worst < 1e-8 && [dict size $back] == 17}] "model: every value read back" [format "%d keys, worst %.2g" [dict size $back] $worst]
+set channel [open $path r]
+set text [read $channel]
+close $channel
+record [string match "# Generated by benches/model.tcl*" $text] "model: file says it is generated" [lindex [split $text \n] 0]
+fails "model: writer refuses a missing value" {model::write_params [file join $dir short.params] tt [dict remove $values hq40_q] "header"}
+
+# Read the committed example, comments and blank lines included
+set back [model::read_params [file join $cases model_bench example.params]]
+record [expr {[dict get $back corner] eq "tt" && [dict get $back hq10_q] == 1.307}] "model: example file" "corner [dict get $back corner], hq10_q [dict get $back hq10_q]"
+
+# Refuse broken parameter files
+set example [measure::slurp [file join $cases model_bench example.params]]
+foreach {fault edit} {
+    "missing key" {regsub -line {^lq40_q .*$} $text ""}
+    "repeated key" {string cat $text "lq40_q 0.5\n"}
+    "unknown key" {string cat $text "lq20_q 0.5\n"}
+    "value not a number" {regsub -line {^hq10_q .*$} $text "hq10_q high"}
+    "three words" {regsub -line {^hq10_q .*$} $text "hq10_q 1.3 1.4"}
+    "corner not a word" {regsub -line {^corner .*$} $text "corner tt/ss"}
+} {
+    set dir [folder model-params-[string map {" " -} $fault]]
+    set path [file join $dir gmc_filter.params]
+    set text $example
+    write_file $path [eval $edit]
+    fails "model: parameter file, $fault" {model::read_params $path}
+}
+set dir [folder model-params-missing]
+fails "model: missing parameter file" {model::read_params [file join $dir gmc_filter.params]}
