@@ -21,23 +21,26 @@ proc setting {name} {
 # the copy must load the kit's compiled models as well as set one thread.
 proc spiceinit {dir} {
     global root
+    set pattern {^\s*set\s+num_threads\s*=\s*1\s*$}
     set path [file join $dir .spiceinit]
     if {[file exists $path]} {
-        set text [measure::slurp $path]
-    } elseif {[info exists ::env(SPICE_USERINIT_DIR)] && [file exists [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        if {![regexp -line $pattern [measure::slurp $path]]} {
+            measure::fail "$path does not set num_threads=1"
+        }
+        return
+    }
+    if {[info exists ::env(SPICE_USERINIT_DIR)] && [file exists [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
         set text [measure::slurp [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]
     } else {
         set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
         set text [string map [list {$PDK_ROOT} $pdk {$ROOT} $root] [measure::slurp [file join $root benches spiceinit]]]
     }
-    if {![regexp -line {^\s*set\s+num_threads\s*=\s*1\s*$} $text]} {
+    if {![regexp -line $pattern $text]} {
         append text "\nset num_threads=1\n"
     }
-    if {![file exists $path]} {
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
-    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
 # Copy the top level without its includes, because the netlist holds the
@@ -195,7 +198,7 @@ proc model_fc {dir params range40} {
     measure::number [lindex $found 1] "model_fc_hz"
 }
 
-measure::main {
+proc bench {} {
     set dir [setting SIGNOFF_DIR]
     set corner [setting SIGNOFF_CORNER]
     set vdd [measure::number [setting SIGNOFF_VDD] SIGNOFF_VDD]
@@ -270,4 +273,9 @@ measure::main {
     measure::figure fc_error_pct -needs {fc_mhz model_fc_mhz} {
         expr {100 * ($model - $fc) / $fc}
     }
+}
+
+# Run the bench unless the tests load its procedures
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    measure::main bench
 }

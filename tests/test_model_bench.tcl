@@ -1,8 +1,8 @@
 # Section fits and parameter file of the model bench
 
-# Load the fit code as the bench does, which names its messages after argv0
-set argv0 [file join $root benches model.tcl]
-source [file join $root benches post model_fit.tcl]
+# Load the bench's procedures without running it
+set argv0 [info script]
+source [file join $root benches model.tcl]
 
 # Sample a biquad as the deck writes it, 40 points a decade from 100 kHz
 proc biquad {f0 q gain} {
@@ -168,3 +168,48 @@ foreach {fault edit} {
 }
 set dir [folder model-params-missing]
 fails "model: missing parameter file" {model::read_params [file join $dir gmc_filter.params]}
+
+# Set range40 after the header in the deck
+set dir [folder model-deck]
+file mkdir [file join $dir range40]
+set ::env(SIGNOFF_HEADER) [file join $dir header.spice]
+set ::env(SIGNOFF_NETLIST) [file join $dir cells.spice]
+set lines [split [measure::slurp [deck $dir range40 1 [file join $dir gmc_filter.spice]]] \n]
+set header [lsearch -exact $lines ".include \"$::env(SIGNOFF_HEADER)\""]
+set params [lsearch -all -regexp $lines {^\.param.*range40}]
+record [expr {$header >= 0 && $params eq [list [expr {$header + 2}]]}] "model: deck sets range40 once, after the header" "header line $header, range40 lines $params"
+unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+
+# Check the range that ngspice echoes back
+foreach {name range40 fnom seen en40 good} {
+    "10 MHz range as asked" 0 1E+07 0 0 1
+    "40 MHz range as asked" 1 4E+07 1 3.3 1
+    "header's range40 kept" 0 4E+07 1 3.3 0
+    "EN40 low in the 40 MHz range" 1 4E+07 1 0.01 0
+    "fnom of the other range" 1 1E+07 1 3.3 0
+} {
+    set dir [folder model-range-[string map {" " - ' ""} $name]]
+    file mkdir [file join $dir range]
+    write_file [file join $dir range meta.txt] "fnom $fnom\nrange40 $seen\nen40 $en40\n"
+    set status [catch {check_range $dir range $range40 3.3} message]
+    record [expr {$status != $good}] "model: $name" [expr {$status ? $message : "accepted"}]
+}
+
+# Refuse a model that is not there
+set saved $root
+set root [folder model-nomodel]
+fails "model: missing model sources" {model_fc $root [file join $cases model_bench example.params] 0}
+set root $saved
+
+# Write the simulator start-up file from the project's when signoff has none
+set dir [folder model-spiceinit]
+set saved [array get ::env SPICE_USERINIT_DIR]
+unset -nocomplain ::env(SPICE_USERINIT_DIR)
+spiceinit $dir
+set text [measure::slurp [file join $dir .spiceinit]]
+record [expr {[regexp -line {^set num_threads=1$} $text] && [regexp {osdi \S+/psp103.osdi} $text] && ![string match {*$PDK_ROOT*} $text]}] \
+    "model: start-up file written with one thread and the kit's models" [llength [split [string trim $text] \n]]
+set dir [folder model-spiceinit-threads]
+write_file [file join $dir .spiceinit] "set num_threads=4\n"
+fails "model: a start-up file with four threads is refused" {spiceinit $dir}
+array set ::env $saved
