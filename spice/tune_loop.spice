@@ -11,7 +11,7 @@ xrep4 REFP REFN OA OB VDD VSS VDDI VSS gm_unit nf=8
 xrep5 REFP REFN OA OB VDD VSS VDDI VSS gm_unit nf=8
 xrep6 REFP REFN OA OB VDD VSS VDDI VSS gm_unit nf=8
 
-* replica load, CM conductance 2G, DM conductance G
+* replica load, CM conductance equal to the replica gm, DM conductance half of it
 xload OA OB VDD VSS VDDI VSS cm_load nc=36 nx=12
 
 * bias, 9 IREF into OA and out of OB

@@ -37,7 +37,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l18 lab=PB}
 C {lab_pin.sym} 920 0 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 920 30 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MPA l=8u w=64u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {stacked PMOS diodes bias the OA source and its cascode} 800 -370 0 0 0.2 0.2 {}
+T {stacked PMOS diodes bias the OA source and its cascode; the cascodes sit in their own wells, because with their bulk at VDD MNA left saturation at 3.0 V and OA got 4% less current at ss_cold} 800 -370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -300 0 0 {name=l21 lab=PA}
 C {lab_pin.sym} 920 -330 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 920 -300 0 1 {name=l23 lab=VDD}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 920 -270 0 1 {name=l24 lab=PA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -160 0 0 {name=MPA2 l=4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -160 0 0 {name=l45 lab=PB}
 C {lab_pin.sym} 920 -190 0 1 {name=l46 lab=PA}
-C {lab_pin.sym} 920 -160 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} 920 -160 0 1 {name=l47 lab=PA}
 C {lab_pin.sym} 920 -130 0 1 {name=l48 lab=PB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MPOA l=8u w=576u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {9 IREF into OA} 1140 -330 0 0 0.2 0.2 {}
@@ -57,7 +57,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -160 0 0 {name=MPC l=4u w=288u ng=36 m=1 mod
 T {cascode holds the MPOA drain at PA; the uncascoded copy was 2% high with OA near 0.93 V} 1140 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 -160 0 0 {name=l49 lab=PB}
 C {lab_pin.sym} 1120 -190 0 1 {name=l50 lab=PC}
-C {lab_pin.sym} 1120 -160 0 1 {name=l51 lab=VDD}
+C {lab_pin.sym} 1120 -160 0 1 {name=l51 lab=PC}
 C {lab_pin.sym} 1120 -130 0 1 {name=l52 lab=IOA}
 T {VCM generator: one self-shorted unit inverter with its rail switches, always on} 1300 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=MSWP l=0.45u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -53,6 +53,10 @@ foreach case 10 40 10lo 10hi 40lo 40hi
   let ipass = 1e3*abs(@n.x{$case}.xt.xpass.xmpass.nsg13_hv_pmos[ids])
   let gprobe = -1e6*(i(v.x{$case}.vop) - i(v.x{$case}.von))/2e-3
   let gerr = gprobe/2 - 100
+  let ioa = abs(@n.x{$case}.xt.xbias.xmpc.nsg13_hv_pmos[ids])
+  let iob = abs(@n.x{$case}.xt.xbias.xmnob.nsg13_hv_nmos[ids])
+  let inject = 100*(ioa/iob - 1)
+  let mna = @n.x{$case}.xt.xbias.xmna.nsg13_hv_nmos[vds] - @n.x{$case}.xt.xbias.xmna.nsg13_hv_nmos[vdss]
   echo "vddi_v_$case = $&vddi"
   echo "voa_v_$case = $&voa"
   echo "vob_v_$case = $&vob"
@@ -64,6 +68,8 @@ foreach case 10 40 10lo 10hi 40lo 40hi
   echo "i_pass_ma_$case = $&ipass"
   echo "g_probe_us_$case = $&gprobe"
   echo "g_probe_err_pct_$case = $&gerr"
+  echo "inject_oa_ob_pct_$case = $&inject"
+  echo "mna_margin_v_$case = $&mna"
 end
 
 * G with the centre off VCM, against G with it centred
