@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work, with each finding worked as a concrete
 failing case, and the first circuit and the revised plan were reviewed again
-in the same way (rows R11 to R21). The table gives the case, its severity, the
+in the same way (rows R11 to R21), and the six-unit replica of R18 once
+more (row R22). The table gives the case, its severity, the
 fix built into the circuit (or the reason for none) and the test or run that
 covers it. Recorded runs are in ``doc/runs.rst`` and ``doc/crossings.rst``, and
 anything still open is listed in ``signoff/pending``.
@@ -171,3 +172,14 @@ anything still open is listed in ``signoff/pending``.
      - low
      - Centring tolerance of REFP and REFN narrowed to 30 mV.
      - ``make refcentre-all`` at ff_cold.
+   * - R22
+     - The cascodes MPA2 and MPC had their bulk at VDD, so the two stacked PMOS
+       diodes took 2.77 V and left MNA 0.23 V against the 0.27 V it needs at
+       ss, 3.0 V, 0 C. OA then got 4.1% less current than OB took, and G read
+       2% low at ss_cold and 1.5% low at ss_hot.
+     - medium
+     - MPA2 and MPC in their own wells, bulk at source. The imbalance is now
+       -0.31% at ss_cold and +0.65% at ff_cold.
+     - ``tune_loop_op`` prints the injection balance and MNA's margin, with
+       rows of the project's own in ``benches/records.toml`` (``make
+       crossings``, ``make refcentre-all``).
