@@ -108,7 +108,8 @@ ifneq ($(filter-out 1 2 3 4,$(RECORD_JOBS)),)
 $(error RECORD_JOBS is $(RECORD_JOBS), the recorded runs may use at most 4 cores)
 endif
 
-.PHONY: crossings range-switch startup-1ms tune-mc hd3-mc refcentre-all railstep-all psrr-crossing
+.PHONY: crossings range-switch startup-1ms tune-mc hd3-mc refcentre-all railstep-all psrr-crossing \
+	hd-sweep overload
 
 # Run signoff sim into build/records/$(1) with the configuration, benches and
 # options $(2), then print its figure table, corners in the order of CORNERS
@@ -165,6 +166,28 @@ hd3-mc: RANGES ?= 0,1
 hd3-mc: SAMPLES ?= 10
 hd3-mc: netlists
 	$(call record_rows,hd3_mc,$(RECORDS) hd3_mc --corner $(CORNERS) --at range40=$(RANGES) --samples $(SAMPLES))
+
+# HD3 and HD2 against the differential output swing (V peak-to-peak), a
+# table a figure. The 36 runs take about half an hour, so they are held to
+# 3 cores to leave room for other work on the machine.
+hd-sweep: CORNERS ?= tt,ss_cold,ff_cold
+hd-sweep: RANGES ?= 0,1
+hd-sweep: SWINGS ?= 0.1,0.2,0.3,0.4,0.5,0.6
+hd-sweep: override RECORD_JOBS := $(firstword $(sort $(RECORD_JOBS) 3))
+hd-sweep: netlists layout
+	@tools/record.sh $(RECORD_DIR)/hd_sweep $(RECORDS) hd_sweep --corner $(CORNERS) \
+		--at range40=$(RANGES) --at vout_pp=$(SWINGS) -j $(RECORD_JOBS); status=$$?; \
+	tclsh tools/sweep.tcl -corners "$(subst $(comma), ,$(CORNERS))" -sweep vout_pp \
+		-figures "vout_pp_mv hd3_dbc hd2_dbc ripple2f_pct" $(RECORD_DIR)/hd_sweep \
+		> $(RECORD_DIR)/hd_sweep.md || status=1; \
+	cat $(RECORD_DIR)/hd_sweep.md; exit $$status
+
+# Input overload burst and recovery
+overload: CORNERS ?= tt,ss_cold
+overload: RANGES ?= 0,1
+overload: override RECORD_JOBS := $(firstword $(sort $(RECORD_JOBS) 2))
+overload: netlists layout
+	$(call record,overload,$(RECORDS) overload --corner $(CORNERS) --at range40=$(RANGES))
 
 # Loop and start-up with the reference centre off VCM, every locked corner
 refcentre-all: CORNERS ?= $(LOCKED)

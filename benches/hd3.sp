@@ -1,6 +1,7 @@
 Filter third harmonic at 300 mV peak-to-peak differential output
-.param range40=0 refoff=0 vdd=3.3
+.param range40=0 refoff=0 vdd=3.3 vout_pp=0.3
 .csparam fnom={10e6+30e6*range40}
+.csparam vout_peak={vout_pp/2}
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
 .include benches/guess.spice
@@ -31,9 +32,9 @@ let vddi = v(xdut.xcore.vddi)
 let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
 wrdata opcheck.dat vddi oaob
 
-* Set the input for 150 mV peak differential output from the AC gain at f0
+* Set the input for vout_pp differential output from the AC gain at f0
 ac lin 1 $&f0 $&f0
-let amp = 0.15/abs(v(outp)-v(outn))
+let amp = vout_peak/abs(v(outp)-v(outn))
 echo "amp_in $&amp" >> meta.txt
 alter @vsig[sin] = [ 0 $&amp $&f0 ]
 
