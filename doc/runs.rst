@@ -258,3 +258,191 @@ locked corner (``signoff/filter.toml``).
 
 The overshoot past the final value is below 0.0001% everywhere, so the rail
 recovers without ringing.
+
+Harmonics against output swing
+------------------------------
+
+``make hd-sweep`` runs the hd3 testbench at tt, ss_cold and ff_cold, both
+ranges, with the differential output swing set by ``--at vout_pp`` from 0.1 V to
+0.6 V peak-to-peak (the locked hd3 row uses the default of 0.3 V). It ran on
+commit c42cb39 without mismatch, on 3 cores in 2169 s, and every one of the 36
+runs passed. The target prints one table for each figure, and
+``build/records/hd_sweep.md`` keeps them.
+
+.. list-table:: HD3 (dBc)
+   :header-rows: 1
+
+   * - Corner, range
+     - 0.1 V
+     - 0.2 V
+     - 0.3 V
+     - 0.4 V
+     - 0.5 V
+     - 0.6 V
+   * - tt, 10 MHz
+     - -71.6
+     - -59.6
+     - -52.6
+     - -47.6
+     - -43.8
+     - -40.7
+   * - tt, 40 MHz
+     - -71.7
+     - -59.7
+     - -52.7
+     - -47.7
+     - -43.8
+     - -40.7
+   * - ss_cold, 10 MHz
+     - -69.6
+     - -57.6
+     - -50.6
+     - -45.7
+     - -41.8
+     - -38.8
+   * - ss_cold, 40 MHz
+     - -70.1
+     - -58.0
+     - -51.0
+     - -46.0
+     - -42.2
+     - -39.0
+   * - ff_cold, 10 MHz
+     - -70.5
+     - -58.5
+     - -51.5
+     - -46.6
+     - -42.8
+     - -39.7
+   * - ff_cold, 40 MHz
+     - -70.5
+     - -58.4
+     - -51.4
+     - -46.4
+     - -42.6
+     - -39.5
+
+.. list-table:: HD2 (dBc)
+   :header-rows: 1
+
+   * - Corner, range
+     - 0.1 V
+     - 0.2 V
+     - 0.3 V
+     - 0.4 V
+     - 0.5 V
+     - 0.6 V
+   * - tt, 10 MHz
+     - -111.7
+     - -106.6
+     - -99.7
+     - -94.2
+     - -90.0
+     - -86.8
+   * - tt, 40 MHz
+     - -104.3
+     - -97.4
+     - -91.2
+     - -86.2
+     - -82.1
+     - -78.7
+   * - ss_cold, 10 MHz
+     - -112.1
+     - -101.8
+     - -93.9
+     - -88.4
+     - -84.4
+     - -81.2
+   * - ss_cold, 40 MHz
+     - -103.5
+     - -96.4
+     - -90.2
+     - -85.2
+     - -81.1
+     - -77.6
+   * - ff_cold, 10 MHz
+     - -107.0
+     - -103.0
+     - -100.5
+     - -98.8
+     - -97.3
+     - -95.9
+   * - ff_cold, 40 MHz
+     - -105.0
+     - -96.2
+     - -88.0
+     - -82.2
+     - -77.8
+     - -74.4
+
+HD3 grows by 2 dB for each dB of swing, as a third-order term should, and the
+three corners lie within about 2 dB of each other. At 0.3 V the tt figure in the
+10 MHz range (-52.59 dBc) is the same as with the fixed 150 mV peak drive used
+before ``vout_pp`` existed. The -40 dBc limit of the hd3 row holds up to 0.5 V
+at every corner and is missed at 0.6 V at ss_cold and ff_cold. The -46 dBc
+stretch holds at 0.4 V at tt and ff_cold. At ss_cold it is missed there by
+0.3 dB in the 10 MHz range and by 0.001 dB in the 40 MHz range.
+HD2 stays below -74 dBc without mismatch. Under mismatch it rises to about
+-56 dBc at 0.3 V (see Harmonics under mismatch). The 2f rail ripple grows with
+the square of the swing, from 0.011% to 0.016% at 0.1 V to 0.39% to 0.56% at
+0.6 V, the largest at ff_cold.
+
+Input overload and recovery
+---------------------------
+
+``make overload`` runs the overload testbench at tt and ss_cold, both ranges.
+A tone at one fifth of the cutoff gives 150 mV peak-to-peak differential
+output. For ten of its periods the input is raised to 1.5 V peak-to-peak
+differential, in phase and from a zero crossing, and then it returns to the
+small tone. The tone is fitted over one period every quarter period after the
+burst, and its recovery time is when these fits last enter 1% of the amplitude
+before the burst. VDDI is judged the same way by its mean over each period,
+which removes the 2f ripple, against 1 mV. The excursions are the largest
+departures of VDDI and of the output common mode from their levels before the
+burst, taken while the burst lasts. The run was made on commit 0543515, on
+2 cores in 922 s, and all four runs passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Output during the burst (mV peak-to-peak)
+     - Tone within 1% (us)
+     - VDDI excursion (mV)
+     - Output CM excursion (mV)
+     - VDDI within 1 mV (us)
+   * - tt, 10 MHz
+     - 1385
+     - 0.37
+     - -99.8
+     - -38.4
+     - 4.36
+   * - tt, 40 MHz
+     - 1402
+     - 0.09
+     - -118.9
+     - -47.5
+     - 7.28
+   * - ss_cold, 10 MHz
+     - 1442
+     - 0.40
+     - -112.0
+     - -45.2
+     - 5.75
+   * - ss_cold, 40 MHz
+     - 1441
+     - 0.11
+     - -130.5
+     - -55.8
+     - 9.73
+
+The burst compresses the output by 4% to 8% against the 1.5 V that the
+filter's unity passband gain would give, and pulls VDDI down by 100 mV to
+130 mV. The tone is back within 1% less than one period after the burst ends,
+which is close to the quarter-period resolution of the fits. It recovers this
+early because the passband gain at one fifth of the cutoff hardly depends on
+the rail, so the tone does not wait for the tuning loop. The rail itself
+settles to 1 mV within 10 us, slower in the 40 MHz range as in the rail load
+step. At ss_cold in the 10 MHz range the check transient took ngspice's
+transient operating point, as the hd3 testbench does there, and its drift of
+0.06 mV passed the 0.1 mV limit.
