@@ -1,4 +1,4 @@
-Filter third harmonic at 300 mV peak-to-peak differential output
+Filter third and second harmonics at the output swing vout_pp, 300 mV peak-to-peak differential by default
 .param range40=0 refoff=0 vdd=3.3 vout_pp=0.3
 .csparam fnom={10e6+30e6*range40}
 .csparam vout_peak={vout_pp/2}

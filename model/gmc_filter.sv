@@ -4,7 +4,9 @@
 module gmc_filter #(
     parameter real STEP = 0.1e-9,
     parameter real RANGE_SETTLE = 100e-6,
-    parameter real VIN_DM_MAX = 0.3,
+    // 500 mV peak-to-peak differential, where HD3 stays below -40 dBc at every
+    // corner of make hd-sweep
+    parameter real VIN_DM_MAX = 0.25,
     parameter real VCM_WINDOW = 0.1
 ) (
     input real inp,

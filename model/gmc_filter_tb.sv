@@ -469,7 +469,7 @@ module gmc_filter_tb;
             phase += 2.0 * PI * 5e6 * STEP;
             drive = amplitude * $sin(phase);
             tick();
-            outside = drive > 0.3 || drive < -0.3 || shift > 0.1;
+            outside = drive > dut.VIN_DM_MAX || drive < -dut.VIN_DM_MAX || shift > dut.VCM_WINDOW;
             if (outside && !was_outside) excursions++;
             was_outside = outside;
             if (overload) flagged++;
