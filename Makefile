@@ -142,7 +142,7 @@ ifneq ($(filter-out 1 2 3 4,$(RECORD_JOBS)),)
 $(error RECORD_JOBS is $(RECORD_JOBS), the recorded runs may use at most 4 cores)
 endif
 
-.PHONY: crossings range-switch startup-1ms tune-mc hd3-mc refcentre-all railstep-all psrr-crossing
+.PHONY: crossings range-switch startup-1ms tune-mc hd3-mc refcentre-all railstep-all psrr-crossing model-records
 
 # Run signoff sim into build/records/$(1) with the configuration, benches and
 # options $(2), then print its figure table, corners in the order of CORNERS
@@ -216,3 +216,14 @@ railstep-all: netlists
 # Supply rejection with 10 mismatch samples at ff, 3.0 V and 85 C
 psrr-crossing: netlists
 	$(call record_rows,psrr_crossing,$(RECORDS) psrr_mc --corner ff_hot_3v0 --at range40=0$(comma)1 --samples 10)
+
+# Model bench and noise bench at tt, then long model records from that run's
+# parameters: noise spectrum against the transistors', step response and
+# group delay. The model part runs two vvp processes side by side, so the
+# target stays on two cores whatever RECORD_JOBS allows.
+MODEL_RECORD_JOBS := $(if $(filter 1,$(RECORD_JOBS)),1,2)
+model-records: netlists layout $(MODEL_IMAGE)
+	@tools/record.sh $(RECORD_DIR)/model_tt signoff/filter.toml model noise --corner tt --at range40=0,1 \
+		-j $(MODEL_RECORD_JOBS) || exit 1; \
+	tclsh tools/model_records.tcl $(MODEL_IMAGE) $(RECORD_DIR)/model_tt > $(RECORD_DIR)/model_tt.md || exit 1; \
+	cat $(RECORD_DIR)/model_tt.md

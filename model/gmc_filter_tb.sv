@@ -266,35 +266,44 @@ module gmc_filter_tb;
     endtask
 
     // Output noise at rest
+    //
+    // +noise_samples and +noise_decimation replace the defaults, for the long
+    // records of a spectrum.
     task automatic run_noise();
         bit range;
         int channel;
+        int samples;
+        int decimation;
         real y;
         real sum;
         real squares;
         real mean;
         range = range_plusarg();
+        if (!$value$plusargs("noise_samples=%d", samples)) samples = NOISE_SAMPLES;
+        if (!$value$plusargs("noise_decimation=%d", decimation)) decimation = NOISE_DECIMATION;
+        if (samples < 2 || decimation < 1)
+            $fatal(1, "gmc_filter_tb: %0d samples every %0d steps cannot make a record", samples, decimation);
         channel = open_output();
         range40 = range;
         rest(settle_steps(range) + int'(1e-6 / STEP));
 
-        // Record one sample every NOISE_DECIMATION steps
+        // Record one sample every decimation steps
         sum = 0.0;
         squares = 0.0;
         $fdisplay(channel, "# differential output noise, range %0d MHz, sample period %g s",
-                  range ? 40 : 10, NOISE_DECIMATION * STEP);
+                  range ? 40 : 10, decimation * STEP);
         $fdisplay(channel, "# time_s vout_v");
-        for (int n = 0; n < NOISE_SAMPLES; n++) begin
-            rest(NOISE_DECIMATION);
+        for (int n = 0; n < samples; n++) begin
+            rest(decimation);
             y = output_diff();
             sum += y;
             squares += y * y;
             $fdisplay(channel, "%.10e %.8e", $realtime - 0.5 * STEP, y);
         end
         $fclose(channel);
-        mean = sum / NOISE_SAMPLES;
-        $display("noise_samples = %0d", NOISE_SAMPLES);
-        $display("noise_rms_uv = %.5e", 1e6 * $sqrt(squares / NOISE_SAMPLES - mean * mean));
+        mean = sum / samples;
+        $display("noise_samples = %0d", samples);
+        $display("noise_rms_uv = %.5e", 1e6 * $sqrt(squares / samples - mean * mean));
         $display("analytic_noise_rms_uv = %.5e", 1e6 * analytic_noise_rms(range));
     endtask
 
