@@ -21,8 +21,8 @@ namespace eval records {
     # Nyquist frequency 25 and 12.5 cutoffs up, where the fourth-order rolloff
     # leaves nothing to fold back.
     variable plan {
-        10 {decimation 20 length 16384 segments 39}
-        40 {decimation 10 length 32768 segments 39}
+        10 {decimation 20 length 16384 segments 79}
+        40 {decimation 10 length 32768 segments 79}
     }
 }
 
@@ -181,7 +181,7 @@ proc spectrum::smooth {power resolution fraction first} {
         set reach [expr {max(1, int($fraction * $k))}]
         set low [expr {max(1, $k - $reach)}]
         set high [expr {min($last, $k + $reach)}]
-        lappend result [expr {([lindex $sums $high + 1] - [lindex $sums $low]) / ($high - $low + 1)}]
+        lappend result [expr {([lindex $sums [expr {$high + 1}]] - [lindex $sums $low]) / ($high - $low + 1)}]
     }
     return $result
 }
