@@ -511,6 +511,7 @@ proc records::commit {} {
 proc records::main {image out} {
     variable plan
     variable seed
+    set commit [commit]
     set spec [file join $out spec]
     set model_runs [lsort [glob -nocomplain -directory [file join $spec model] -type d *]]
     if {[llength $model_runs] == 0} {
@@ -566,7 +567,7 @@ proc records::main {image out} {
         dict set noise $range [noise $out $range $params [file join $work noise_$range.txt] [dict get $noise_dirs $range]]
         dict set delays $range [delay_curve $out $range $params]
     }
-    summary $params [commit] $noise $steps $delays
+    summary $params $commit $noise $steps $delays
 }
 
 # Run unless the tests load the procedures
