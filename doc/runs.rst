@@ -258,3 +258,202 @@ locked corner (``signoff/filter.toml``).
 
 The overshoot past the final value is below 0.0001% everywhere, so the rail
 recovers without ringing.
+
+Model records at tt
+-------------------
+
+``make model-records`` runs the model and noise benches of
+``signoff/filter.toml`` at tt in both ranges into ``build/records/model_tt/``,
+then runs the real-number model from the parameter file that the model bench
+wrote in the same run, so the model and the transistors come from the same
+corner and commit. The figures below are from commit ad5422f. The model part
+needs only Icarus and can be repeated on a finished run folder with
+``tclsh tools/model_records.tcl build/model/gmc_filter_tb.vvp build/records/model_tt``.
+
+The model's noise task records the differential output with seed 1, and
+``tools/model_records.tcl`` estimates its density by Welch's method with a Hann
+window and 50% overlap. Each range uses 79 segments and 30.5 kHz bins: 16384
+samples at 500 MHz in the 10 MHz range and 32768 samples at 1 GHz in the
+40 MHz range. Every density in the tables is averaged in power over 5% of its
+frequency either side (at least one bin either side), the transistors' .noise
+sweep alike. The analytic column is the density that the model's parameters
+give, and shows the scatter of the estimate. It stays within 8% below 1 MHz
+and within 5% above. Both ranges draw from the same seed, so their scatter
+below the cutoff is the same.
+
+.. list-table:: Differential output noise density, 10 MHz range (nV/rtHz)
+   :header-rows: 1
+
+   * - Frequency (MHz)
+     - Model
+     - Model, analytic
+     - Transistors
+     - Model against transistors (dB)
+   * - 0.1
+     - 79.2
+     - 78.5
+     - 147.6
+     - -5.41
+   * - 0.21
+     - 87.2
+     - 90.1
+     - 127.3
+     - -3.28
+   * - 0.45
+     - 95.8
+     - 90.1
+     - 93.6
+     - +0.19
+   * - 0.97
+     - 91.6
+     - 90.3
+     - 73.5
+     - +1.91
+   * - 2.1
+     - 90.9
+     - 91.0
+     - 62.7
+     - +3.23
+   * - 4.4
+     - 98.9
+     - 94.2
+     - 59.8
+     - +4.37
+   * - 9.4
+     - 89.4
+     - 90.3
+     - 58.9
+     - +3.62
+   * - 20
+     - 16.3
+     - 16.5
+     - 14.5
+     - +1.01
+
+.. list-table:: Differential output noise density, 40 MHz range (nV/rtHz)
+   :header-rows: 1
+
+   * - Frequency (MHz)
+     - Model
+     - Model, analytic
+     - Transistors
+     - Model against transistors (dB)
+   * - 0.1
+     - 38.6
+     - 38.2
+     - 104.2
+     - -8.62
+   * - 0.26
+     - 41.5
+     - 43.9
+     - 81.9
+     - -5.91
+   * - 0.68
+     - 40.7
+     - 43.9
+     - 57.3
+     - -2.96
+   * - 1.8
+     - 41.6
+     - 43.9
+     - 44.8
+     - -0.63
+   * - 4.6
+     - 44.2
+     - 44.0
+     - 39.3
+     - +1.01
+   * - 12
+     - 44.7
+     - 44.7
+     - 37.8
+     - +1.46
+   * - 31
+     - 47.9
+     - 48.1
+     - 42.0
+     - +1.14
+   * - 80
+     - 8.1
+     - 8.1
+     - 10.2
+     - -1.99
+
+Below about 1 MHz the transistors add flicker noise, which the white model
+lacks, so the model reads low there. The integrated noise is taken from 1 MHz
+to twice the nominal cutoff. The noise bench column is that bench's own
+``vn_above_1mhz_uv`` figure of the same run.
+
+.. list-table:: Integrated differential output noise, 1 MHz to twice the cutoff (uV rms)
+   :header-rows: 1
+
+   * - Range
+     - Model
+     - Model, analytic
+     - Transistors
+     - Noise bench
+     - Model against transistors (%)
+   * - 10 MHz
+     - 316.0
+     - 315.1
+     - 209.5
+     - 209.4
+     - +50.8
+   * - 40 MHz
+     - 316.2
+     - 315.9
+     - 283.8
+     - 283.7
+     - +11.4
+
+The model is noisier than the transistors above 1 MHz, by 51% in the 10 MHz
+range and 11% in the 40 MHz range. The model bench takes each section's white
+noise at a twentieth of the cutoff (500 kHz and 2 MHz), where the transistors'
+flicker noise still adds to it. In the 10 MHz range the transistors give
+93.6 nV/rtHz at 0.45 MHz against about 60 nV/rtHz from 2 MHz to 10 MHz, and the
+model carries the higher level across the passband. Taking the fit where
+the transistors' density is flat (2 MHz to 5 MHz in the 10 MHz range) would
+bring the model down to their level.
+
+The step is 100 mV differential with the model's noise off. The group delay
+from the step is the area between the normalized response and its final
+value. The peak group delay is read from ``group_delay_10.dat`` and
+``group_delay_40.dat``, which hold the analytic cascade of the model's
+sections beside the ideal Butterworth.
+
+.. list-table:: Step response and group delay of the model
+   :header-rows: 1
+
+   * - Range
+     - Rise time, 10% to 90% (ns)
+     - Overshoot (%)
+     - Group delay from the step (ns)
+     - Group delay at DC, analytic (ns)
+     - Peak group delay (ns)
+   * - 10 MHz
+     - 38.68
+     - 10.77
+     - 41.55
+     - 41.55
+     - 62.1 at 8.9 MHz
+   * - 40 MHz
+     - 9.67
+     - 10.65
+     - 10.38
+     - 10.38
+     - 15.5 at 35.8 MHz
+
+The target leaves these data files in ``build/records/model_tt/`` for the
+datasheet plots, with the printed tables in ``build/records/model_tt.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Columns
+   * - ``model_noise_10.dat``, ``model_noise_40.dat``
+     - frequency (Hz), model density, transistors' density, model's analytic density (V/rtHz), 100 kHz to twice the cutoff
+   * - ``step_10.dat``, ``step_40.dat``
+     - time from the step (s), differential output (V)
+   * - ``group_delay_10.dat``, ``group_delay_40.dat``
+     - frequency (Hz), group delay of the model's sections, of the ideal Butterworth (s), 100 kHz to four times the cutoff
