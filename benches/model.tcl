@@ -88,8 +88,8 @@ Vsig sig 0 dc 0 ac 1
 Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 
 .control
-let nstart = fnom/40
-let nstop = fnom/10
+let nstart = fnom/10
+let nstop = fnom/2
 echo "fnom $&fnom" > @meta.txt
 echo "range40 $&range_seen" >> @meta.txt
 
@@ -231,17 +231,24 @@ proc bench {} {
         set folder [file join $dir $tag]
         measure::operating_point $folder ${tag}_
         set fit [model::sections [file join $folder sections.dat]]
-        set at [expr {[dict get $fnoms $tag] / 20}]
-        set mid [model::density [file join $folder noise_mid.dat] $at]
-        set out [model::density [file join $folder noise_out.dat] $at]
         foreach section {lq hq} {
             lassign [dict get $fit $section] gain f0 q
             dict set values ${section}${range}_f0_hz $f0
             dict set values ${section}${range}_q $q
             dict set values ${section}${range}_gain $gain
+            dict set shapes $section [list $f0 $q]
         }
-        dict set values lq${range}_noise_vrthz $mid
-        dict set values hq${range}_noise_vrthz [model::own_noise $out $mid [dict get $values hq${range}_gain]]
+
+        # Read the noise at a fifth of the cutoff, above the inverters' flicker
+        # corner, and refer it to low frequency through each section's response
+        set at [expr {[dict get $fnoms $tag] / 5}]
+        set mid [model::density [file join $folder noise_mid.dat] $at]
+        set out [model::density [file join $folder noise_out.dat] $at]
+        set lq_shape [model::shape $at {*}[dict get $shapes lq]]
+        set hq_shape [model::shape $at {*}[dict get $shapes hq]]
+        set hq_gain [expr {[dict get $values hq${range}_gain] * $hq_shape}]
+        dict set values lq${range}_noise_vrthz [expr {$mid / $lq_shape}]
+        dict set values hq${range}_noise_vrthz [expr {[model::own_noise $out $mid $hq_gain] / $hq_shape}]
     }
     foreach key [lrange [model::keys] 1 end] {
         measure::figure $key {

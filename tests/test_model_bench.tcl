@@ -114,6 +114,8 @@ close_to "model: density at 500 kHz" [model::density [file join $dir noise.dat] 
 fails "model: density outside the sweep" {model::density [file join $dir noise.dat] 2e6}
 close_to "model: own noise of the second section" [model::own_noise 50e-9 30e-9 1.0] 40e-9 1e-9
 fails "model: output noise below the first section's" {model::own_noise 30e-9 40e-9 1.0}
+close_to "model: section response at its natural frequency" [model::shape 10e6 10e6 1.307] 1.307 1e-6
+close_to "model: section response at a fifth of it" [model::shape 2e6 10e6 0.541] [expr {1 / sqrt(0.96 ** 2 + (0.2 / 0.541) ** 2)}] 1e-9
 set dir [folder model-noise-missing]
 fails "model: missing noise file" {model::density [file join $dir noise.dat] 500e3}
 set dir [folder model-noise-garbled]

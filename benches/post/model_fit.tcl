@@ -104,6 +104,12 @@ proc model::density {path at} {
     expr {10 ** $value}
 }
 
+# Magnitude of a second-order lowpass at f against its DC gain
+proc model::shape {f f0 q} {
+    set x [expr {double($f) / $f0}]
+    expr {1.0 / sqrt((1 - $x * $x) ** 2 + ($x / $q) ** 2)}
+}
+
 # Take the high-Q section's own noise from the output and mid-point densities
 proc model::own_noise {out mid gain} {
     set own [expr {$out * $out - ($gain * $mid) ** 2}]
