@@ -191,7 +191,8 @@ RANGE switching
 ``make range-switch`` powers the filter up in the 40 MHz range, switches RANGE
 to 10 MHz at 151 us (the first switch after power-up) and back at 301 us,
 through the fixture's 1 kohm driver. Settling is to 1 mV on VDDI and 5 mV on the
-output common mode.
+output common mode. The figures are from commit 764989e (six-unit replica,
+cascodes of the OA injection in their own wells).
 
 .. list-table::
    :header-rows: 1
@@ -202,31 +203,33 @@ output common mode.
      - VDDI step and settling, to 40 MHz
      - CM step and settling, to 40 MHz
    * - ss_cold
-     - +189 mV, 5.3 us
-     - +89 mV, 3.4 us
-     - -149 mV, 6.8 us
-     - -70 mV, 3.4 us
+     - +139 mV, 7.3 us
+     - +65 mV, 4.2 us
+     - -119 mV, 8.6 us
+     - -56 mV, 4.1 us
    * - ss_hot
-     - +279 mV, 8.5 us
-     - +138 mV, 5.5 us
-     - -215 mV, 11.0 us
-     - -105 mV, 5.9 us
+     - +204 mV, 11.4 us
+     - +101 mV, 7.0 us
+     - -170 mV, 13.7 us
+     - -83 mV, 7.2 us
    * - ff_cold
-     - +173 mV, 2.1 us
-     - +82 mV, 1.5 us
-     - -139 mV, 2.8 us
-     - -65 mV, 1.4 us
+     - +125 mV, 2.9 us
+     - +58 mV, 1.8 us
+     - -109 mV, 3.4 us
+     - -51 mV, 1.6 us
 
-Every switch settles within 11 us, against the 100 us of the port table.
+Every switch settles within 14 us, against the 100 us of the port table. With
+the two-unit replica (commit b001064) the steps were larger (up to +279 mV) and
+the settling shorter (up to 11.0 us), because the rail then carried less load.
 
 Start-up from a 1 ms supply ramp
 --------------------------------
 
 ``make startup-1ms`` ramps VDD, IREF and RANGE over 1 ms at every locked corner,
-both ranges. The rail follows the ramp and is within 1% of its final value
-when the ramp ends in every case, with no overshoot (peak VDDI equals the final
-value, 1.685 V at ff_cold to 2.022 V at ss_hot). The peak supply current is
-0.59 mA to 1.37 mA.
+both ranges, on commit 764989e. The rail follows the ramp and is within 1% of
+its final value when the ramp ends in every case, with no overshoot (peak VDDI
+equals the final value, 1.685 V at ff_cold to 2.037 V at ss_hot). The peak
+supply current is 0.97 mA to 1.89 mA.
 
 Rail load step
 --------------
