@@ -173,4 +173,55 @@ the values in its column.
 Supply rejection at ff, 3.0 V and 85 C needs mismatch samples, because the
 nominal circuit is symmetric. ``make psrr-crossing`` ran the psrr testbench with
 10 fixed-seed samples there: the worst sample gave 64.5 dB in the 10 MHz range
-and 72.6 dB in the 40 MHz range, against the 30 dB of the specification.
+and 72.6 dB in the 40 MHz range, against the 30 dB of the specification. On
+commit 764989e the same run gave 66.4 dB and 72.9 dB.
+
+Since commit b001064 the tuning loop has changed: the replica is six A units
+with its load scaled and 9 IREF of injection (R18), and the cascodes of the OA
+injection sit in their own wells (R22). The crossings above were not run again
+on it, except the psrr crossing and ``tune_loop_op``, which
+``signoff sim benches/records.toml tune_loop_op`` ran at every locked corner and
+crossing on commit 4038445:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - G of the probe against 200 uS, 10 MHz load (%)
+     - Current into OA against out of OB (%)
+     - Margin of MNA above saturation (V)
+   * - tt
+     - +1.46
+     - +0.22
+     - 0.85
+   * - ss_cold, ss 0 C bcs
+     - +1.51
+     - -0.31
+     - 0.42
+   * - ss_hot
+     - +1.06
+     - -0.25
+     - 0.45
+   * - ff_hot
+     - +1.35
+     - +0.55
+     - 1.29
+   * - ff_cold, ff 0 C wcs
+     - +1.70
+     - +0.65
+     - 1.26
+   * - sf 0 C / 85 C
+     - +1.60 / +1.20
+     - +0.25 / +0.21
+     - 0.90 / 0.92
+   * - fs 0 C / 85 C
+     - +1.65 / +1.24
+     - +0.21 / +0.18
+     - 0.79 / 0.81
+   * - ff, 3.0 V, 85 C
+     - +1.16
+     - +0.11
+     - 0.69
+
+Every case meets the rows of the project's own in ``benches/records.toml``
+(balance within 1%, margin above 0 V).
