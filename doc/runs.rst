@@ -2,8 +2,10 @@ Recorded runs
 =============
 
 These runs sit outside the locked rows and were each run once, with the make
-target named, on the circuit of commit b001064: the schematic netlists of the
-leaf cells and the extracted high-Q biquad. Their configuration is
+target named, on the schematic netlists of the leaf cells and the extracted
+high-Q biquad. Each section names the commit it ran on. Commit b001064 had the
+two-unit replica, and the sections that name it were not run again on the
+six-unit replica. Their configuration is
 ``benches/records.toml``, except where ``signoff/filter.toml`` is named, and each
 target leaves its tables in ``build/records/``.
 
@@ -106,7 +108,7 @@ Harmonics under mismatch
 
 ``make hd3-mc`` runs the hd3 testbench with 10 mismatch samples at ss_cold and
 ff_cold in both ranges, and prints HD2 beside HD3, because harmonic imaging
-reads the second harmonic.
+reads the second harmonic. The figures are from commit b001064.
 
 .. list-table::
    :header-rows: 1
