@@ -12,26 +12,7 @@ if {[llength $argv] == 0} {
 }
 
 # Keep figures as echo and the post scripts print them
-#
-# meas results are left out: ngspice pads their names, and the benches echo
-# the figures made from them.
-set pattern {^([A-Za-z_]\w*) = ([+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?)$}
-
-proc figures {path} {
-    global pattern
-    set found {}
-    if {![file exists $path]} {
-        return $found
-    }
-    set channel [open $path r]
-    foreach line [split [read $channel] \n] {
-        if {[regexp $pattern [string trim $line] -> name value]} {
-            dict lappend found $name $value
-        }
-    }
-    close $channel
-    return $found
-}
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 # Order runs by corner, then by name
 proc rank {run} {

@@ -21,23 +21,7 @@ if {[llength $argv] != 1 || $sweep eq "" || [llength $wanted] == 0} {
     exit 2
 }
 set folder [lindex $argv 0]
-set pattern {^([A-Za-z_]\w*) = ([+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?)$}
-
-proc figures {path} {
-    global pattern
-    set found {}
-    if {![file exists $path]} {
-        return $found
-    }
-    set channel [open $path r]
-    foreach line [split [read $channel] \n] {
-        if {[regexp $pattern [string trim $line] -> name value]} {
-            dict set found $name $value
-        }
-    }
-    close $channel
-    return $found
-}
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 # Order rows by corner, then by name
 proc rank {row} {
@@ -107,7 +91,7 @@ foreach figure $wanted {
             set run [dict get $table $row $value]
             set found [dict get $run figures]
             if {[dict exists $found $figure]} {
-                set cell [format %.4g [dict get $found $figure]]
+                set cell [format %.4g [lindex [dict get $found $figure] end]]
             } else {
                 set cell "missing"
                 incr faults
