@@ -459,7 +459,8 @@ Model records at tt
 ``signoff/filter.toml`` at tt in both ranges into ``build/records/model_tt/``,
 then runs the real-number model from the parameter file that the model bench
 wrote in the same run, so the model and the transistors come from the same
-corner and commit. The figures below are from commit ad5422f. The model part
+corner and commit. The figures below are from commit febe4f2, after the model bench's noise
+reading was moved above the flicker corner (``doc/failures.rst``). The model part
 needs only Icarus and can be repeated on a finished run folder with
 ``tclsh tools/model_records.tcl build/model/gmc_filter_tb.vvp build/records/model_tt``.
 
@@ -483,45 +484,45 @@ below the cutoff is the same.
      - Transistors
      - Model against transistors (dB)
    * - 0.1
-     - 79.2
-     - 78.5
-     - 147.6
-     - -5.41
+     - 55.0
+     - 54.5
+     - 147.7
+     - -8.58
    * - 0.21
-     - 87.2
-     - 90.1
+     - 60.6
+     - 62.5
      - 127.3
-     - -3.28
+     - -6.45
    * - 0.45
-     - 95.8
-     - 90.1
+     - 66.5
+     - 62.6
      - 93.6
-     - +0.19
+     - -2.97
    * - 0.97
-     - 91.6
-     - 90.3
-     - 73.5
-     - +1.91
-   * - 2.1
-     - 90.9
-     - 91.0
+     - 63.6
      - 62.7
-     - +3.23
+     - 73.5
+     - -1.26
+   * - 2.1
+     - 63.1
+     - 63.1
+     - 62.6
+     - +0.06
    * - 4.4
-     - 98.9
-     - 94.2
-     - 59.8
-     - +4.37
+     - 68.5
+     - 65.3
+     - 59.7
+     - +1.20
    * - 9.4
-     - 89.4
-     - 90.3
-     - 58.9
-     - +3.62
+     - 61.9
+     - 62.6
+     - 59.0
+     - +0.42
    * - 20
-     - 16.3
-     - 16.5
+     - 11.3
+     - 11.4
      - 14.5
-     - +1.01
+     - -2.21
 
 .. list-table:: Differential output noise density, 40 MHz range (nV/rtHz)
    :header-rows: 1
@@ -532,45 +533,45 @@ below the cutoff is the same.
      - Transistors
      - Model against transistors (dB)
    * - 0.1
-     - 38.6
-     - 38.2
+     - 33.1
+     - 32.7
      - 104.2
-     - -8.62
+     - -9.97
    * - 0.26
-     - 41.5
-     - 43.9
+     - 35.5
+     - 37.6
      - 81.9
-     - -5.91
+     - -7.26
    * - 0.68
-     - 40.7
-     - 43.9
+     - 34.9
+     - 37.6
      - 57.3
-     - -2.96
+     - -4.31
    * - 1.8
-     - 41.6
-     - 43.9
-     - 44.8
-     - -0.63
+     - 35.6
+     - 37.6
+     - 44.7
+     - -1.98
    * - 4.6
-     - 44.2
-     - 44.0
-     - 39.3
-     - +1.01
-   * - 12
-     - 44.7
-     - 44.7
      - 37.8
-     - +1.46
+     - 37.7
+     - 39.3
+     - -0.33
+   * - 12
+     - 38.2
+     - 38.3
+     - 37.7
+     - +0.12
    * - 31
-     - 47.9
-     - 48.1
-     - 42.0
-     - +1.14
+     - 40.9
+     - 41.1
+     - 41.9
+     - -0.21
    * - 80
-     - 8.1
-     - 8.1
+     - 6.9
+     - 6.9
      - 10.2
-     - -1.99
+     - -3.38
 
 Below about 1 MHz the transistors add flicker noise, which the white model
 lacks, so the model reads low there. The integrated noise is taken from 1 MHz
@@ -587,54 +588,48 @@ to twice the nominal cutoff. The noise bench column is that bench's own
      - Noise bench
      - Model against transistors (%)
    * - 10 MHz
-     - 316.0
-     - 315.1
+     - 219.0
+     - 218.4
      - 209.5
      - 209.4
-     - +50.8
+     - +4.5
    * - 40 MHz
-     - 316.2
-     - 315.9
+     - 270.5
+     - 270.3
      - 283.8
      - 283.7
-     - +11.4
+     - -4.7
 
-The model is noisier than the transistors above 1 MHz, by 51% in the 10 MHz
-range and 11% in the 40 MHz range. The model bench takes each section's white
-noise at a twentieth of the cutoff (500 kHz and 2 MHz), where the transistors'
-flicker noise still adds to it. In the 10 MHz range the transistors give
-93.6 nV/rtHz at 0.45 MHz against about 60 nV/rtHz from 2 MHz to 10 MHz, and the
-model carries the higher level across the passband. Taking the fit where
-the transistors' density is flat (2 MHz to 5 MHz in the 10 MHz range) would
-bring the model down to their level.
+From 1 MHz to twice the cutoff the model is within 5% of the transistors in
+both ranges. The first model bench took each section's noise at a twentieth
+of the cutoff, where flicker noise still adds to the white floor, and the
+same record then gave a model 51% (10 MHz range) and 11% (40 MHz range) too
+noisy (commit ad5422f).
 
 The step is 100 mV differential with the model's noise off. The group delay
 from the step is the area between the normalized response and its final
-value. The peak group delay is read from ``group_delay_10.dat`` and
-``group_delay_40.dat``, which hold the analytic cascade of the model's
-sections beside the ideal Butterworth.
+value. ``group_delay_10.dat`` and ``group_delay_40.dat`` hold the analytic
+cascade of the model's sections beside the ideal Butterworth. Read from them,
+the group delay peaks at 61.9 ns at 8.9 MHz and at 15.4 ns at 35.8 MHz.
 
 .. list-table:: Step response and group delay of the model
    :header-rows: 1
 
    * - Range
-     - Rise time, 10% to 90% (ns)
+     - Rise time 10-90% (ns)
      - Overshoot (%)
      - Group delay from the step (ns)
      - Group delay at DC, analytic (ns)
-     - Peak group delay (ns)
    * - 10 MHz
-     - 38.68
+     - 38.59
      - 10.77
-     - 41.55
-     - 41.55
-     - 62.1 at 8.9 MHz
+     - 41.45
+     - 41.45
    * - 40 MHz
-     - 9.67
+     - 9.64
      - 10.65
-     - 10.38
-     - 10.38
-     - 15.5 at 35.8 MHz
+     - 10.36
+     - 10.36
 
 The target leaves these data files in ``build/records/model_tt/`` for the
 datasheet plots, with the printed tables in ``build/records/model_tt.md``.
