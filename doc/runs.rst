@@ -237,7 +237,7 @@ Rail load step
 --------------
 
 ``make railstep-all`` adds 100 uA of load to VDDI with a 10 ns edge at every
-locked corner (``signoff/filter.toml``).
+locked corner (``signoff/filter.toml``), on commit 764989e.
 
 .. list-table::
    :header-rows: 1
@@ -246,23 +246,25 @@ locked corner (``signoff/filter.toml``).
      - Excursion, 10 / 40 MHz (mV)
      - Settling to 1 mV, 10 / 40 MHz (us)
    * - tt
-     - 63.4 / 35.7
-     - 2.6 / 4.2
+     - 43.3 / 28.1
+     - 3.6 / 4.9
    * - ss_cold
-     - 65.2 / 36.5
-     - 3.4 / 5.3
+     - 43.7 / 28.4
+     - 4.8 / 6.5
    * - ss_hot
-     - 64.2 / 36.6
-     - 5.3 / 7.9
+     - 43.6 / 28.5
+     - 7.1 / 9.5
    * - ff_hot
-     - 62.5 / 35.3
-     - 2.2 / 3.5
+     - 43.0 / 28.0
+     - 3.0 / 4.1
    * - ff_cold
-     - 63.4 / 35.5
-     - 1.2 / 2.3
+     - 43.4 / 28.1
+     - 1.9 / 2.7
 
 The overshoot past the final value is below 0.0001% everywhere, so the rail
-recovers without ringing.
+recovers without ringing. The larger replica loads the rail more, which cut
+the excursion from 63 mV to 43 mV in the 10 MHz range against commit b001064
+and lengthened the settling by about a third.
 
 Harmonics against output swing
 ------------------------------
