@@ -262,9 +262,9 @@ locked corner (``signoff/filter.toml``), on commit 764989e.
      - 1.9 / 2.7
 
 The overshoot past the final value is below 0.0001% everywhere, so the rail
-recovers without ringing. The larger replica loads the rail more, which cut
-the excursion from 63 mV to 43 mV in the 10 MHz range against commit b001064
-and lengthened the settling by about a third.
+recovers without ringing. Against the two-unit replica of commit b001064 the
+excursion fell from 63 mV to 43 mV in the 10 MHz range, and the settling
+lengthened by about a third.
 
 Harmonics against output swing
 ------------------------------
