@@ -128,6 +128,19 @@ build/layout/biquad_hq.spice: spice/biquad_hq.spice $(LEAVES)
 layout-png: build/layout/biquad_hq.gds
 	$(PYTHON_EXE) layout/render.py build/layout/biquad_hq.gds doc/biquad_hq_layout.png
 
+# Datasheet curves and characteristics table from a whole sign-off run
+# (RUN) and the recorded runs. LABEL names that run in the generated table.
+# gnuplot comes from Debian's gnuplot-nox, installed here when missing.
+RUN ?= build/signoff/filter/spec
+LABEL ?= the run in $(RUN)
+.PHONY: datasheet
+datasheet:
+	@command -v gnuplot >/dev/null || { \
+		echo "installing gnuplot-nox"; apt-get update -q && \
+		DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends gnuplot-nox; }
+	tclsh tools/plots.tcl $(RUN) build/records doc/plots
+	tclsh tools/characteristics.tcl $(RUN) "$(LABEL)" doc/characteristics.rst
+
 # Recorded runs outside sign-off, each on at most 4 cores, results in
 # build/records. CORNERS, RANGES and SAMPLES override a target's own.
 RECORDS := benches/records.toml

@@ -1,0 +1,301 @@
+#!/usr/bin/env tclsh
+# Datasheet plots
+#
+# Usage: tclsh tools/plots.tcl RUN RECORDS OUT
+# RUN is the spec folder of a whole signoff run of signoff/filter.toml,
+# RECORDS the folder of the recorded runs (make hd-sweep, overload,
+# range-switch, model-records), OUT the folder for the PNG files. Any missing
+# run folder or data file stops the script with an error.
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh tools/plots.tcl RUN RECORDS OUT"
+    exit 2
+}
+lassign $argv run records out
+set work [file join build plots]
+file mkdir $work $out
+
+set corners {tt ss_cold ss_hot ff_hot ff_cold}
+set ranges {0 1}
+set range_name {0 "10 MHz range" 1 "40 MHz range"}
+
+# Find the folder of one nominal run, whatever the printed form of range40
+proc run_folder {root bench corner range} {
+    foreach form [list $range $range.0] {
+        set dir [file join $root $bench ${corner}_range40_$form]
+        if {[file isdirectory $dir]} {
+            return $dir
+        }
+    }
+    measure::fail "no run folder of $bench at $corner range40=$range under $root"
+}
+
+# Write columns as a gnuplot data file
+proc write_data {path columns} {
+    set channel [open $path w]
+    foreach row [lmap index [lsearch -all [lindex $columns 0] *] {
+        lmap column $columns {lindex $column $index}
+    }] {
+        puts $channel [join $row " "]
+    }
+    close $channel
+}
+
+# Run gnuplot on a script, with the common terminal settings first
+proc gnuplot {png script} {
+    set full "set terminal pngcairo size 640,420 font 'DejaVu Sans,9'\n"
+    append full "set output '$png'\nset termoption noenhanced\nset grid\nset key inside right top\n$script\n"
+    if {[catch {exec gnuplot << $full} message]} {
+        measure::fail "gnuplot for $png: $message"
+    }
+    puts "plot $png"
+}
+
+# Join plot clauses of one panel
+proc plot_line {clauses} {
+    return "plot [join $clauses {, }]"
+}
+
+# Response of the whole filter at every corner, both ranges, from the
+# model bench's ac runs (each run folder holds both ranges)
+proc plot_response {} {
+    global run work out corners ranges range_name
+    set script "set multiplot layout 1,2\nset logscale x\nset format x '%.0s%c'\nset xlabel 'Frequency (Hz)'\n"
+    append script "set ylabel 'Gain (dB)'\nset yrange \[-60:5\]\n"
+    foreach range $ranges {
+        set clauses {}
+        foreach corner $corners {
+            set dir [file join [run_folder $run model $corner 0] [expr {$range ? "range40" : "range10"}]]
+            lassign [measure::table [file join $dir ac.dat] 1 5] freq magnitude
+            set data [file join $work response_${corner}_$range.dat]
+            write_data $data [list $freq [measure::db $magnitude "|H|"]]
+            lappend clauses "'$data' using 1:2 with lines title '$corner'"
+        }
+        append script "set title '[dict get $range_name $range]'\n"
+        append script "[plot_line $clauses]\n"
+        if {$range == 0} {
+            append script "unset key\n"
+        }
+    }
+    gnuplot [file join $out response.png] $script
+}
+
+# Output noise density at every corner, both ranges
+proc plot_noise {} {
+    global run work out corners ranges range_name
+    set script "set multiplot layout 1,2\nset logscale x\nset format x '%.0s%c'\nset xlabel 'Frequency (Hz)'\n"
+    append script "set ylabel 'Output noise (nV/sqrt(Hz), differential)'\n"
+    foreach range $ranges {
+        set clauses {}
+        foreach corner $corners {
+            set dir [run_folder $run noise $corner $range]
+            lassign [measure::table [file join $dir noise.dat] 1 5] freq density
+            set data [file join $work noise_${corner}_$range.dat]
+            write_data $data [list $freq [lmap v $density {expr {$v * 1e9}}]]
+            lappend clauses "'$data' using 1:2 with lines title '$corner'"
+        }
+        append script "set title '[dict get $range_name $range]'\n"
+        append script "[plot_line $clauses]\n"
+        if {$range == 0} {
+            append script "unset key\n"
+        }
+    }
+    gnuplot [file join $out noise.png] $script
+}
+
+# Tuning loop gain and phase at every corner, 10 MHz range
+proc plot_loop {} {
+    global run work out corners
+    set pi [expr {acos(-1)}]
+    set magnitude_clauses {}
+    set phase_clauses {}
+    foreach corner $corners {
+        set dir [run_folder $run loop $corner 0]
+        lassign [measure::table [file join $dir loop.dat] 4 5] freq tvre tvim tire tiim
+
+        # Combine the two injections as the loop bench's post does
+        set magnitude {}
+        set phase {}
+        set previous 0.0
+        set offset 0.0
+        foreach a $tvre b $tvim c $tire d $tiim {
+            set numre [expr {$a * $c - $b * $d - 1}]
+            set numim [expr {$a * $d + $b * $c}]
+            set denre [expr {$a + $c + 2}]
+            set denim [expr {$b + $d}]
+            set den [expr {$denre * $denre + $denim * $denim}]
+            set re [expr {($numre * $denre + $numim * $denim) / $den}]
+            set im [expr {($numim * $denre - $numre * $denim) / $den}]
+            lappend magnitude [expr {20 * log10(hypot($re, $im))}]
+            set raw [expr {atan2($im, $re)}]
+            if {[llength $phase] > 0} {
+                set step [expr {$raw - $previous}]
+                set offset [expr {$offset - 2 * $pi * round($step / (2 * $pi))}]
+            }
+            set previous $raw
+            lappend phase [expr {($raw + $offset) * 180 / $pi}]
+        }
+        set data [file join $work loop_$corner.dat]
+        write_data $data [list $freq $magnitude $phase]
+        lappend magnitude_clauses "'$data' using 1:2 with lines title '$corner'"
+        lappend phase_clauses "'$data' using 1:3 with lines title '$corner'"
+    }
+    set script "set multiplot layout 2,1\nset logscale x\nset format x '%.0s%c'\nset xrange \[10:1e8\]\n"
+    append script "set ylabel 'Loop gain (dB)'\nset yrange \[-40:*\]\n[plot_line $magnitude_clauses]\n"
+    append script "unset key\nset xlabel 'Frequency (Hz)'\nset ylabel 'Phase (deg)'\nset yrange \[*:*\]\n"
+    append script "[plot_line $phase_clauses]\n"
+    gnuplot [file join $out loop.png] $script
+}
+
+# Start-up of the rail from a 1 us supply ramp, every corner, 10 MHz range
+proc plot_startup {} {
+    global run work out corners
+    set clauses {}
+    foreach corner $corners {
+        set dir [run_folder $run startup $corner 0]
+        lassign [measure::table [file join $dir startup.dat] 4 5] time vddi
+        set data [file join $work startup_$corner.dat]
+        write_data $data [list [lmap t $time {expr {$t * 1e6}}] $vddi]
+        lappend clauses "'$data' using 1:2 with lines title '$corner'"
+    }
+    set script "set xlabel 'Time (us)'\nset ylabel 'VDDI (V)'\nset xrange \[0:60\]\n[plot_line $clauses]\n"
+    gnuplot [file join $out startup.png] $script
+}
+
+# RANGE switched to 10 MHz and back while running
+proc plot_range_switch {} {
+    global records work out
+    set root [file join $records range_switch spec]
+    set vddi_clauses {}
+    set cm_clauses {}
+    foreach corner {ss_cold ss_hot ff_cold} {
+        set dir [run_folder $root range_switch $corner 1]
+        lassign [measure::table [file join $dir range_switch.dat] 2 5] time vddi vcm
+        set data [file join $work range_switch_$corner.dat]
+        write_data $data [list [lmap t $time {expr {$t * 1e6}}] $vddi $vcm]
+        lappend vddi_clauses "'$data' using 1:2 with lines title '$corner'"
+        lappend cm_clauses "'$data' using 1:3 with lines title '$corner'"
+    }
+    set script "set multiplot layout 2,1\nset xrange \[140:330\]\nset ylabel 'VDDI (V)'\n"
+    append script "[plot_line $vddi_clauses]\nunset key\nset xlabel 'Time (us)'\n"
+    append script "set ylabel 'Output CM (V)'\n[plot_line $cm_clauses]\n"
+    gnuplot [file join $out range_switch.png] $script
+}
+
+# Figure printed by a run's post script
+proc figure {dir name} {
+    set found [regexp -line -inline "^$name = (\\S+)\$" [measure::slurp [file join $dir post.log]]]
+    if {[llength $found] == 0} {
+        measure::fail "[file join $dir post.log]: no value of $name"
+    }
+    return [measure::number [lindex $found 1] "$dir: $name"]
+}
+
+# HD3 and HD2 against the output swing (make hd-sweep)
+proc plot_harmonics {} {
+    global records work out
+    set root [file join $records hd_sweep spec hd_sweep]
+    set hd3_clauses {}
+    set hd2_clauses {}
+    foreach corner {tt ss_cold ff_cold} {
+        foreach range {0 1} {
+            set swings {}
+            set hd3 {}
+            set hd2 {}
+            foreach swing {0.1 0.2 0.3 0.4 0.5 0.6} {
+                set dir [file join $root ${corner}_range40_$range.0_vout_pp_$swing]
+                if {![file isdirectory $dir]} {
+                    measure::fail "no hd-sweep run at $corner range40=$range vout_pp=$swing"
+                }
+                lappend swings [expr {$swing * 1000}]
+                lappend hd3 [figure $dir hd3_dbc]
+                lappend hd2 [figure $dir hd2_dbc]
+            }
+            set data [file join $work harmonics_${corner}_$range.dat]
+            write_data $data [list $swings $hd3 $hd2]
+            set title "$corner, [expr {$range ? 40 : 10}] MHz"
+            lappend hd3_clauses "'$data' using 1:2 with linespoints title '$title'"
+            lappend hd2_clauses "'$data' using 1:3 with linespoints title '$title'"
+        }
+    }
+    set script "set multiplot layout 1,2\nset xlabel 'Output swing (mV pp differential)'\n"
+    append script "set ylabel 'HD3 (dBc)'\nset title 'HD3'\nset key inside left top\n[plot_line $hd3_clauses]\n"
+    append script "unset key\nset ylabel 'HD2 (dBc)'\nset title 'HD2, no mismatch'\n[plot_line $hd2_clauses]\n"
+    gnuplot [file join $out harmonics.png] $script
+}
+
+# Output and rail during and after a 1.5 V pp input burst (make overload)
+proc plot_overload {} {
+    global records work out
+    set root [file join $records overload spec]
+    set output_clauses {}
+    set rail_clauses {}
+    foreach corner {tt ss_cold} {
+        foreach range {0 1} {
+            set dir [run_folder $root overload $corner $range]
+            lassign [measure::table [file join $dir overload.dat] 3 5] time vout vcm vddi
+            set rest [lindex $vddi 0]
+            set data [file join $work overload_${corner}_$range.dat]
+            write_data $data [list [lmap t $time {expr {$t * 1e6}}] $vout \
+                [lmap v $vddi {expr {1e3 * ($v - $rest)}}]]
+            set title "$corner, [expr {$range ? 40 : 10}] MHz"
+            if {$range == 0} {
+                lappend output_clauses "'$data' using 1:2 with lines title '$corner'"
+            }
+            lappend rail_clauses "'$data' using 1:3 with lines title '$title'"
+        }
+    }
+    set script "set multiplot layout 2,1\nset xrange \[0:20\]\nset ylabel 'Output, 10 MHz range (V)'\n"
+    append script "[plot_line $output_clauses]\nset xlabel 'Time (us)'\nset ylabel 'VDDI change (mV)'\n"
+    append script "[plot_line $rail_clauses]\n"
+    gnuplot [file join $out overload.png] $script
+}
+
+# Model's noise density against the transistors' .noise (make model-records)
+proc plot_model_noise {} {
+    global records out range_name
+    set script "set multiplot layout 1,2\nset logscale x\nset format x '%.0s%c'\nset xlabel 'Frequency (Hz)'\n"
+    append script "set ylabel 'Output noise (nV/sqrt(Hz))'\n"
+    foreach range {0 1} {
+        set data [file join $records model_tt model_noise_[expr {$range ? 40 : 10}].dat]
+        measure::slurp $data
+        append script "set title '[dict get $range_name $range], tt'\n"
+        append script "plot '$data' using 1:(\$2*1e9) with lines title 'model', '$data' using 1:(\$3*1e9) with lines title 'transistors'\n"
+        if {$range == 0} {
+            append script "unset key\n"
+        }
+    }
+    gnuplot [file join $out model_noise.png] $script
+}
+
+# Model's step response and group delay (make model-records)
+proc plot_model_step {} {
+    global records out
+    set clauses_step {}
+    set clauses_delay {}
+    foreach range {10 40} {
+        set step [file join $records model_tt step_$range.dat]
+        set delay [file join $records model_tt group_delay_$range.dat]
+        measure::slurp $step
+        measure::slurp $delay
+        lappend clauses_step "'$step' using (\$1*1e9):2 with lines title '$range MHz'"
+        lappend clauses_delay "'$delay' using 1:(\$2*1e9) with lines title '$range MHz'"
+    }
+    set script "set multiplot layout 1,2\nset xlabel 'Time (ns)'\nset ylabel 'Differential output (V)'\n"
+    append script "set title 'Step of 100 mV'\nset xrange \[0:200\]\nset key inside right bottom\n[plot_line $clauses_step]\n"
+    append script "set title 'Group delay'\nset xrange \[*:*\]\nset logscale x\nset format x '%.0s%c'\n"
+    append script "set xlabel 'Frequency (Hz)'\nset ylabel 'Group delay (ns)'\nset key inside left top\n[plot_line $clauses_delay]\n"
+    gnuplot [file join $out model_step.png] $script
+}
+
+plot_response
+plot_noise
+plot_loop
+plot_startup
+plot_range_switch
+plot_harmonics
+plot_overload
+plot_model_noise
+plot_model_step

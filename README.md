@@ -82,6 +82,7 @@ Other targets:
 | `make refcentre` | loop and startup benches at tt with the reference centre 30 mV below and above VCM, the edges of its tolerance |
 | `make model` | compiles the real-number model (`model/gmc_filter.sv`) in Icarus and runs its testbench at both ranges from `model/example_tt.params`, without the kit |
 | `make model-lint` | lints the model and its testbench with Verilator |
+| `make datasheet` | the datasheet's curves (`doc/plots/`, gnuplot) and characteristics table (`doc/characteristics.rst`) from a whole sign-off run (`RUN`, default `build/signoff/filter/spec`) and the recorded runs in `build/records/` |
 | `make layout` | draws the high-Q biquad with Magic into `build/layout/biquad_hq.gds` and writes its LVS netlist |
 | `make layout-png` | renders `doc/biquad_hq_layout.png` from the built GDS with KLayout (`layout/render.py`) |
 | `make railstep` | a 100 uA rail load step at tt, both ranges |
