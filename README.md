@@ -61,7 +61,8 @@ biquad occupies 0.11 mm2.
 ## Use
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45,
-xschem, tclsh 8.6, GNU make, and `signoff`, the sign-off command that this
+xschem, Magic, KLayout, Netgen, Icarus Verilog 13 (Debian's Icarus 12 cannot
+compile the model), Verilator, tclsh 8.6, GNU make, and `signoff`, the sign-off command that this
 project needs. Only the last line of `signoff run`, SIGNOFF PASS, is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -110,17 +111,19 @@ table of every figure by corner and leaves it in `build/records/`. `CORNERS`,
 
 CI (`.ci/run`) installs the Debian packages it uses, builds the netlists and the
 layout, runs `signoff run` on each configuration in `signoff/`, prints
-`signoff/pending` and runs `make test`. On a clean clone of commit 9a6ce09 with
+`signoff/pending` and runs `make test`. On a clean clone of commit 4ae89b9 it gave SIGNOFF PASS for both configurations and took 5077 s to the end of sign-off (earlier, on commit 9a6ce09 with
 8 cores and an empty HOME it took 40 minutes (2380 s to the end of sign-off, of
 which 36 minutes went to the filter's specification and 3 minutes to its planted
 fault), and the tests took 32 s more.
 
 Each configuration also plants its faults, patches under `tests/faults/` that
-`signoff run` applies to a copy: in `signoff/filter.toml` the common-mode loads at
-the low-Q biquad's output with three self-connected and five cross-coupled
-fingers, which `function_tt` must catch, and in `signoff/biquad_hq.toml` the
-gates of one P/N finger pair swapped in every drawn gm_unit, which LVS must
-catch. In a whole `signoff run` the filter's fault took 3 minutes. With
+`signoff run` applies to a copy. In `signoff/filter.toml` the common-mode loads
+at the low-Q biquad's output get three self-connected and five cross-coupled
+fingers, which `function_tt` must catch, and the bias block's replica injection
+gets 6 IREF in place of 9, which moves the cutoff (and the model's section
+frequencies) a third low, so `fc_error` must catch it. In
+`signoff/biquad_hq.toml` the gates of one P/N finger pair are swapped in every
+drawn gm_unit, which LVS must catch. In a whole `signoff run` the filter's fault took 3 minutes. With
 `--only faults` the check first runs the whole specification on a clean copy,
 which takes as long as the sign-off itself.
 
@@ -148,4 +151,5 @@ which takes as long as the sign-off itself.
 | `tests/` | tests of the measurement code, and the planted faults of sign-off (`tests/faults/`) |
 | `signoff/` | sign-off configurations (`filter.toml` for the whole filter, `biquad_hq.toml` for the drawn biquad), the locked limits and the pending list |
 | `layout/` | the Magic script that draws the high-Q biquad, and the script that renders its picture |
-| `doc/` | design review table, design failures, recorded runs (`doc/runs.rst`), crossings (`doc/crossings.rst`), layout picture |
+| `model/` | the real-number SystemVerilog model, its testbench and example parameters |
+| `doc/` | the datasheet (`doc/datasheet.rst`, curves in `doc/plots/`), design review table, design failures, recorded runs (`doc/runs.rst`), crossings (`doc/crossings.rst`), layout picture |
