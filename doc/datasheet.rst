@@ -1,0 +1,284 @@
+gmc_filter: 10 MHz / 40 MHz gm-C anti-alias filter
+===================================================
+
+gmc_filter is the anti-alias filter of an ultrasound receive channel on IHP
+SG13G2. It is a fourth-order Butterworth lowpass with a cutoff of 10 MHz or
+40 MHz, selected by the RANGE pin, between a 200 ohm differential source and
+an ADC whose sampling capacitance is 0.5 pF a side. The cutoff is not trimmed.
+An on-chip replica-gm loop holds it against process, supply and temperature.
+
+How it works
+------------
+
+Every transconductor is a pseudo-differential pair of CMOS inverters (Nauta's
+transconductor) on a common rail, VDDI. An inverter's gm rises with its rail,
+so a single rail sets the gm of every cell in proportion to its finger count.
+Two biquads are cascaded, the low-Q section (Q 0.541) first and the high-Q
+section (Q 1.307) second. Each biquad integrates on cap_cmim banks between two
+nodes, and each node has its own inverter common-mode load.
+
+The tuning loop compares a replica of six unit transconductors, driven by
+V(REFP) - V(REFN) = 300 mV, with a current of 9 IREF injected into its
+outputs. A two-stage op-amp drives a PMOS pass device from VDD until the
+replica's G equals the injected current over the reference voltage (200 uS a
+unit at 20 uA and 300 mV). Every cell on the rail then has the same G per
+finger, and the cutoff is set by G over the integrating capacitance. The 40 MHz
+range enables a second set of units (B units) beside the A units and removes
+the switched part of each capacitor bank, so both ranges share one rail.
+
+.. code-block:: text
+
+                 +-------------+      +-------------+
+     INP/INN --->| biquad_lq   |----->| biquad_hq   |---> OUTP/OUTN
+                 | Q 0.541     |      | Q 1.307     |
+                 +-------------+      +-------------+
+                   gm_unit, cm_load and cap_bank in each, all on VDDI
+     RANGE ----> range_driver --> EN40, EN40B (B units), SEL10 (capacitor banks)
+     IREF, REFP/REFN --> tune_loop (replica, op-amp, pass device, bias) --> VDDI, VCM
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - INP, INN
+     - in
+     - Differential input, common mode at VCM, from 200 ohm a side
+   * - OUTP, OUTN
+     - out
+     - Differential output, common mode near VCM, for a load of 0.5 pF a side
+   * - VCM
+     - out
+     - Inverter trip point, the common mode that the driving stage must use,
+       no DC load
+   * - RANGE
+     - in
+     - 0 selects 10 MHz, 1 selects 40 MHz, VDD-level CMOS, static
+   * - IREF
+     - in
+     - 20 uA reference current into the pin
+   * - REFP, REFN
+     - in
+     - Tuning reference, V(REFP) - V(REFN) = 300 mV, centred within 30 mV of
+       VCM
+   * - VDD, VSS
+     - supply
+     - 3.0 V to 3.6 V, ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply VDD
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 85 C
+   * - IREF
+     - --
+     - 20 uA
+     - --
+   * - V(REFP) - V(REFN)
+     - --
+     - 300 mV
+     - --
+   * - Reference centre against VCM
+     - -30 mV
+     - 0
+     - +30 mV
+   * - Source resistance, per side
+     - --
+     - 200 ohm
+     - --
+   * - Load capacitance, per side
+     - --
+     - 0.5 pF
+     - --
+   * - Output swing, differential
+     - --
+     - 300 mV pp
+     - 500 mV pp
+
+Electrical characteristics
+--------------------------
+
+.. include:: characteristics.rst
+
+Typical is the tt corner (3.3 V, 27 C, typical passives), the mean of its
+mismatch samples where a row has them. Minimum and maximum are over the five
+corners tt, ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C)
+and ff_cold (3.6 V, 0 C), with wcs passives at ss and bcs passives at ff, and
+over 10 fixed-seed mismatch samples for the cutoff and the supply rejection.
+The supply power is given at tt only. The noise is from ngspice's .noise
+analysis. The filter's figures are simulated with the extracted high-Q biquad
+(Magic, capacitance only) and the schematic netlists of every other block.
+
+Application notes
+-----------------
+
+Driving VCM
+    VCM is the trip point of a self-shorted unit inverter on VDDI, the common
+    mode at which every transconductor works. Bias the driving stage's output
+    common mode from it, through a buffer if it draws current, because VCM
+    carries no DC load. An input common mode 100 mV off VCM settles at the
+    output within the CM settling figure above.
+
+Centring REFP and REFN
+    The tuning loop sets G from the large-signal current of the replica at
+    150 mV a side. Keep the centre of REFP and REFN within 30 mV of VCM, where
+    G stayed within 0.7% of its centred value at every locked corner and at
+    sf and fs (``make refcentre-all`` on commit b001064, two-unit replica; not
+    run again on the six-unit replica). A centre 0.1 V off moved G by up to
+    2.9% at sf and 85 C.
+
+RANGE timing
+    RANGE is static. After a change the rail and the output common mode settle
+    within 14 us at the corners recorded (``make range-switch`` on commit
+    764989e), against the
+    100 us of the port table. Hold off conversions for 100 us after a change.
+    The real-number model applies a change after 100 us.
+
+Start-up
+    The rail comes up with VDD and settles within the start-up figure above.
+    The op-amp and the pass device's driver run from VDD, so no power-up
+    sequence is needed.
+
+Linear range and overload
+    HD3 stays below -40 dBc up to 500 mV pp differential at the output at tt,
+    ss_cold and ff_cold, and reaches -38.8 dBc at 600 mV pp (``make hd-sweep``
+    on commit c42cb39). An input beyond
+    500 mV pp leaves the linear range, and the model flags it on its
+    ``overload`` output. After a 1.5 V pp burst the tone is back within 1%
+    in less than one period, and the rail within 1 mV after 4 us to 10 us
+    (``make overload`` at tt and ss_cold on commit 0543515).
+
+Curves
+------
+
+The curves come from ``make datasheet``, which reads the run folders of the
+sign-off run named above the characteristics table and of the recorded runs.
+
+.. figure:: plots/response.png
+
+   Response of the whole filter at the five corners, both ranges, from the
+   model bench's ac runs of the same sign-off run.
+
+.. figure:: plots/noise.png
+
+   Differential output noise density at the five corners, from ``.noise``.
+   Below about 1 MHz it is flicker noise of the inverters.
+
+.. figure:: plots/harmonics.png
+
+   HD3 and HD2 against the differential output swing, tone at fc/5
+   (``make hd-sweep``, no mismatch). With mismatch HD2 reaches -55.6 dBc at
+   300 mV pp (``make hd3-mc`` on commit b001064, two-unit replica).
+
+.. figure:: plots/loop.png
+
+   Gain and phase of the tuning loop in the 10 MHz range at the five corners,
+   by Middlebrook's double injection at the op-amp output.
+
+.. figure:: plots/startup.png
+
+   VDDI after a 1 us supply ramp at the five corners, 10 MHz range.
+
+.. figure:: plots/range_switch.png
+
+   VDDI and the output common mode when RANGE is switched to 10 MHz at 151 us
+   and back at 301 us (``make range-switch``).
+
+.. figure:: plots/overload.png
+
+   Output and rail during and after a 1.5 V pp input burst (``make
+   overload``).
+
+.. figure:: biquad_hq_layout.png
+
+   Layout of the high-Q biquad (``make layout``, ``make layout-png``).
+
+Real-number model
+-----------------
+
+``model/gmc_filter.sv`` is a timed real-number SystemVerilog model for
+chip-level simulation. It compiles in Icarus Verilog (``-g2012``) and passes
+``verilator --lint-only --timing``. Each biquad is a state equation with its
+natural frequency, Q and DC gain, integrated by the trapezoidal rule at a
+fixed step of 0.1 ns. Each section adds white Gaussian noise at its input,
+scaled to its own output noise density, so the cascade shapes it as the
+transistors do above the flicker corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port or parameter
+     - Type
+     - Description
+   * - ``inp``, ``inn``, ``vcm``
+     - input real
+     - Differential input and the common-mode reference (VCM)
+   * - ``range40``
+     - input logic
+     - The RANGE pin, applied after ``RANGE_SETTLE``
+   * - ``outp``, ``outn``
+     - output real
+     - ``vcm`` plus and minus half the differential output
+   * - ``overload``
+     - output logic
+     - Asserted while the input is outside the linear range
+   * - ``STEP``
+     - real, 0.1 ns
+     - Integration step
+   * - ``RANGE_SETTLE``
+     - real, 100 us
+     - Delay before a RANGE change takes effect, the port table's settling
+       time
+   * - ``VIN_DM_MAX``
+     - real, 0.25 V
+     - Largest differential input (500 mV pp)
+   * - ``VCM_WINDOW``
+     - real, 0.1 V
+     - Largest input common mode offset from ``vcm``
+
+The section parameters are read at time 0 from the file that the plusarg
+``+gmc_params=FILE`` names. ``+gmc_seed=N`` sets the noise seed and
+``+gmc_noise=0`` turns the noise off. The model bench (``benches/model.tcl``)
+writes such a file at every corner of the sign-off run, from ac and ``.noise``
+runs of the whole filter with its tuning loop and bias running, and
+``model/example_tt.params`` is a copy of the one at tt. Run ``make model`` to
+see the model work without the kit. A missing, repeated or unknown key or a
+value that cannot be read stops the simulation with an error.
+
+The model's cutoff agrees with the transistors' within 0.17% at every
+corner and in both ranges (row model_fc of the sign-off run named above the
+characteristics table). From 1 MHz to twice the cutoff its output noise is
+within 5% of the transistors' at tt. Below about 1 MHz it lacks the
+inverters' flicker noise. ``make model-records`` made the curves below at tt
+on commit febe4f2.
+
+.. figure:: plots/model_noise.png
+
+   Differential output noise density of the model (Welch's method, 30.5 kHz
+   bins) against the transistors' ``.noise`` at tt.
+
+.. figure:: plots/model_step.png
+
+   Step response of the model to 100 mV differential, and the group delay of
+   its sections. The group delay is 41.5 ns (10 MHz range) and 10.4 ns
+   (40 MHz range) at low frequency and peaks at 61.9 ns and 15.4 ns near the
+   cutoff.

@@ -21,33 +21,34 @@ reference voltage. Devices are sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh on
 ## Results
 
 The table is `build/signoff/filter/spec/table.md` of `signoff run
-signoff/filter.toml` on commit 6cf3813 (the six-unit replica), at the five locked
-corners (tt, ss_cold, ss_hot, ff_hot, ff_cold), both ranges, with 10 fixed-seed
-mismatch samples for fc_error and psrr. The verdict was SIGNOFF OPEN, with
-model_fc the only open row. The last clean-clone run of `.ci/run` (commit
-9cca8e5, two-unit replica) gave the same verdict.
+signoff/filter.toml` in the clean-clone run of `.ci/run` on commit 4ae89b9, at
+the five locked corners (tt, ss_cold, ss_hot, ff_hot, ff_cold), both ranges, with
+10 fixed-seed mismatch samples for fc_error and psrr. The verdict was SIGNOFF
+PASS. The datasheet (`doc/datasheet.rst`) and its characteristics table come
+from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency against 10 MHz or 40 MHz, untrimmed, with the extracted high-Q biquad | at least -20, at most 20 | 12.31 | % | ff_cold range40=0 sample 1 | -11.691 | 12.31 | met |
-| integrated differential output noise, 10 kHz to twice the cutoff, from .noise | at most 450 | 332.24 | uV rms | ff_hot range40=1 | 230.61 | 332.24 | met |
-| integrated differential output noise, stretch | at most 350 | 332.24 | uV rms | ff_hot range40=1 | 230.61 | 332.24 | met (stretch) |
-| HD3 at 300 mV peak-to-peak differential output, tone at one fifth of the cutoff, transient | at most -40 | -50.61 | dBc | ss_cold range40=0 | -54.825 | -50.61 | met |
-| HD3 at 300 mV peak-to-peak differential output, stretch | at most -46 | -50.61 | dBc | ss_cold range40=0 | -54.825 | -50.61 | met (stretch) |
-| supply power in the 40 MHz range, from a transient | at most 7 | 4.981 | mW | tt range40=1 | 4.981 | 4.981 | met |
-| supply power in the 10 MHz range, from a transient | at most 4 | 3.6095 | mW | tt range40=0 | 3.6095 | 3.6095 | met |
-| differential supply rejection at 1 MHz, over fixed-seed mismatch samples | at least 30 | 65.645 | dB | ff_cold range40=0 sample 4 | 65.645 | 89.777 | met |
-| phase margin of the replica-gm tuning loop | at least 50 | 78.356 | deg | ff_cold range40=0 | 78.356 | 86.998 | met |
+| -3 dB frequency against 10 MHz or 40 MHz, untrimmed, with the extracted high-Q biquad | at least -20, at most 20 | 12.485 | % | ff_cold range40=0 sample 1 | -10.416 | 12.485 | met |
+| integrated differential output noise, 10 kHz to twice the cutoff, from .noise | at most 450 | 332.23 | uV rms | ff_hot range40=1 | 230.89 | 332.23 | met |
+| integrated differential output noise, stretch | at most 350 | 332.23 | uV rms | ff_hot range40=1 | 230.89 | 332.23 | met (stretch) |
+| HD3 at 300 mV peak-to-peak differential output, tone at one fifth of the cutoff, transient | at most -40 | -50.871 | dBc | ss_cold range40=0 | -54.891 | -50.871 | met |
+| HD3 at 300 mV peak-to-peak differential output, stretch | at most -46 | -50.871 | dBc | ss_cold range40=0 | -54.891 | -50.871 | met (stretch) |
+| supply power in the 40 MHz range, from a transient | at most 7 | 5.0011 | mW | tt range40=1 | 5.0011 | 5.0011 | met |
+| supply power in the 10 MHz range, from a transient | at most 4 | 3.6234 | mW | tt range40=0 | 3.6234 | 3.6234 | met |
+| differential supply rejection at 1 MHz, over fixed-seed mismatch samples | at least 30 | 65.664 | dB | ff_cold range40=0 sample 4 | 65.664 | 89.782 | met |
+| phase margin of the replica-gm tuning loop | at least 50 | 78.391 | deg | ff_cold range40=0 | 78.391 | 87.08 | met |
 | 1 when the tuning loop brings the rail up from 0 V and settles on its target | at least 1 | 1 |  | tt range40=0 | 1 | 1 | met |
-| output common mode settled within 5 mV after a 100 mV input common-mode step | at most 1000 | 148.43 | ns | ss_cold range40=0 | 30.041 | 148.43 | met |
-| differential gain at one fifth of the cutoff, whole filter by transient | at least -1, at most 1 | 0.25761 | dB | tt range40=0 | 0.17196 | 0.25761 | met |
-| rejection at four times the nominal cutoff against the passband tone, whole filter by transient | at least 30 | 44.941 | dB | ff_cold range40=0 | 44.941 | 51.901 | met |
-| model cutoff against the transistors' cutoff at the same corner | at least -5, at most 5 |  | % |  |  |  | not measured |
+| output common mode settled within 5 mV after a 100 mV input common-mode step | at most 1000 | 144.92 | ns | ss_cold range40=0 | 29.985 | 144.92 | met |
+| differential gain at one fifth of the cutoff, whole filter by transient | at least -1, at most 1 | 0.25715 | dB | tt range40=0 | 0.17178 | 0.25715 | met |
+| rejection at four times the nominal cutoff against the passband tone, whole filter by transient | at least 30 | 44.87 | dB | ff_cold range40=0 | 44.87 | 51.372 | met |
+| model cutoff against the transistors' cutoff at the same corner | at least -5, at most 5 | 0.168 | % | ss_cold range40=0 | 0.006522 | 0.168 | met |
 
 The fc_error, noise, hd3, psrr, cm_step and function figures are simulated on the
 extracted high-Q biquad (Magic, capacitance only) and the schematic netlists of
 every other block. The power, loop and start-up figures use the same netlists.
-The model row is not built yet. Every item not built or not met is listed in
+The model row compares the real-number model, fitted at each corner, with the
+whole filter's ac cutoff in the same run. Every item not built or not met is listed in
 `signoff/pending`, which CI prints. `signoff run signoff/biquad_hq.toml` signs off
 the drawn biquad alone: DRC, LVS, extraction and its Q at every corner (SIGNOFF
 PASS).
