@@ -351,6 +351,42 @@ proc measure::wrap {angle} {
     expr {$angle - 2 * $pi * round($angle / (2 * $pi))}
 }
 
+# Loop gain from the voltage and current injection ratios (Middlebrook):
+# T = (Tv Ti - 1) / (Tv + Ti + 2), exact whatever the impedances on either
+# side of the injection point. Returns the lists {re im} of T.
+proc measure::loop_gain {tvre tvim tire tiim} {
+    set re {}
+    set im {}
+    foreach a $tvre b $tvim c $tire d $tiim {
+        set numre [expr {$a * $c - $b * $d - 1}]
+        set numim [expr {$a * $d + $b * $c}]
+        set denre [expr {$a + $c + 2}]
+        set denim [expr {$b + $d}]
+        set den [expr {$denre * $denre + $denim * $denim}]
+        if {$den == 0} {
+            fail "Tv + Ti + 2 is zero, the injection data are not a loop"
+        }
+        lappend re [expr {($numre * $denre + $numim * $denim) / $den}]
+        lappend im [expr {($numim * $denre - $numre * $denim) / $den}]
+    }
+    list $re $im
+}
+
+# Phase of a complex sequence in radians, unwrapped from its first point
+proc measure::unwrap {re im} {
+    set phase {}
+    foreach x $re y $im {
+        set raw [expr {atan2($y, $x)}]
+        if {[llength $phase] == 0} {
+            lappend phase $raw
+        } else {
+            lappend phase [expr {[lindex $phase end] + [wrap [expr {$raw - $previous}]]}]
+        }
+        set previous $raw
+    }
+    return $phase
+}
+
 # Ideal Butterworth lowpass of an order at x = f / fc: {magnitude phase}
 proc measure::butterworth {order x} {
     set pi [expr {acos(-1)}]

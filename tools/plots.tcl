@@ -116,27 +116,9 @@ proc plot_loop {} {
         lassign [measure::table [file join $dir loop.dat] 4 5] freq tvre tvim tire tiim
 
         # Combine the two injections as the loop bench's post does
-        set magnitude {}
-        set phase {}
-        set previous 0.0
-        set offset 0.0
-        foreach a $tvre b $tvim c $tire d $tiim {
-            set numre [expr {$a * $c - $b * $d - 1}]
-            set numim [expr {$a * $d + $b * $c}]
-            set denre [expr {$a + $c + 2}]
-            set denim [expr {$b + $d}]
-            set den [expr {$denre * $denre + $denim * $denim}]
-            set re [expr {($numre * $denre + $numim * $denim) / $den}]
-            set im [expr {($numim * $denre - $numre * $denim) / $den}]
-            lappend magnitude [expr {20 * log10(hypot($re, $im))}]
-            set raw [expr {atan2($im, $re)}]
-            if {[llength $phase] > 0} {
-                set step [expr {$raw - $previous}]
-                set offset [expr {$offset - 2 * $pi * round($step / (2 * $pi))}]
-            }
-            set previous $raw
-            lappend phase [expr {($raw + $offset) * 180 / $pi}]
-        }
+        lassign [measure::loop_gain $tvre $tvim $tire $tiim] re im
+        set magnitude [measure::db [lmap x $re y $im {expr {hypot($x, $y)}}] "|T|"]
+        set phase [lmap p [measure::unwrap $re $im] {expr {$p * 180 / $pi}}]
         set data [file join $work loop_$corner.dat]
         write_data $data [list $freq $magnitude $phase]
         lappend magnitude_clauses "'$data' using 1:2 with lines title '$corner'"

@@ -6,40 +6,11 @@ measure::main {
     set dir [measure::folder loop.dat]
     lassign [measure::table [file join $dir loop.dat] 4 5] freq tvre tvim tire tiim
 
-    # Combine the voltage and current injection ratios (Middlebrook):
-    # T = (Tv Ti - 1) / (Tv + Ti + 2), exact whatever the impedances
-    # on either side of the injection point
-    set re {}
-    set im {}
-    foreach a $tvre b $tvim c $tire d $tiim {
-        set numre [expr {$a * $c - $b * $d - 1}]
-        set numim [expr {$a * $d + $b * $c}]
-        set denre [expr {$a + $c + 2}]
-        set denim [expr {$b + $d}]
-        set den [expr {$denre * $denre + $denim * $denim}]
-        if {$den == 0} {
-            measure::fail "Tv + Ti + 2 is zero, the injection data are not a loop"
-        }
-        lappend re [expr {($numre * $denre + $numim * $denim) / $den}]
-        lappend im [expr {($numim * $denre - $numre * $denim) / $den}]
-    }
-
-    # Unwrap the phase from the lowest frequency
+    # Combine the voltage and current injection ratios (Middlebrook) and
+    # unwrap the phase from the lowest frequency
+    lassign [measure::loop_gain $tvre $tvim $tire $tiim] re im
+    set phase [measure::unwrap $re $im]
     set pi [expr {acos(-1)}]
-    set phase {}
-    set previous 0.0
-    foreach x $re y $im {
-        set raw [expr {atan2($y, $x)}]
-        if {[llength $phase] == 0} {
-            set unwrapped $raw
-        } else {
-            set step [expr {$raw - $previous}]
-            set step [expr {$step - 2 * $pi * round($step / (2 * $pi))}]
-            set unwrapped [expr {[lindex $phase end] + $step}]
-        }
-        lappend phase $unwrapped
-        set previous $raw
-    }
     set magnitude [measure::db [lmap x $re y $im {expr {hypot($x, $y)}}] "|T|"]
     set logf [measure::log10s $freq "frequency"]
     if {[lindex $re 0] <= 0} {
