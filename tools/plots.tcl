@@ -58,19 +58,16 @@ proc plot_line {clauses} {
     return "plot [join $clauses {, }]"
 }
 
-# Response of the whole filter at every corner, both ranges, from the
-# model bench's ac runs (each run folder holds both ranges)
-proc plot_response {} {
-    global run work out corners ranges range_name
-    set script "set multiplot layout 1,2\nset logscale x\nset format x '%.0s%c'\nset xlabel 'Frequency (Hz)'\n"
-    append script "set ylabel 'Gain (dB)'\nset yrange \[-60:5\]\n"
+# Two panels against frequency, one a range, a line a corner. read is a
+# command that takes a corner and a range and returns the lists {freq values}.
+proc plot_ranges {name axes read} {
+    global work out corners ranges range_name
+    set script "set multiplot layout 1,2\nset logscale x\nset format x '%.0s%c'\nset xlabel 'Frequency (Hz)'\n$axes"
     foreach range $ranges {
         set clauses {}
         foreach corner $corners {
-            set dir [file join [run_folder $run model $corner 0] [expr {$range ? "range40" : "range10"}]]
-            lassign [measure::table [file join $dir ac.dat] 1 5] freq magnitude
-            set data [file join $work response_${corner}_$range.dat]
-            write_data $data [list $freq [measure::db $magnitude "|H|"]]
+            set data [file join $work ${name}_${corner}_$range.dat]
+            write_data $data [{*}$read $corner $range]
             lappend clauses "'$data' using 1:2 with lines title '$corner'"
         }
         append script "set title '[dict get $range_name $range]'\n"
@@ -79,30 +76,32 @@ proc plot_response {} {
             append script "unset key\n"
         }
     }
-    gnuplot [file join $out response.png] $script
+    gnuplot [file join $out $name.png] $script
+}
+
+# Response of the whole filter at every corner, both ranges, from the
+# model bench's ac runs (each run folder holds both ranges)
+proc response_curve {corner range} {
+    global run
+    set dir [file join [run_folder $run model $corner 0] [expr {$range ? "range40" : "range10"}]]
+    lassign [measure::table [file join $dir ac.dat] 1 5] freq magnitude
+    list $freq [measure::db $magnitude "|H|"]
+}
+
+proc plot_response {} {
+    plot_ranges response "set ylabel 'Gain (dB)'\nset yrange \[-60:5\]\n" response_curve
 }
 
 # Output noise density at every corner, both ranges
+proc noise_curve {corner range} {
+    global run
+    set dir [run_folder $run noise $corner $range]
+    lassign [measure::table [file join $dir noise.dat] 1 5] freq density
+    list $freq [lmap v $density {expr {$v * 1e9}}]
+}
+
 proc plot_noise {} {
-    global run work out corners ranges range_name
-    set script "set multiplot layout 1,2\nset logscale x\nset format x '%.0s%c'\nset xlabel 'Frequency (Hz)'\n"
-    append script "set ylabel 'Output noise (nV/sqrt(Hz), differential)'\n"
-    foreach range $ranges {
-        set clauses {}
-        foreach corner $corners {
-            set dir [run_folder $run noise $corner $range]
-            lassign [measure::table [file join $dir noise.dat] 1 5] freq density
-            set data [file join $work noise_${corner}_$range.dat]
-            write_data $data [list $freq [lmap v $density {expr {$v * 1e9}}]]
-            lappend clauses "'$data' using 1:2 with lines title '$corner'"
-        }
-        append script "set title '[dict get $range_name $range]'\n"
-        append script "[plot_line $clauses]\n"
-        if {$range == 0} {
-            append script "unset key\n"
-        }
-    }
-    gnuplot [file join $out noise.png] $script
+    plot_ranges noise "set ylabel 'Output noise (nV/sqrt(Hz), differential)'\n" noise_curve
 }
 
 # Tuning loop gain and phase at every corner, 10 MHz range
