@@ -61,6 +61,27 @@ proc measure::slurp {path} {
     return $text
 }
 
+# Read a file of two words a line, skipping blank and # comment lines
+#
+# Returns a flat list of line number, first word and second word.
+proc measure::pairs {path} {
+    set found {}
+    set lineno 0
+    foreach line [split [slurp $path] \n] {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2} {
+            fail "$path:$lineno: garbled, [llength $words] words instead of 2"
+        }
+        lappend found $lineno {*}$words
+    }
+    return $found
+}
+
 # Read key value pairs written by echo
 proc measure::meta {path keys} {
     set words [string map {\" " " = " "} [slurp $path]]

@@ -197,19 +197,9 @@ proc spectrum::integral {freq power low high} {
 proc records::series {path minimum} {
     set times {}
     set values {}
-    set lineno 0
-    foreach line [split [measure::slurp $path] \n] {
-        incr lineno
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2} {
-            measure::fail "$path:$lineno: garbled, [llength $words] columns instead of 2"
-        }
-        lappend times [measure::number [lindex $words 0] "$path:$lineno"]
-        lappend values [measure::number [lindex $words 1] "$path:$lineno"]
+    foreach {lineno time value} [measure::pairs $path] {
+        lappend times [measure::number $time "$path:$lineno"]
+        lappend values [measure::number $value "$path:$lineno"]
     }
     set count [llength $values]
     if {$count < max(2, $minimum)} {

@@ -140,18 +140,7 @@ proc model::write_params {path corner values header} {
 # Read the parameter file back: every key exactly once, nothing else
 proc model::read_params {path} {
     set values {}
-    set lineno 0
-    foreach line [split [measure::slurp $path] \n] {
-        incr lineno
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2} {
-            measure::fail "$path:$lineno: garbled, expected a key and a value"
-        }
-        lassign $words key text
+    foreach {lineno key text} [measure::pairs $path] {
         if {$key ni [keys]} {
             measure::fail "$path:$lineno: unknown key $key"
         }
