@@ -1,4 +1,4 @@
-# Figures printed by a run as name = number
+# Figures printed by a run as name = number, and the order of runs by corner
 
 # meas results are left out: ngspice pads their names, and the benches echo
 # the figures made from them.
@@ -20,4 +20,21 @@ proc figures {path} {
     }
     close $channel
     return $found
+}
+
+# Sort key of a run or row name: the index of the longest corner of corners
+# that the name is or starts with (after all of them when none), then the name
+proc rank {name} {
+    global corners
+    set best [llength $corners]
+    set length 0
+    set index 0
+    foreach corner $corners {
+        if {($name eq $corner || [string match ${corner}_* $name]) && [string length $corner] > $length} {
+            set best $index
+            set length [string length $corner]
+        }
+        incr index
+    }
+    format %04d:%s $best $name
 }

@@ -14,25 +14,6 @@ if {[llength $argv] == 0} {
 # Keep figures as echo and the post scripts print them
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
-# Order runs by corner, then by name
-proc rank {run} {
-    global corners
-    set best -1
-    set length 0
-    set index 0
-    foreach corner $corners {
-        if {($run eq $corner || [string match ${corner}_* $run]) && [string length $corner] > $length} {
-            set best $index
-            set length [string length $corner]
-        }
-        incr index
-    }
-    if {$best < 0} {
-        set best [llength $corners]
-    }
-    format %04d:%s $best $run
-}
-
 # Find the runs that signoff sim reported as failed in its log
 #
 # signoff names a failed run's log in its message, and its figures may still

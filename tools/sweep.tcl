@@ -23,22 +23,6 @@ if {[llength $argv] != 1 || $sweep eq "" || [llength $wanted] == 0} {
 set folder [lindex $argv 0]
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
-# Order rows by corner, then by name
-proc rank {row} {
-    global corners
-    set best [llength $corners]
-    set length 0
-    set index 0
-    foreach corner $corners {
-        if {($row eq $corner || [string match ${corner}_* $row]) && [string length $corner] > $length} {
-            set best $index
-            set length [string length $corner]
-        }
-        incr index
-    }
-    format %04d:%s $best $row
-}
-
 # Find the runs that signoff sim reported as failed in its log
 set failed {}
 set log [file normalize $folder].log
