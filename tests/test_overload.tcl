@@ -11,6 +11,15 @@ proc stored {name dir} {
     return overload.dat
 }
 
+# Copy the recovering case and add a line to its meta.txt, which overrides
+# the stored value
+proc stored_with {dir line} {
+    stored recovers $dir
+    set channel [open [file join $dir meta.txt] a]
+    puts $channel $line
+    close $channel
+}
+
 # Check the known answers of a burst that recovers
 set dir [folder overload-recovers]
 stored recovers $dir
@@ -32,18 +41,12 @@ near "overload: rail figures of the stuck case" $result vddi_recovery_us 3.037 0
 
 # Refuse a burst of a fractional number of periods
 set dir [folder overload-fraction]
-stored recovers $dir
-set channel [open [file join $dir meta.txt] a]
-puts $channel "tend 6.5e-6"
-close $channel
+stored_with $dir "tend 6.5e-6"
 refused "overload: burst of 2.5 periods" [post overload $dir]
 
 # Refuse a record too short for the reference periods
 set dir [folder overload-early]
-stored recovers $dir
-set channel [open [file join $dir meta.txt] a]
-puts $channel "tburst 3e-6"
-close $channel
+stored_with $dir "tburst 3e-6"
 refused "overload: burst before four periods of tone" [post overload $dir]
 
 proc good {dir} {
