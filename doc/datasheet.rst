@@ -185,8 +185,9 @@ sign-off run named above the characteristics table and of the recorded runs.
 .. figure:: plots/harmonics.png
 
    HD3 and HD2 against the differential output swing, tone at fc/5
-   (``make hd-sweep``, no mismatch). With mismatch HD2 reaches -55.6 dBc at
-   300 mV pp (``make hd3-mc`` on commit b001064, two-unit replica).
+   (``make hd-sweep`` on commit c42cb39, no mismatch). With mismatch HD2
+   reached -55.6 dBc at 300 mV pp (``make hd3-mc`` on commit b001064,
+   two-unit replica).
 
 .. figure:: plots/loop.png
 
@@ -200,12 +201,12 @@ sign-off run named above the characteristics table and of the recorded runs.
 .. figure:: plots/range_switch.png
 
    VDDI and the output common mode when RANGE is switched to 10 MHz at 151 us
-   and back at 301 us (``make range-switch``).
+   and back at 301 us (``make range-switch`` on commit 764989e).
 
 .. figure:: plots/overload.png
 
    Output and rail during and after a 1.5 V pp input burst (``make
-   overload``).
+   overload`` on commit 0543515).
 
 .. figure:: biquad_hq_layout.png
 
