@@ -21,7 +21,8 @@ reference voltage. Devices are sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh on
 ## Results
 
 The table is `build/signoff/filter/spec/table.md` of `signoff run
-signoff/filter.toml` in the clean-clone run of `.ci/run` on commit 4ae89b9, at
+signoff/filter.toml` in the clean-clone run of `.ci/run` on commit 4ae89b9 (the
+run on commit c6fed67 gave the same table and values.csv), at
 the five locked corners (tt, ss_cold, ss_hot, ff_hot, ff_cold), both ranges, with
 10 fixed-seed mismatch samples for fc_error and psrr. The verdict was SIGNOFF
 PASS. The datasheet (`doc/datasheet.rst`) and its characteristics table come
@@ -112,10 +113,11 @@ table of every figure by corner and leaves it in `build/records/`. `CORNERS`,
 
 CI (`.ci/run`) installs the Debian packages it uses, builds the netlists and the
 layout, runs `signoff run` on each configuration in `signoff/`, prints
-`signoff/pending` and runs `make test`. On a clean clone of commit 4ae89b9 it gave SIGNOFF PASS for both configurations and took 5077 s to the end of sign-off (earlier, on commit 9a6ce09 with
-8 cores and an empty HOME it took 40 minutes (2380 s to the end of sign-off, of
-which 36 minutes went to the filter's specification and 3 minutes to its planted
-fault), and the tests took 32 s more.
+`signoff/pending` and runs `make test`. On a clean clone of commit c6fed67,
+with 8 cores and an empty HOME, it gave SIGNOFF PASS for both configurations and
+took 3479 s to the end of sign-off (2210 s for the filter's specification and
+1245 s for its planted faults), and the tests took 31 s more. The run of commit
+4ae89b9 took 5077 s.
 
 Each configuration also plants its faults, patches under `tests/faults/` that
 `signoff run` applies to a copy. In `signoff/filter.toml` the common-mode loads
