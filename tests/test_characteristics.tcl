@@ -20,9 +20,8 @@ proc write_run {dir base} {
     global figures
     foreach {bench spec} $figures {
         lassign $spec log names
-        foreach {run value} [list tt $base ss_cold [expr {$base - 1}] tt_sample_2 [expr {$base + 3}]] {
+        foreach {corner sample value} [list tt "" $base ss_cold "" [expr {$base - 1}] tt _sample_2 [expr {$base + 3}]] {
             foreach range {0 1} {
-                regexp {^([a-z_]+?)(_sample_\d+)?$} $run -> corner sample
                 set folder [file join $dir $bench ${corner}_range40_$range$sample]
                 file mkdir $folder
                 set text "Note: not a figure\n"
@@ -45,7 +44,12 @@ write_run $dir 5
 set out [file join $scratch characteristics.rst]
 set status [characteristics $dir $out]
 record [expr {$status == 0}] "characteristics: complete run" "exit $status"
-set text [expr {[file exists $out] ? [read [open $out]] : ""}]
+set text ""
+if {[file exists $out]} {
+    set channel [open $out r]
+    set text [read $channel]
+    close $channel
+}
 
 # Minimum 4 (ss_cold), typical 6.5 (mean of tt and its sample), maximum 8;
 # 10 more in the 40 MHz range
