@@ -24,9 +24,6 @@ Iinject 0 CTRL dc 0 ac 0
 * A DC point met only to reltol 1e-4 can sit 0.15 mV off on the rail, which
 * the 0.1 mV drift limit would refuse, so the point is solved to 1e-5.
 option reltol=1e-5
-* Where Newton fails, ngspice's transient fallback runs 10 us by default,
-* too short for the tuning loop to settle at ss_cold, so it runs 50 us.
-optran 1 1 1 100n 50u 0
 tran 200n 10u 0 200n
 let vddi = v(xdut.vddi)
 let oaob = v(xdut.xtune.oa) - v(xdut.xtune.ob)

@@ -97,9 +97,6 @@ echo "range40 $&range_seen" >> @meta.txt
 * A DC point met only to reltol 1e-4 can sit 0.15 mV off on the rail, which
 * the 0.1 mV drift limit would refuse, so the point is solved to 1e-5.
 option reltol=1e-5
-* Where Newton fails, ngspice's transient fallback runs 10 us by default,
-* too short for the tuning loop to settle at ss_cold, so it runs 50 us.
-optran 1 1 1 100n 50u 0
 tran 200n 10u 0 200n
 let vddi = v(xdut.xcore.vddi)
 let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)

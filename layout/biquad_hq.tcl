@@ -204,7 +204,7 @@ proc make_row {elements names {dummies 1}} {
         set dummy [list $source $source $source 1]
         set fingers [list $dummy {*}$fingers $dummy]
     }
-    dict create geometry $geometry fingers $fingers bulk $bulk
+    dict create geometry $geometry fingers $fingers bulk $bulk names $names
 }
 
 # Sort nets with the P side ahead of the N side, so a pair's rails are not neighbours
@@ -626,14 +626,14 @@ proc plan {cell elements} {
     set names [dict keys $elements]
     switch $cell {
         gm_unit {
-            set rows [list [make_row $elements MSW_N] [make_row $elements {MN_P MN_N}] \
-                [make_row $elements {MP_P MP_N}] [make_row $elements MSW_P]]
+            set rows [list [make_row $elements {MSW_N MK_P}] [make_row $elements {MN_P MN_N}] \
+                [make_row $elements {MP_P MP_N}] [make_row $elements {MSW_P MK_N}]]
             set caps {}
         }
         cm_load {
-            set rows [list [make_row $elements MSW_N] \
+            set rows [list [make_row $elements {MSW_N MK_P}] \
                 [make_row $elements {MNS_P MNS_N MNX_P MNX_N}] \
-                [make_row $elements {MPS_P MPS_N MPX_P MPX_N}] [make_row $elements MSW_P]]
+                [make_row $elements {MPS_P MPS_N MPX_P MPX_N}] [make_row $elements {MSW_P MK_N}]]
             set caps {}
         }
         cap_bank {
@@ -660,6 +660,17 @@ proc draw_leaf {name cell subckt params} {
     set elements [size_elements $subckt $params]
     lassign [plan $cell $elements] rows caps
     set pins [dict get $subckt pins]
+
+    # Refuse a cell whose plan leaves a device out
+    set planned $caps
+    foreach row $rows {
+        lappend planned {*}[dict get $row names]
+    }
+    foreach element [dict keys $elements] {
+        if {$element ni $planned} {
+            error "$name: the plan of $cell does not draw $element"
+        }
+    }
 
     cellname create $name
     load $name

@@ -1,29 +1,29 @@
 * High-Q biquad, Q 1.307
-.subckt biquad_hq INP INN OUTP OUTN EN40 EN40B SEL10 VDD VDDI VSS
+.subckt biquad_hq INP INN OUTP OUTN EN40 EN40B SEL10 VCM VDD VDDI VSS
 
 * input transconductor
-xgin_a INP INN AP AN VDD VSS VDDI VSS gm_unit nf=8
-xgin_b INP INN AP AN EN40 EN40B VDDI VSS gm_unit nf=8
+xgin_a INP INN AP AN VDD VSS VCM VDDI VSS gm_unit nf=8
+xgin_b INP INN AP AN EN40 EN40B VCM VDDI VSS gm_unit nf=8
 
 * integrator A to B, node B is the output
-xgab_a AP AN OUTP OUTN VDD VSS VDDI VSS gm_unit nf=8
-xgab_b AP AN OUTP OUTN EN40 EN40B VDDI VSS gm_unit nf=8
+xgab_a AP AN OUTP OUTN VDD VSS VCM VDDI VSS gm_unit nf=8
+xgab_b AP AN OUTP OUTN EN40 EN40B VCM VDDI VSS gm_unit nf=8
 
 * integrator B to A, outputs crossed for the negative feedback
-xgba_a OUTP OUTN AN AP VDD VSS VDDI VSS gm_unit nf=8
-xgba_b OUTP OUTN AN AP EN40 EN40B VDDI VSS gm_unit nf=8
+xgba_a OUTP OUTN AN AP VDD VSS VCM VDDI VSS gm_unit nf=8
+xgba_b OUTP OUTN AN AP EN40 EN40B VCM VDDI VSS gm_unit nf=8
 
 * damping at A
 * 5 fingers against 6.1 ideal, because output conductance at A and B adds about 0.06 G
 * of damping. Q is 1.37 at tt, 6 fingers would give 1.18.
-xgq_a AP AN AP AN VDD VSS VDDI VSS gm_unit nf=5
-xgq_b AP AN AP AN EN40 EN40B VDDI VSS gm_unit nf=5
+xgq_a AP AN AP AN VDD VSS VCM VDDI VSS gm_unit nf=5
+xgq_b AP AN AP AN EN40 EN40B VCM VDDI VSS gm_unit nf=5
 
 * common-mode loads
-xcma_a AP AN VDD VSS VDDI VSS cm_load nc=5 nx=5
-xcma_b AP AN EN40 EN40B VDDI VSS cm_load nc=5 nx=5
-xcmb_a OUTP OUTN VDD VSS VDDI VSS cm_load nc=5 nx=5
-xcmb_b OUTP OUTN EN40 EN40B VDDI VSS cm_load nc=5 nx=5
+xcma_a AP AN VDD VSS VCM VDDI VSS cm_load nc=5 nx=5
+xcma_b AP AN EN40 EN40B VCM VDDI VSS cm_load nc=5 nx=5
+xcmb_a OUTP OUTN VDD VSS VCM VDDI VSS cm_load nc=5 nx=5
+xcmb_b OUTP OUTN EN40 EN40B VCM VDDI VSS cm_load nc=5 nx=5
 
 * integrating capacitors
 * Square sides in um. Node totals with parasitics are 3.23 pF per side at 10 MHz and 1.61 pF

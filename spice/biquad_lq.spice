@@ -1,31 +1,31 @@
 * Low-Q biquad, Q 0.541
-.subckt biquad_lq INP INN OUTP OUTN EN40 EN40B SEL10 VDD VDDI VSS
+.subckt biquad_lq INP INN OUTP OUTN EN40 EN40B SEL10 VCM VDD VDDI VSS
 
 * input transconductor
 * 9 fingers against 8 in G_BA, to make up the 0.83 dB that output conductance
 * takes from the DC gain of the two sections
-xgin_a INP INN AP AN VDD VSS VDDI VSS gm_unit nf=9
-xgin_b INP INN AP AN EN40 EN40B VDDI VSS gm_unit nf=9
+xgin_a INP INN AP AN VDD VSS VCM VDDI VSS gm_unit nf=9
+xgin_b INP INN AP AN EN40 EN40B VCM VDDI VSS gm_unit nf=9
 
 * integrator A to B, node B is the output
-xgab_a AP AN OUTP OUTN VDD VSS VDDI VSS gm_unit nf=8
-xgab_b AP AN OUTP OUTN EN40 EN40B VDDI VSS gm_unit nf=8
+xgab_a AP AN OUTP OUTN VDD VSS VCM VDDI VSS gm_unit nf=8
+xgab_b AP AN OUTP OUTN EN40 EN40B VCM VDDI VSS gm_unit nf=8
 
 * integrator B to A, outputs crossed for the negative feedback
-xgba_a OUTP OUTN AN AP VDD VSS VDDI VSS gm_unit nf=8
-xgba_b OUTP OUTN AN AP EN40 EN40B VDDI VSS gm_unit nf=8
+xgba_a OUTP OUTN AN AP VDD VSS VCM VDDI VSS gm_unit nf=8
+xgba_b OUTP OUTN AN AP EN40 EN40B VCM VDDI VSS gm_unit nf=8
 
 * damping at A
 * 15 fingers against 14.8 ideal. Output conductance brings Q to 0.517 at tt, which offsets
 * the high Q of biquad_hq; 14 fingers give 0.552 and peaking in the cascade.
-xgq_a AP AN AP AN VDD VSS VDDI VSS gm_unit nf=15
-xgq_b AP AN AP AN EN40 EN40B VDDI VSS gm_unit nf=15
+xgq_a AP AN AP AN VDD VSS VCM VDDI VSS gm_unit nf=15
+xgq_b AP AN AP AN EN40 EN40B VCM VDDI VSS gm_unit nf=15
 
 * common-mode loads
-xcma_a AP AN VDD VSS VDDI VSS cm_load nc=4 nx=4
-xcma_b AP AN EN40 EN40B VDDI VSS cm_load nc=4 nx=4
-xcmb_a OUTP OUTN VDD VSS VDDI VSS cm_load nc=4 nx=4
-xcmb_b OUTP OUTN EN40 EN40B VDDI VSS cm_load nc=4 nx=4
+xcma_a AP AN VDD VSS VCM VDDI VSS cm_load nc=4 nx=4
+xcma_b AP AN EN40 EN40B VCM VDDI VSS cm_load nc=4 nx=4
+xcmb_a OUTP OUTN VDD VSS VCM VDDI VSS cm_load nc=4 nx=4
+xcmb_b OUTP OUTN EN40 EN40B VCM VDDI VSS cm_load nc=4 nx=4
 
 * integrating capacitors
 * Square sides in um. Node totals with parasitics are 3.29 pF per side at 10 MHz and 1.64 pF

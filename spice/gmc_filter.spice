@@ -12,8 +12,8 @@
 Xrange RANGE EN40 EN40B SEL10 VDD VSS range_driver
 
 * Signal path, low-Q section first
-Xlq INP INN MIDP MIDN EN40 EN40B SEL10 VDD VDDI VSS biquad_lq
-Xhq MIDP MIDN OUTP OUTN EN40 EN40B SEL10 VDD VDDI VSS biquad_hq
+Xlq INP INN MIDP MIDN EN40 EN40B SEL10 VCM VDD VDDI VSS biquad_lq
+Xhq MIDP MIDN OUTP OUTN EN40 EN40B SEL10 VCM VDD VDDI VSS biquad_hq
 
 * Replica-gm loop, bias and rail
 Xtune REFP REFN IREF VCM VDDI OPOUT CTRL VDD VSS tune_loop

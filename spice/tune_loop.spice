@@ -4,15 +4,15 @@
 
 * replica, six A units in common centroid; with two the offsets of the
 * units and load moved G by 0.9% and 0.9% a sigma (offset over the 300 mV reference)
-xrep1 REFP REFN OA OB VDD VSS VDDI VSS gm_unit nf=8
-xrep2 REFP REFN OA OB VDD VSS VDDI VSS gm_unit nf=8
-xrep3 REFP REFN OA OB VDD VSS VDDI VSS gm_unit nf=8
-xrep4 REFP REFN OA OB VDD VSS VDDI VSS gm_unit nf=8
-xrep5 REFP REFN OA OB VDD VSS VDDI VSS gm_unit nf=8
-xrep6 REFP REFN OA OB VDD VSS VDDI VSS gm_unit nf=8
+xrep1 REFP REFN OA OB VDD VSS VCM VDDI VSS gm_unit nf=8
+xrep2 REFP REFN OA OB VDD VSS VCM VDDI VSS gm_unit nf=8
+xrep3 REFP REFN OA OB VDD VSS VCM VDDI VSS gm_unit nf=8
+xrep4 REFP REFN OA OB VDD VSS VCM VDDI VSS gm_unit nf=8
+xrep5 REFP REFN OA OB VDD VSS VCM VDDI VSS gm_unit nf=8
+xrep6 REFP REFN OA OB VDD VSS VCM VDDI VSS gm_unit nf=8
 
 * replica load, CM conductance equal to the replica gm, DM conductance half of it
-xload OA OB VDD VSS VDDI VSS cm_load nc=36 nx=12
+xload OA OB VDD VSS VCM VDDI VSS cm_load nc=36 nx=12
 
 * bias, 9 IREF into OA and out of OB
 xbias IREF VCM OA OB IBOP PGATE VDDI VDD VSS bias

@@ -47,5 +47,18 @@ C {iopin.sym} -200 -140 0 0 {name=p3 lab=OUTP}
 C {iopin.sym} -200 -110 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} -200 -80 0 0 {name=p5 lab=EN}
 C {ipin.sym} -200 -50 0 0 {name=p6 lab=ENB}
+C {ipin.sym} -200 -35 0 0 {name=p9 lab=VCM}
 C {iopin.sym} -200 -20 0 0 {name=p7 lab=VDDI}
 C {iopin.sym} -200 10 0 0 {name=p8 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 340 0 0 {name=MK_N l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {keeper, holds RAILN at VDDI while gated, one rail-switch finger so it shares that row} 240 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 340 0 0 {name=l40 lab=EN}
+C {lab_pin.sym} 220 310 0 1 {name=l41 lab=VDDI}
+C {lab_pin.sym} 220 370 0 1 {name=l42 lab=RAILN}
+C {lab_pin.sym} 220 340 0 1 {name=l43 lab=VDDI}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 480 0 0 {name=MK_P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {keeper, holds RAILP at VCM while gated, so no junction on RAILP is forward-biased; one rail-switch finger} 240 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 480 0 0 {name=l44 lab=ENB}
+C {lab_pin.sym} 220 450 0 1 {name=l45 lab=RAILP}
+C {lab_pin.sym} 220 510 0 1 {name=l46 lab=VCM}
+C {lab_pin.sym} 220 480 0 1 {name=l47 lab=VSS}

@@ -17,6 +17,7 @@ B 5 77.5 -42.5 82.5 -37.5 {name=OUTP dir=inout}
 B 5 77.5 -22.5 82.5 -17.5 {name=OUTN dir=inout}
 B 5 -82.5 17.5 -77.5 22.5 {name=EN dir=in}
 B 5 -82.5 37.5 -77.5 42.5 {name=ENB dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VCM dir=in}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDDI dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 T {@symname} -40 -5 0 0 0.25 0.25 {}

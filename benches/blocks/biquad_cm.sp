@@ -21,30 +21,30 @@ vrange range 0 {range40*vdd}
 xrd range en40 en40b sel10 vdd 0 range_driver
 
 * common mode at the inverter trip point
-xtrip trip trip trip trip vdd 0 vddi 0 gm_unit nf=8
+xtrip trip trip trip trip vdd 0 trip vddi 0 gm_unit nf=8
 evcm cm 0 trip 0 1
 
 * CM transconductance of an integrator, inputs driven in common
-xga gp gp gop gon vdd 0 vddi 0 gm_unit nf=8
-xgb gp gp gop gon en40 en40b vddi 0 gm_unit nf=8
+xga gp gp gop gon vdd 0 trip vddi 0 gm_unit nf=8
+xgb gp gp gop gon en40 en40b trip vddi 0 gm_unit nf=8
 vgp gp cm dc 0 ac 1
 vgop gop cm 0
 vgon gon cm 0
 
 * CM conductance of the damping units, both nodes driven together
-xqla ql ql ql ql vdd 0 vddi 0 gm_unit nf=15
-xqlb ql ql ql ql en40 en40b vddi 0 gm_unit nf=15
+xqla ql ql ql ql vdd 0 trip vddi 0 gm_unit nf=15
+xqlb ql ql ql ql en40 en40b trip vddi 0 gm_unit nf=15
 vql ql cm dc 0 ac 1
-xqha qh qh qh qh vdd 0 vddi 0 gm_unit nf=5
-xqhb qh qh qh qh en40 en40b vddi 0 gm_unit nf=5
+xqha qh qh qh qh vdd 0 trip vddi 0 gm_unit nf=5
+xqhb qh qh qh qh en40 en40b trip vddi 0 gm_unit nf=5
 vqh qh cm dc 0 ac 1
 
 * CM conductance of the cm_loads
-xcla cl cl vdd 0 vddi 0 cm_load nc=4 nx=4
-xclb cl cl en40 en40b vddi 0 cm_load nc=4 nx=4
+xcla cl cl vdd 0 trip vddi 0 cm_load nc=4 nx=4
+xclb cl cl en40 en40b trip vddi 0 cm_load nc=4 nx=4
 vcl cl cm dc 0 ac 1
-xcha ch ch vdd 0 vddi 0 cm_load nc=5 nx=5
-xchb ch ch en40 en40b vddi 0 cm_load nc=5 nx=5
+xcha ch ch vdd 0 trip vddi 0 cm_load nc=5 nx=5
+xchb ch ch en40 en40b trip vddi 0 cm_load nc=5 nx=5
 vch ch cm dc 0 ac 1
 
 * 100 mV CM step at the input, 200 ohm per side
@@ -53,8 +53,8 @@ r1p sp in1p 200
 r1n sp in1n 200
 r2p sp in2p 200
 r2n sp in2n 200
-xlq in1p in1n o1p o1n en40 en40b sel10 vdd vddi 0 biquad_lq
-xhq in2p in2n o2p o2n en40 en40b sel10 vdd vddi 0 biquad_hq
+xlq in1p in1n o1p o1n en40 en40b sel10 trip vdd vddi 0 biquad_lq
+xhq in2p in2n o2p o2n en40 en40b sel10 trip vdd vddi 0 biquad_hq
 xl2p o2p 0 cap_cmim w=18.2u l=18.2u
 xl2n o2n 0 cap_cmim w=18.2u l=18.2u
 

@@ -15,7 +15,7 @@ Vrange range 0 {range40*vdd}
 Xrd range en40 en40b sel10 vdd 0 range_driver
 
 * common mode at the trip point of a unit inverter
-Xtrip trip trip trip trip vdd 0 vddi 0 gm_unit nf=8
+Xtrip trip trip trip trip vdd 0 trip vddi 0 gm_unit nf=8
 Ecm cm 0 trip 0 1
 
 * differential source, 200 ohm per side
@@ -24,7 +24,7 @@ Vsn sn cm dc 0 ac 0.5 180
 Rp sp inp 200
 Rn sn inn 200
 
-Xdut inp inn outp outn en40 en40b sel10 vdd vddi 0 biquad_hq
+Xdut inp inn outp outn en40 en40b sel10 trip vdd vddi 0 biquad_hq
 
 * ADC load, 0.5 pF a side
 Xlp outp 0 cap_cmim w=18.2u l=18.2u

@@ -10,13 +10,13 @@ vdd vdd 0 {vdd}
 vddi vddi 0 {vddi}
 
 * common mode at the inverter trip point
-xtrip trip trip trip trip vdd 0 vddi 0 gm_unit nf=8
+xtrip trip trip trip trip vdd 0 trip vddi 0 gm_unit nf=8
 evcm cm 0 trip 0 1
 
 * unit under test, differential drive
 vdm inp cm dc 0 ac 0.5
 edm inn cm inp cm -1
-xu inp inn outp outn vdd 0 vddi 0 gm_unit nf=8
+xu inp inn outp outn vdd 0 trip vddi 0 gm_unit nf=8
 
 * noiseless 1 S loads hold the outputs at the trip point, so the output
 * voltage in V reads the short-circuit output current in A

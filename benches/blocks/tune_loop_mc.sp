@@ -21,12 +21,12 @@ vrn refn rc -0.15
 
 * loop closed, self-biased filter load of the selected range on its rail
 xt refp refn iref vcm vddi op op vdd 0 tune_loop
-xf fa fb fa fb vdd 0 vddi 0 gm_unit nf={104+104*range40}
+xf fa fb fa fb vdd 0 vcm vddi 0 gm_unit nf={104+104*range40}
 
 * probe A unit at the trip point, outputs held at VCM
 vdm inp rc dc 0 ac 1
 edm inn rc inp rc -1
-xpr inp inn outp outn vdd 0 vddi 0 gm_unit nf=8
+xpr inp inn outp outn vdd 0 vcm vddi 0 gm_unit nf=8
 vop outp rc 0
 von outn rc 0
 

@@ -20,12 +20,12 @@ erc rc 0 vcm 0 1
 vrp refp rc {centre+0.15}
 vrn refn rc {centre-0.15}
 xt refp refn iref vcm vddi op op vdd 0 tune_loop
-xf fa fb fa fb vdd 0 vddi 0 gm_unit nf={nf}
+xf fa fb fa fb vdd 0 vcm vddi 0 gm_unit nf={nf}
 
 * probe at the trip point, outputs held at VCM
 vdm inp rc dc 1m
 edm inn rc inp rc -1
-xpr inp inn outp outn vdd 0 vddi 0 gm_unit nf=8
+xpr inp inn outp outn vdd 0 vcm vddi 0 gm_unit nf=8
 vop outp rc 0
 von outn rc 0
 .ends loop_bench

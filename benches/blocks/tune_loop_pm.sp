@@ -23,7 +23,7 @@ vrp refp rc {centre+0.15}
 vrn refn rc {centre-0.15}
 xt refp refn iref vcm vddi op ctrl vdd 0 tune_loop
 vinj ctrl op dc 0 ac 1
-xf fa fb fa fb vdd 0 vddi 0 gm_unit nf={nf}
+xf fa fb fa fb vdd 0 vcm vddi 0 gm_unit nf={nf}
 .ends loop_bench
 
 vdd vdd 0 {vdd}

@@ -23,7 +23,7 @@ vrn refn rc -0.15
 
 * loop closed, filter stand-in on the rail
 xt refp refn iref vcm vddi op op vdd 0 tune_loop
-xf fa fb fa fb vdd 0 vddi 0 gm_unit nf={104*(1+range40)}
+xf fa fb fa fb vdd 0 vcm vddi 0 gm_unit nf={104*(1+range40)}
 
 * window runs 500 us past the end of the ramp
 .tran 20n {tramp+500u} 0 200n uic
