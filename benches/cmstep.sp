@@ -14,7 +14,7 @@ Vsig sig 0 dc 0
 Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 
 .control
-echo "tstep 0.5e-6" > meta.txt
+echo "tstep 0.1e-6" > meta.txt
 echo "band 0.005" >> meta.txt
 
 * Check the operating point before the step
@@ -26,11 +26,13 @@ let vddi = v(xdut.xcore.vddi)
 let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
 wrdata opcheck.dat vddi oaob
 
-* Step the input common mode by 100 mV at 0.5 us
-alter @vstep[pwl] = [ 0 0 0.5u 0 0.501u 0.1 ]
+* Step the input common mode by 100 mV at 0.1 us
+* The run ends 1.5 us after the step, so that a settling time of up to 1350 ns
+* still enters the band before the last tenth of the run.
+alter @vstep[pwl] = [ 0 0 0.1u 0 0.101u 0.1 ]
 save outp outn
 option reltol=1e-4
-tran 1n 3u 0 2n
+tran 1n 1.6u 0 2n
 let vcmout = (v(outp)+v(outn))/2
 wrdata cmstep.dat vcmout
 .endc

@@ -18,8 +18,8 @@ Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 .control
 let f1 = fnom/5
 let f2 = 4*fnom
-let tstart = 20/fnom
-let tstop = 30/fnom
+let tstart = 10/fnom
+let tstop = 15/fnom
 let tmax = 1/(40*f2)
 echo "fnom $&fnom" > meta.txt
 echo "f1 $&f1" >> meta.txt

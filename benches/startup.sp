@@ -13,12 +13,15 @@ Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 * No operating point check here. The run starts from a zero rail with uic,
 * so there is no operating point to judge.
 .control
+* Judge settling by 30 us in a 40 us run. The rail settles within a few
+* microseconds, and the post needs the last tenth of the run past tmax_settle
+* to count a rail that never settles as not started.
 echo "tramp 1e-6" > meta.txt
 echo "tol 0.01" >> meta.txt
-echo "tmax_settle 200e-6" >> meta.txt
-echo "tstop 500e-6" >> meta.txt
+echo "tmax_settle 30e-6" >> meta.txt
+echo "tstop 40e-6" >> meta.txt
 save vdd#branch xdut.xcore.vddi xdut.xcore.xtune.oa xdut.xcore.xtune.ob
-tran 10n 500u 0 200n uic
+tran 10n 40u 0 200n uic
 let vddi = v(xdut.xcore.vddi)
 let idd = -i(vdd)
 let voa = v(xdut.xcore.xtune.oa)

@@ -6,9 +6,9 @@
 # and a 12 mA current spike at 8 us set the peaks. pulses adds triangles
 # {centre height halfwidth} to the rail.
 proc record_startup {dir args} {
-    array set option {final 1.95 tau 5e-6 offset 5e-3 tstop 300e-6 pulses {} ring 0.0}
+    array set option {final 1.95 tau 5e-6 offset 5e-3 tramp 10e-6 tstop 300e-6 tmax_settle 200e-6 pulses {} ring 0.0}
     array set option $args
-    set tramp 10e-6
+    set tramp $option(tramp)
     set time [timesweep $option(tstop) 0.05e-6]
     set vddi {}
     set idd {}
@@ -28,7 +28,7 @@ proc record_startup {dir args} {
         lappend vob 0.95
     }
     write_table [file join $dir startup.dat] $time [list $vddi $idd $voa $vob]
-    write_meta [file join $dir meta.txt] [list tramp $tramp tol 0.01 tmax_settle 200e-6 tstop $option(tstop)]
+    write_meta [file join $dir meta.txt] [list tramp $tramp tol 0.01 tmax_settle $option(tmax_settle) tstop $option(tstop)]
     return startup.dat
 }
 
@@ -47,6 +47,29 @@ record_startup $dir tau 50e-6 tstop 600e-6
 set result [post startup $dir]
 near "startup: slow rail settle" $result settle_us [expr {50 * log(100)}] 0.1
 near "startup: slow rail not started" $result started 0 0
+
+# Judge records in the window that benches/startup.sp writes to meta.txt
+set channel [open [file join $root benches startup.sp] r]
+set text [read $channel]
+close $channel
+set deck {}
+foreach {- key value} [regexp -all -inline -line {^echo "(tramp|tmax_settle|tstop) (\S+)"} $text] {
+    lappend deck $key $value
+}
+record [expr {[dict size $deck] == 3}] "startup: deck writes its window" $deck
+set window [list tramp [dict get $deck tramp] tstop [dict get $deck tstop] tmax_settle [dict get $deck tmax_settle]]
+set dir [folder startup-deck-window]
+record_startup $dir tau 1e-6 {*}$window
+set result [post startup $dir]
+near "startup: deck window, clean start" $result started 1 0
+set dir [folder startup-deck-window-late]
+record_startup $dir tau 1e-6 pulses [list [expr {[dict get $deck tmax_settle] + 3e-6}] 0.3 1e-6] {*}$window
+near "startup: deck window, settled past tmax_settle" [post startup $dir] started 0 0
+set dir [folder startup-deck-window-slow]
+record_startup $dir tau [dict get $deck tstop] {*}$window
+set result [post startup $dir]
+refused "startup: deck window, slow rail has no settling time" $result settle_us
+near "startup: deck window, slow rail not started" $result started 0 0 -partial
 
 # Check the offset and rail level limits
 set dir [folder startup-offset]
