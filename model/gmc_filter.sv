@@ -46,6 +46,7 @@ module gmc_filter #(
     real lq_y, lq_v, lq_u;
     real hq_y, hq_v, hq_u;
 
+    bit range_given [2];
     bit range_active;
     bit range_started;
     bit range_unknown_seen;
@@ -173,11 +174,21 @@ module gmc_filter #(
         end
         $fclose(channel);
 
-        // Require every key exactly once
+        // Require the corner once and every key of each range given exactly once
+        //
+        // A range counts as given when any of its keys is. The model bench fits
+        // one range in each run, so its file holds that range alone.
         if (count[SETS * 4] != 1)
             $fatal(1, "gmc_filter: %s: key corner given %0d times, needed once", path, count[SETS * 4]);
+        foreach (range_given[range]) begin
+            range_given[range] = 0;
+            for (int index = 8 * range; index < 8 * range + 8; index++)
+                if (count[index] > 0) range_given[range] = 1;
+        end
+        if (!range_given[0] && !range_given[1])
+            $fatal(1, "gmc_filter: %s: no section of either range", path);
         for (int index = 0; index < SETS * 4; index++)
-            if (count[index] != 1)
+            if (range_given[index / 8] && count[index] != 1)
                 $fatal(1, "gmc_filter: %s: key %s given %0d times, needed once",
                        path, key_name(index / 4, index % 4), count[index]);
 
@@ -196,6 +207,8 @@ module gmc_filter #(
         real a;
         real det;
         for (int index = 0; index < SETS; index++) begin
+            if (!range_given[index / 2]) continue;
+
             // Take a as w0 T/2
             a = PI * natural_hz[index] * STEP;
             det = 1.0 + a / quality[index] + a * a;
@@ -213,6 +226,8 @@ module gmc_filter #(
 
     // Load the coefficients of one range
     task automatic select_range(bit range);
+        if (!range_given[range])
+            $fatal(1, "gmc_filter: the parameter file has no %0d MHz range", range ? 40 : 10);
         lq_a11 = a11[2 * range];
         lq_a12 = a12[2 * range];
         lq_a21 = a21[2 * range];

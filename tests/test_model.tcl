@@ -119,6 +119,26 @@ if {$ready} {
             [cascade_gain $sections [expr {$fnom / 20.0}]] 1e-3
     }
 
+    # Run a file of one range in that range, and refuse the other
+    set channel [open $known r]
+    set text [read $channel]
+    close $channel
+    set single [file join $build range10.params]
+    set channel [open $single w]
+    puts -nonewline $channel [regsub -all -line {^[lh]q40_.*$} $text ""]
+    close $channel
+    set result [run vvp -n $image +task=fc +range40=0 +gmc_params=$single]
+    if {[dict get $result status] != 0} {
+        record 0 "model: 10 MHz range alone" "exit [dict get $result status]: [dict get $result out]"
+    } else {
+        set fc [expected_fc [sections $values 10] 10e6]
+        within "model: 10 MHz range alone, cutoff" [figures [dict get $result out]] model_fc_hz $fc 0.005
+    }
+    set result [run vvp -n $image +task=fc +range40=1 +gmc_params=$single]
+    set text "[dict get $result out]\n[dict get $result err]"
+    record [expr {[dict get $result status] != 0 && [regexp {has no 40 MHz range} $text]}] \
+        "model: 40 MHz range refused from a 10 MHz file" "exit [dict get $result status]"
+
     # Refuse a missing or faulty parameter file
     foreach {label argument pattern} [list \
         "no parameter file given" {} {no parameter file} \

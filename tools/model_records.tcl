@@ -508,14 +508,24 @@ proc records::main {image out} {
         measure::fail "[file join $spec model]: no run of the model bench"
     }
 
-    # Take the parameters of one run, which every run must share
-    set params_path [file join [lindex $model_runs 0] gmc_filter.params]
-    set params [model::read_params $params_path]
-    foreach run [lrange $model_runs 1 end] {
-        if {[model::read_params [file join $run gmc_filter.params]] ne $params} {
-            measure::fail "$run: parameters differ from those of [lindex $model_runs 0]"
+    # Merge the runs' parameters, each run holding its own range
+    set params {}
+    foreach run $model_runs {
+        dict for {key value} [model::read_params [file join $run gmc_filter.params]] {
+            if {[dict exists $params $key] && [dict get $params $key] ne $value} {
+                measure::fail "$run: $key is $value, another run gave [dict get $params $key]"
+            }
+            dict set params $key $value
         }
     }
+    if {[model::given $params] ne $model::ranges} {
+        measure::fail "[file join $spec model]: the runs give the [join [model::given $params] ,] MHz range only, the records need both"
+    }
+    set work [file join $out model]
+    file mkdir $work
+    set params_path [file join $work gmc_filter.params]
+    model::write_params $params_path [dict get $params corner] [dict remove $params corner] \
+        "Merged by tools/model_records.tcl from the model bench's runs under $spec"
     set noise_dirs {}
     foreach range {10 40} {
         set dir [file join $spec noise tt_range40_[expr {$range == 40}].0]
@@ -527,8 +537,6 @@ proc records::main {image out} {
     if {[dict get $params corner] ne "tt"} {
         measure::fail "$params_path: corner [dict get $params corner], the records are taken at tt"
     }
-    set work [file join $out model]
-    file mkdir $work
 
     # Run the noise records of both ranges side by side, then the steps
     set runs {}

@@ -80,10 +80,10 @@ proc plot_ranges {name axes read} {
 }
 
 # Response of the whole filter at every corner, both ranges, from the
-# model bench's ac runs (each run folder holds both ranges)
+# model bench's ac runs
 proc response_curve {corner range} {
     global run
-    set dir [file join [run_folder $run model $corner 0] [expr {$range ? "range40" : "range10"}]]
+    set dir [file join [run_folder $run model $corner $range] [expr {$range ? "range40" : "range10"}]]
     lassign [measure::table [file join $dir ac.dat] 1 5] freq magnitude
     list $freq [measure::db $magnitude "|H|"]
 }

@@ -7,8 +7,10 @@ namespace eval model {
 }
 
 # List the parameter keys in file order, corner first
-proc model::keys {} {
-    variable ranges
+proc model::keys {{ranges ""}} {
+    if {$ranges eq ""} {
+        set ranges $model::ranges
+    }
     set keys {corner}
     foreach range $ranges {
         foreach section {lq hq} {
@@ -119,14 +121,33 @@ proc model::own_noise {out mid gain} {
     expr {sqrt($own)}
 }
 
-# Write the parameter file
+# List the ranges that have any key in a dict of values
+proc model::given {values} {
+    variable ranges
+    set given {}
+    foreach range $ranges {
+        foreach key [lrange [keys $range] 1 end] {
+            if {[dict exists $values $key]} {
+                lappend given $range
+                break
+            }
+        }
+    }
+    return $given
+}
+
+# Write the parameter file, with every key of each range that has any
 proc model::write_params {path corner values header} {
     set text ""
     foreach line [split $header \n] {
         append text "# $line\n"
     }
+    set given [given $values]
+    if {$given eq ""} {
+        measure::fail "$path: no value of either range"
+    }
     append text "\ncorner $corner\n"
-    foreach key [lrange [keys] 1 end] {
+    foreach key [lrange [keys $given] 1 end] {
         if {![dict exists $values $key]} {
             measure::fail "$path: no value for $key"
         }
@@ -137,7 +158,8 @@ proc model::write_params {path corner values header} {
     close $channel
 }
 
-# Read the parameter file back: every key exactly once, nothing else
+# Read the parameter file back: the corner and every key of each range
+# that has any, exactly once, and nothing else
 proc model::read_params {path} {
     set values {}
     foreach {lineno key text} [measure::pairs $path] {
@@ -156,7 +178,11 @@ proc model::read_params {path} {
             dict set values $key [measure::number $text "$path:$lineno"]
         }
     }
-    foreach key [keys] {
+    set given [given $values]
+    if {$given eq ""} {
+        measure::fail "$path: no value of either range"
+    }
+    foreach key [keys $given] {
         if {![dict exists $values $key]} {
             measure::fail "$path: no value for $key"
         }
