@@ -122,13 +122,13 @@ took 3479 s to the end of sign-off (2210 s for the filter's specification and
 Each configuration also plants its faults, patches under `tests/faults/` that
 `signoff run` applies to a copy. In `signoff/filter.toml` the common-mode loads
 at the low-Q biquad's output get three self-connected and five cross-coupled
-fingers, which `function_tt` must catch, and the bias block's replica injection
-gets 6 IREF in place of 9, which moves the cutoff (and the model's section
-frequencies) a third low, so `fc_error` must catch it. In
-`signoff/biquad_hq.toml` the gates of one P/N finger pair are swapped in every
-drawn gm_unit, which LVS must catch. In a whole `signoff run` the filter's fault took 3 minutes. With
-`--only faults` the check first runs the whole specification on a clean copy,
-which takes as long as the sign-off itself.
+fingers, and the low-Q biquad's input transconductor gets 18 fingers in place
+of 9, which raises the passband gain (and the model's low-Q section gain) by
+about 6 dB. `function_tt` must catch both, so each fault reruns two function
+runs at tt. In `signoff/biquad_hq.toml` the gates of one P/N finger pair are
+swapped in every drawn gm_unit, which LVS must catch. With `--only faults` the
+check first runs the whole specification on a clean copy, which takes as long
+as the sign-off itself.
 
 ## Ports of gmc_filter
 
