@@ -3,13 +3,13 @@
 # Write a common-mode step at 1 us
 #
 # shape gives the output after the step from the time since the step.
-proc step {dir shape {stop 1.5e-6} {band 0.005}} {
+proc step {dir shape {stop 1.5e-6} {band 0.005} {tstep 1e-6}} {
     set time [timesweep $stop 0.5e-9]
     set vcm [lmap t $time {
-        expr {$t < 1e-6 ? 0.9 : [apply $shape [expr {$t - 1e-6}]]}
+        expr {$t < $tstep ? 0.9 : [apply $shape [expr {$t - $tstep}]]}
     }]
     write_table [file join $dir cmstep.dat] $time [list $vcm]
-    write_meta [file join $dir meta.txt] [list tstep 1e-6 band $band]
+    write_meta [file join $dir meta.txt] [list tstep $tstep band $band]
     return cmstep.dat
 }
 
@@ -35,6 +35,19 @@ foreach {label first second expected} {
             + %s * max(0.0, 1 - abs($x - 300e-9) / 20e-9)}
     } $first $second]]
     near "cmstep: $label excursion" [post cmstep $dir] cm_settle_ns $expected 0.01
+}
+
+# Measure a settling time at the row's 1000 ns limit in the deck's own run
+set channel [open [file join $root benches cmstep.sp] r]
+set text [read $channel]
+close $channel
+if {[regexp -line {^echo "tstep (\S+)"} $text -> tstep] && [regexp -line {^tran \S+ ([0-9.]+)u } $text -> stop]} {
+    set dir [folder cmstep-deck-window]
+    set tau [expr {1000e-9 / log(20)}]
+    step $dir [list x [format {expr {1.0 - 0.1 * exp(-$x / %s)}} $tau]] [expr {$stop * 1e-6}] 0.005 $tstep
+    near "cmstep: 1000 ns settling in the deck's run" [post cmstep $dir] cm_settle_ns 1000.0 2.0
+} else {
+    record 0 "cmstep: deck's step and run" "no tstep echo or tran line in benches/cmstep.sp"
 }
 
 # Refuse a ringing output

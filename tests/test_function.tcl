@@ -48,6 +48,13 @@ near "function: passband gain 0.98" $result passband_gain_db [expr {20 * log10(0
 near "function: ideal phase" $result passband_phase_error_deg 0.0 0.05
 near "function: rejection of 0.98/0.004" $result stop_rejection_db [expr {20 * log10(0.98 / 0.004)}] 0.1
 
+# Check the deck's window, one cycle of f1 and 20 of f2
+set dir [folder function-one-cycle]
+tones $dir 0.98 0.004 10e6 1
+set result [post function $dir]
+near "function: one-cycle window, passband gain" $result passband_gain_db [expr {20 * log10(0.98)}] 0.02
+near "function: one-cycle window, rejection" $result stop_rejection_db [expr {20 * log10(0.98 / 0.004)}] 0.1
+
 # Check the 40 MHz range and a rejection of the wrong sign
 set dir [folder function-swapped]
 tones $dir 0.5 2.0 40e6 8
