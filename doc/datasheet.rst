@@ -259,11 +259,14 @@ transistors do above the flicker corner.
 The section parameters are read at time 0 from the file that the plusarg
 ``+gmc_params=FILE`` names. ``+gmc_seed=N`` sets the noise seed and
 ``+gmc_noise=0`` turns the noise off. The model bench (``benches/model.tcl``)
-writes such a file at every corner of the sign-off run, from ac and ``.noise``
-runs of the whole filter with its tuning loop and bias running, and
-``model/example_tt.params`` is a copy of the one at tt. Run ``make model`` to
-see the model work without the kit. A missing, repeated or unknown key or a
-value that cannot be read stops the simulation with an error.
+writes such a file at every corner and range of the sign-off run, from ac and
+``.noise`` runs of the whole filter with its tuning loop and bias running. Each
+of its files holds the sections of its own range, and
+``model/example_tt.params`` holds both ranges at tt. Run ``make model`` to
+see the model work without the kit. A file may hold one range or
+both, and every key of a range it holds must be given exactly once. A missing,
+repeated or unknown key, a value that cannot be read, or a range that the file
+does not hold stops the simulation with an error.
 
 The model's cutoff agrees with the transistors' within 0.17% at every
 corner and in both ranges (row model_fc of the sign-off run named above the

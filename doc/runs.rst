@@ -459,9 +459,9 @@ Model records at tt
 
 ``make model-records`` runs the model and noise benches of
 ``signoff/filter.toml`` at tt in both ranges into ``build/records/model_tt/``,
-then runs the real-number model from the parameter file that the model bench
-wrote in the same run, so the model and the transistors come from the same
-corner and commit. The figures below are from commit febe4f2, after the model bench's noise
+then runs the real-number model from the parameter files that the model bench
+wrote in the same run, one for each range, merged into one file. The model and
+the transistors then come from the same corner and commit. The figures below are from commit febe4f2, after the model bench's noise
 reading was moved above the flicker corner (``doc/failures.rst``). The model part
 needs only Icarus and can be repeated on a finished run folder with
 ``tclsh tools/model_records.tcl build/model/gmc_filter_tb.vvp build/records/model_tt``.
