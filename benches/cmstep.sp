@@ -27,12 +27,12 @@ let oaob = v(xdut.xcore.xtune.oa) - v(xdut.xcore.xtune.ob)
 wrdata opcheck.dat vddi oaob
 
 * Step the input common mode by 100 mV at 0.1 us
-* The run ends 1.5 us after the step, so that a settling time of up to 1350 ns
-* still enters the band before the last tenth of the run.
+* The run ends 2.5 us after the step, because the final value is taken from
+* its last 5% and the output common mode still creeps after it settles.
 alter @vstep[pwl] = [ 0 0 0.1u 0 0.101u 0.1 ]
 save outp outn
 option reltol=1e-4
-tran 1n 1.6u 0 2n
+tran 1n 2.6u 0 2n
 let vcmout = (v(outp)+v(outn))/2
 wrdata cmstep.dat vcmout
 .endc

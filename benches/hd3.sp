@@ -16,8 +16,8 @@ Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 
 .control
 let f0 = fnom/5
-let tstart = 10/fnom
-let tstop = 20/fnom
+let tstart = 20/fnom
+let tstop = 40/fnom
 let tmax = 1/(200*f0)
 echo "f0 $&f0" > meta.txt
 echo "tstart $&tstart" >> meta.txt

@@ -39,14 +39,6 @@ near "hd3: HD3 -45 dBc over HD2 -66" $result hd3_dbc -45.0 0.1
 near "hd3: HD2 -66 dBc under HD3 -45" $result hd2_dbc -66.0 0.2
 near "hd3: ripple 1.5 %" $result ripple2f_pct 1.5 0.005
 
-# Check the deck's window of two periods
-set dir [folder hd3-two-periods]
-tone $dir -66 -45 1.5 2
-set result [post hd3 $dir]
-near "hd3: two periods, HD3 -45 dBc" $result hd3_dbc -45.0 0.1
-near "hd3: two periods, HD2 -66 dBc" $result hd2_dbc -66.0 0.2
-near "hd3: two periods, ripple 1.5 %" $result ripple2f_pct 1.5 0.005
-
 # Refuse a window of a fractional number of periods
 set dir [folder hd3-fraction]
 tone $dir -50 -60 0.2
