@@ -18,6 +18,7 @@ Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
 .control
 let f1 = fnom/5
 let f2 = 4*fnom
+* Settle for ten periods of the cutoff, then take one period of f1
 let tstart = 10/fnom
 let tstop = 15/fnom
 let tmax = 1/(40*f2)
