@@ -11,8 +11,10 @@ xrep4 REFP REFN OA OB VDD VSS VCM VDDI VSS gm_unit nf=8
 xrep5 REFP REFN OA OB VDD VSS VCM VDDI VSS gm_unit nf=8
 xrep6 REFP REFN OA OB VDD VSS VCM VDDI VSS gm_unit nf=8
 
-* replica load, CM conductance equal to the replica gm, DM conductance half of it
-xload OA OB VDD VSS VCM VDDI VSS cm_load nc=36 nx=12
+* replica load, CM conductance half the replica gm, DM conductance a quarter;
+* half of the former load saves 0.3 mW and doubles the CM shift at OA and OB
+* for a reference centring error
+xload OA OB VDD VSS VCM VDDI VSS cm_load nc=18 nx=6
 
 * bias, 9 IREF into OA and out of OB
 xbias IREF VCM OA OB IBOP PGATE VDDI VDD VSS bias
