@@ -30,19 +30,19 @@ C {lab_pin.sym} 680 0 0 0 {name=l13 lab=IREF}
 C {lab_pin.sym} 720 -30 0 1 {name=l14 lab=IGD}
 C {lab_pin.sym} 720 0 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 720 30 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNA l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {drain at PB, two PMOS Vsg below VDD, close to the IREF diode voltage} 940 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNA l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {one finger, 5 uA, sets the OA mirror; drain at PB, two PMOS Vsg below VDD, close to the IREF diode voltage} 940 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 0 0 0 {name=l17 lab=IREF}
 C {lab_pin.sym} 920 -30 0 1 {name=l18 lab=PB}
 C {lab_pin.sym} 920 0 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 920 30 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MPA l=8u w=64u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {stacked PMOS diodes bias the OA source and its cascode; the cascodes sit in their own wells, because with their bulk at VDD MNA left saturation at 3.0 V and OA got 4% less current at ss_cold} 800 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MPA l=8u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stacked one-finger PMOS diodes at 5 uA bias the OA source and its cascode; the cascodes sit in their own wells, because with their bulk at VDD MNA left saturation at 3.0 V and OA got 4% less current at ss_cold} 800 -370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -300 0 0 {name=l21 lab=PA}
 C {lab_pin.sym} 920 -330 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 920 -300 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 920 -270 0 1 {name=l24 lab=PA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -160 0 0 {name=MPA2 l=4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -160 0 0 {name=MPA2 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -160 0 0 {name=l45 lab=PB}
 C {lab_pin.sym} 920 -190 0 1 {name=l46 lab=PA}
 C {lab_pin.sym} 920 -160 0 1 {name=l47 lab=PA}
@@ -59,24 +59,24 @@ C {lab_pin.sym} 1080 -160 0 0 {name=l49 lab=PB}
 C {lab_pin.sym} 1120 -190 0 1 {name=l50 lab=PC}
 C {lab_pin.sym} 1120 -160 0 1 {name=l51 lab=PC}
 C {lab_pin.sym} 1120 -130 0 1 {name=l52 lab=IOA}
-T {VCM generator: one self-shorted unit inverter with its rail switches, always on} 1300 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=MSWP l=0.45u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {VCM generator: a self-shorted two-finger inverter with its rail switches, always on; VCM carries no DC load, so a quarter of a unit holds it} 1300 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=MSWP l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -400 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 1420 -430 0 1 {name=l30 lab=VDDI}
 C {lab_pin.sym} 1420 -400 0 1 {name=l31 lab=VDDI}
 C {lab_pin.sym} 1420 -370 0 1 {name=l32 lab=RAILP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -260 0 0 {name=MPV l=0.8u w=8.8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {same L and fingers as a unit inverter, so VCM is the cells' trip point} 1440 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -260 0 0 {name=MPV l=0.8u w=2.2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {same L and finger widths as a unit inverter, so VCM is the cells' trip point} 1440 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1380 -260 0 0 {name=l33 lab=VCM}
 C {lab_pin.sym} 1420 -290 0 1 {name=l34 lab=RAILP}
 C {lab_pin.sym} 1420 -260 0 1 {name=l35 lab=RAILP}
 C {lab_pin.sym} 1420 -230 0 1 {name=l36 lab=VCM}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -120 0 0 {name=MNV l=0.8u w=2.4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -120 0 0 {name=MNV l=0.8u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -120 0 0 {name=l37 lab=VCM}
 C {lab_pin.sym} 1420 -150 0 1 {name=l38 lab=VCM}
 C {lab_pin.sym} 1420 -120 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1420 -90 0 1 {name=l40 lab=RAILN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 20 0 0 {name=MSWN l=0.45u w=4.8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 20 0 0 {name=MSWN l=0.45u w=1.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 20 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1420 -10 0 1 {name=l42 lab=RAILN}
 C {lab_pin.sym} 1420 20 0 1 {name=l43 lab=VSS}
