@@ -31,7 +31,7 @@ C {lab_pin.sym} 720 -30 0 1 {name=l14 lab=IGD}
 C {lab_pin.sym} 720 0 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 720 30 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNA l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {one finger, 5 uA, sets the OA mirror; drain at PB, two PMOS Vsg below VDD, close to the IREF diode voltage} 940 -30 0 0 0.2 0.2 {}
+T {one finger at 5 uA, the reference of the 36-finger OA copy; drain at PB, two PMOS Vsg below VDD, close to the IREF diode voltage} 940 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 0 0 0 {name=l17 lab=IREF}
 C {lab_pin.sym} 920 -30 0 1 {name=l18 lab=PB}
 C {lab_pin.sym} 920 0 0 1 {name=l19 lab=VSS}
