@@ -12,8 +12,8 @@ C {lab_pin.sym} 80 0 0 0 {name=l1 lab=IREF}
 C {lab_pin.sym} 120 -30 0 1 {name=l2 lab=IREF}
 C {lab_pin.sym} 120 0 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 30 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MNOB l=8u w=288u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {9 IREF out of OB, six replica units} 340 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MNOB l=8u w=192u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {6 IREF out of OB, four replica units} 340 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 0 0 0 {name=l5 lab=IREF}
 C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=IOB}
 C {lab_pin.sym} 320 0 0 1 {name=l7 lab=VSS}
@@ -47,13 +47,13 @@ C {lab_pin.sym} 880 -160 0 0 {name=l45 lab=PB}
 C {lab_pin.sym} 920 -190 0 1 {name=l46 lab=PA}
 C {lab_pin.sym} 920 -160 0 1 {name=l47 lab=PA}
 C {lab_pin.sym} 920 -130 0 1 {name=l48 lab=PB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MPOA l=8u w=576u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {9 IREF into OA} 1140 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MPOA l=8u w=384u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6 IREF into OA} 1140 -330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 -300 0 0 {name=l25 lab=PA}
 C {lab_pin.sym} 1120 -330 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 1120 -300 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1120 -270 0 1 {name=l28 lab=PC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -160 0 0 {name=MPC l=4u w=288u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -160 0 0 {name=MPC l=4u w=192u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {cascode holds the MPOA drain at PA; the uncascoded copy was 2% high with OA near 0.93 V} 1140 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 -160 0 0 {name=l49 lab=PB}
 C {lab_pin.sym} 1120 -190 0 1 {name=l50 lab=PC}
