@@ -31,7 +31,7 @@ C {lab_pin.sym} 720 -30 0 1 {name=l14 lab=IGD}
 C {lab_pin.sym} 720 0 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 720 30 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNA l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {one finger at 5 uA, the reference of the 36-finger OA copy; drain at PB, two PMOS Vsg below VDD, close to the IREF diode voltage} 940 -30 0 0 0.2 0.2 {}
+T {one finger at 5 uA, the reference of the 24-finger OA copy; drain at PB, two PMOS Vsg below VDD, close to the IREF diode voltage} 940 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 0 0 0 {name=l17 lab=IREF}
 C {lab_pin.sym} 920 -30 0 1 {name=l18 lab=PB}
 C {lab_pin.sym} 920 0 0 1 {name=l19 lab=VSS}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 1080 -160 0 0 {name=l49 lab=PB}
 C {lab_pin.sym} 1120 -190 0 1 {name=l50 lab=PC}
 C {lab_pin.sym} 1120 -160 0 1 {name=l51 lab=PC}
 C {lab_pin.sym} 1120 -130 0 1 {name=l52 lab=IOA}
-T {VCM generator: a self-shorted two-finger inverter with its rail switches, always on; VCM carries no DC load, so a quarter of a unit holds it} 1300 -480 0 0 0.2 0.2 {}
+T {VCM generator: a self-shorted two-finger inverter with its rail switches, always on; VCM carries only the gated units' keeper leakage, so a quarter of a unit holds it} 1300 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=MSWP l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -400 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 1420 -430 0 1 {name=l30 lab=VDDI}
