@@ -100,6 +100,12 @@ refcentre: netlists
 signoff: netlists
 	signoff run signoff/filter.toml
 
+# MIM capacitor area of the whole filter, summed from its netlists
+.PHONY: cap-area
+cap-area: netlists
+	@tclsh tools/cap_area.tcl gmc_filter spice/gmc_filter.spice spice/biquad_lq.spice spice/biquad_hq.spice \
+		spice/tune_loop.spice $(NETLISTS)
+
 # Rail load step at tt, both ranges
 railstep: netlists
 	signoff sim signoff/filter.toml railstep --corner tt --at range40=0,1

@@ -68,15 +68,18 @@ anything still open is listed in ``signoff/pending``.
      - The op-amp's right-half-plane zero and second pole sit near the
        crossover, about 40 degrees margin at ss_cold.
      - high
-     - Replica DM load of half its gm, current-mode gate drive, nulling
-       resistor in ``tune_opamp``, design target 60 degrees.
+     - Replica DM load of half its gm, current-mode gate drive, design
+       target 60 degrees. ``tune_opamp`` has no nulling resistor. Its 2.5 pF
+       Miller capacitor (R17) puts the zero far above the loop's 10 kHz
+       unity gain.
      - ``loop_pm`` row, both ranges, every locked corner. ``make
        railstep-all`` steps the rail load at every locked corner.
    * - R8
      - An RC-filtered pass gate leaves PSRR at 32 to 35 dB.
      - medium
-     - Pass gate hung from the driver's diode-connected PMOS at VDD, 50 pF
-       rail decoupling.
+     - Pass gate hung from the driver's diode-connected PMOS at VDD. The
+       first circuit had 50 pF of rail decoupling, now three 7.1 pF
+       capacitors (R20).
      - ``psrr`` row with 10 samples at every locked corner. ``make
        psrr-crossing``: 10 samples at ff, 3.0 V and 85 C.
    * - R9

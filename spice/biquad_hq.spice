@@ -15,7 +15,8 @@ xgba_b OUTP OUTN AN AP EN40 EN40B VCM VDDI VSS gm_unit nf=8
 
 * damping at A
 * 5 fingers against 6.1 ideal, because output conductance at A and B adds about 0.06 G
-* of damping. Q is 1.37 at tt, 6 fingers would give 1.18.
+* of damping. The ratio of the node capacitances at A and B then sets Q (1.309 on the
+* extracted biquad at tt).
 xgq_a AP AN AP AN VDD VSS VCM VDDI VSS gm_unit nf=5
 xgq_b AP AN AP AN EN40 EN40B VCM VDDI VSS gm_unit nf=5
 

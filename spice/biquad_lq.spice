@@ -16,8 +16,8 @@ xgba_a OUTP OUTN AN AP VDD VSS VCM VDDI VSS gm_unit nf=8
 xgba_b OUTP OUTN AN AP EN40 EN40B VCM VDDI VSS gm_unit nf=8
 
 * damping at A
-* 15 fingers against 14.8 ideal. Output conductance brings Q to 0.517 at tt, which offsets
-* the high Q of biquad_hq; 14 fingers give 0.552 and peaking in the cascade.
+* 15 fingers against 14.8 ideal, with the output conductance's damping on top. The ratio
+* of the node capacitances at A and B then sets Q (0.544 at tt, biquad_ac).
 xgq_a AP AN AP AN VDD VSS VCM VDDI VSS gm_unit nf=15
 xgq_b AP AN AP AN EN40 EN40B VCM VDDI VSS gm_unit nf=15
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Nauta transconductor unit} 0 -420 0 0 0.4 0.4 {}
-T {nf fingers per inverter set gm at fixed current density; 8 fingers give G = 200 uS at VDDI = 1.94 V (tt)} 0 -380 0 0 0.2 0.2 {}
+T {nf fingers per inverter set gm at fixed current density; 8 fingers give G = 200 uS at VDDI = 1.84 V (tt)} 0 -380 0 0 0.2 0.2 {}
 T {Each inverter inverts: OUTP = -gm INP, OUTN = -gm INN} 0 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -240 0 0 {name=MSW_P l=0.45u w=\{nf*2u\} ng=\{nf\} m=1 model=sg13_hv_pmos spiceprefix=X}
 T {rail switch, 2 um per finger keeps the drop under 1% of VDDI at peak current} 240 -270 0 0 0.2 0.2 {}
@@ -14,7 +14,7 @@ C {lab_pin.sym} 220 -270 0 1 {name=l2 lab=VDDI}
 C {lab_pin.sym} 220 -210 0 1 {name=l3 lab=RAILP}
 C {lab_pin.sym} 220 -240 0 1 {name=l4 lab=VDDI}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MP_P l=0.8u w=\{nf*1.1u\} ng=\{nf\} m=1 model=sg13_hv_pmos spiceprefix=X}
-T {0.75/0.3 width ratio centres the trip point; L 0.8 um for flicker noise and matching} 240 -130 0 0 0.2 0.2 {}
+T {1.1/0.3 width ratio centres the trip point; L 0.8 um for flicker noise and matching} 240 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -100 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} 220 -130 0 1 {name=l6 lab=RAILP}
 C {lab_pin.sym} 220 -70 0 1 {name=l7 lab=OUTP}

@@ -38,9 +38,6 @@ C {lab_pin.sym} 700 -30 0 0 {name=l25 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 -60 0 0 {name=CD3 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -90 0 0 {name=l26 lab=VDDI}
 C {lab_pin.sym} 800 -30 0 0 {name=l27 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 -60 0 0 {name=CD7 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -90 0 0 {name=l34 lab=VDDI}
-C {lab_pin.sym} 1200 -30 0 0 {name=l35 lab=VSS}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=CTRL}
 C {iopin.sym} -200 -270 0 0 {name=p2 lab=IGD}
 C {opin.sym} -200 -240 0 0 {name=p3 lab=VDDI}

@@ -1,0 +1,104 @@
+# MIM capacitor area of the filter from its netlists
+#
+# Usage: tclsh tools/cap_area.tcl TOP NETLIST...
+# Walks the hierarchy below subcircuit TOP and prints the cap_cmim area of
+# every subcircuit that holds one, counted once for each instance, and the total.
+
+proc value {text params} {
+    set text [string trim $text "{}' "]
+    dict for {key number} $params {
+        regsub -all -nocase "\\m$key\\M" $text "($number)" text
+    }
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
+    while {[regexp -nocase -indices {([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])(?![a-z0-9])} $text all number suffix]} {
+        set digits [string range $text {*}$number]
+        set factor [dict get $scale [string tolower [string range $text {*}$suffix]]]
+        set text [string replace $text {*}$all "($digits*$factor)"]
+    }
+    if {[catch {expr $text} result]} {
+        error "cannot evaluate \"$text\""
+    }
+    return $result
+}
+
+# Split a card into the cell or model and its parameters
+proc card {line} {
+    set cell ""
+    set params {}
+    foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+        if {[regexp {^([^=]+)=(.+)$} $word -> key text]} {
+            dict set params [string tolower $key] $text
+        } else {
+            set cell $word
+        }
+    }
+    list $cell $params
+}
+
+# Read every subcircuit: defaults and instance cards
+proc read_netlists {paths} {
+    set subckts {}
+    foreach path $paths {
+        set channel [open $path r]
+        set inside ""
+        foreach line [split [read $channel] \n] {
+            set words [regexp -all -inline {\S+} $line]
+            set first [string tolower [lindex $words 0]]
+            if {$first eq ".subckt"} {
+                set inside [lindex $words 1]
+                set defaults {}
+                foreach word [lrange $words 2 end] {
+                    if {[regexp {^([^=]+)=(.+)$} $word -> key text]} {
+                        dict set defaults [string tolower $key] $text
+                    }
+                }
+                dict set subckts $inside [dict create defaults $defaults cards {}]
+            } elseif {$first eq ".ends"} {
+                set inside ""
+            } elseif {$inside ne "" && [string match {x*} $first]} {
+                dict with subckts $inside {lappend cards $line}
+            }
+        }
+        close $channel
+    }
+    return $subckts
+}
+
+# Add the MIM area below one instance, by subcircuit name
+proc walk {subckts name params} {
+    global area
+    set values {}
+    dict for {key text} [dict merge [dict get $subckts $name defaults] $params] {
+        dict set values $key [value $text {}]
+    }
+    foreach line [dict get $subckts $name cards] {
+        lassign [card $line] cell cardparams
+        if {$cell eq "cap_cmim"} {
+            set w [value [dict get $cardparams w] $values]
+            set l [value [dict get $cardparams l] $values]
+            set sum [expr {[dict exists $area $name] ? [dict get $area $name] : 0.0}]
+            dict set area $name [expr {$sum + $w * $l * 1e12}]
+        } elseif {[dict exists $subckts $cell]} {
+            set inner {}
+            dict for {key text} $cardparams {
+                dict set inner $key [value $text $values]
+            }
+            walk $subckts $cell $inner
+        }
+    }
+}
+
+lassign $argv top
+set subckts [read_netlists [lrange $argv 1 end]]
+if {![dict exists $subckts $top]} {
+    puts stderr "no subcircuit $top"
+    exit 1
+}
+set area {}
+walk $subckts $top {}
+set total 0.0
+foreach name [lsort [dict keys $area]] {
+    puts [format "%-12s %8.0f um2" $name [dict get $area $name]]
+    set total [expr {$total + [dict get $area $name]}]
+}
+puts [format "%-12s %8.0f um2" total $total]

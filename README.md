@@ -54,10 +54,11 @@ whole filter's ac cutoff in the same run. Every item not built or not met is lis
 the drawn biquad alone: DRC, LVS, extraction and its Q at every corner (SIGNOFF
 PASS).
 
-The filter holds about 31,000 um2 of cap_cmim: 15,000 um2 in the four
-capacitor banks, 14,300 um2 of rail decoupling (three 7.1 pF capacitors, sized by
-the 2f rail ripple) and 1,700 um2 for the op-amp's Miller capacitor. The first
-circuit had 56,000 um2, most of it in 50 pF of decoupling. The drawn high-Q
+The filter holds 30,981 um2 of cap_cmim, summed from its netlists by `make
+cap-area`: 15,033 um2 in the four capacitor banks, 14,283 um2 of rail decoupling
+(three 7.1 pF capacitors, sized by the 2f rail ripple) and 1,665 um2 for the
+op-amp's Miller capacitor. The first circuit had 56,000 um2, most of it in 50 pF
+of decoupling. The drawn high-Q
 biquad occupies 0.11 mm2.
 
 ## Use
@@ -81,6 +82,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make netlists` | netlists every leaf schematic into `build/netlist/CELL.spice` |
+| `make cap-area` | sums the MIM capacitor area of the whole filter from its netlists |
 | `make signoff` | `signoff run signoff/filter.toml`, every row at every corner |
 | `make refcentre` | loop and startup benches at tt with the reference centre 30 mV below and above VCM, the edges of its tolerance |
 | `make model` | compiles the real-number model (`model/gmc_filter.sv`) in Icarus and runs its testbench at both ranges from `model/example_tt.params`, without the kit |
