@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work, with each finding worked as a concrete
 failing case, and the first circuit and the revised plan were reviewed again
 in the same way (rows R11 to R21), and the six-unit replica of R18 once
-more (row R22). The table gives the case, its severity, the
+more (row R22). The signed-off filter was reviewed by reading its netlists,
+layout script and sign-off runs, and by runs outside CI (rows R23 to R30).
+The table gives the case, its severity, the
 fix built into the circuit (or the reason for none) and the test or run that
 covers it. Recorded runs are in ``doc/runs.rst`` and ``doc/crossings.rst``, and
 anything still open is listed in ``signoff/pending``.
@@ -186,3 +188,83 @@ anything still open is listed in ``signoff/pending``.
      - ``tune_loop_op`` prints the injection balance and MNA's margin, with
        rows of the project's own in ``benches/records.toml`` (``make
        crossings``, ``make refcentre-all``).
+   * - R23
+     - A gated unit's RAILP and RAILN had no DC path with both rail switches
+       off. In the 10 MHz range at ss_cold and ff_cold (and in some samples at
+       tt and at the crossings) Newton failed and ngspice fell back to a
+       transient operating point, which took 37% of the sign-off's
+       simulation time.
+     - medium
+     - Keepers of one rail-switch finger in ``gm_unit`` and ``cm_load``, off
+       while the unit is on: MK_N (PMOS) holds RAILN at VDDI and MK_P (NMOS)
+       holds RAILP at VCM, so no junction is forward-biased and no inverter
+       conducts. The biquads take VCM. The testbenches no longer set a
+       fallback, and no solver option stands in.
+     - Rows ``op_fallbacks_ac`` and ``op_fallbacks_psrr`` (none at every
+       locked corner, range and mismatch sample). Every other whole-filter
+       testbench prints ``op_fallbacks``, and ``make crossings`` prints it at
+       the crossings. ``gm_unit_gm`` gives the same gm with and without
+       keepers.
+   * - R24
+     - Power at tt was 3.62 mW in the 10 MHz range and 5.0 mW in the 40 MHz
+       range. The replica, its load and the bias stack took 2.03 mW of it.
+     - medium
+     - Four A units in the replica with 6 IREF of injection, their load at
+       half the conductance (12 self-connected and 4 cross-coupled fingers),
+       a two-finger VCM generator and a 5 uA bias stack. Each attempt is in
+       ``doc/failures.rst``.
+     - ``power_10`` and ``power_40`` rows. ``make tune-mc`` (G sigma), ``ac``
+       with 30 samples at tt and ``make refcentre-all`` (``doc/runs.rst``).
+   * - R25
+     - ``rail_pass`` held a fourth decoupling capacitor, the documents listed
+       a nulling resistor that ``tune_opamp`` does not have, and comments gave
+       an old Q, VDDI and width ratio.
+     - low
+     - CD7 removed (4,761 um2). Comments and documents agree with the
+       netlists.
+     - ``hd3`` prints ``ripple2f_pct`` at every corner. ``make cap-area`` sums
+       the capacitor area that the README gives.
+   * - R26
+     - The drawn high-Q biquad is a 239 x 454 um column at 13% utilisation.
+       Its node wires carry 8% to 16% of the node capacitance, Q falls from
+       1.309 to 1.248 at tt once wire resistance is extracted, and its P and
+       N fingers alternate rather than share a centroid.
+     - medium
+     - Open. Both biquads are to be drawn again in signal order, with
+       common-centroid fingers and straps sized for their IR drop.
+     - Open, with that drawing: the P and N node capacitance and the IR drop
+       printed by the layout script, and ``hq_q`` on the extracted netlist.
+   * - R27
+     - CI took 34 to 58 minutes. The planted replica injection fault reran
+       all 100 ``fc_error`` runs, and the function, start-up and model
+       testbenches simulated longer than their figures need.
+     - medium
+     - R23 first. The fault is now the low-Q input transconductor at twice
+       its fingers, which ``function_tt`` catches in two runs and which moves
+       the model's low-Q section gain. The function, start-up, common-mode
+       step and model testbenches were shortened, with the same figures at
+       tt and ss_cold before and after.
+     - CI time on a clean clone in the README.
+   * - R28
+     - The crossings, the HD2 records under mismatch and the reference-centre
+       runs were last run on the two-unit replica.
+     - medium
+     - Rerun on the repaired circuit.
+     - ``doc/crossings.rst`` and ``doc/runs.rst`` name the commit they ran on.
+   * - R29
+     - Nothing that runs checks layout matching. A capacitor array drawn with
+       its P units on one side, or without dummies, passes DRC, LVS and every
+       testbench.
+     - medium
+     - Open. The layout script is to print the centroid offset of every
+       matched group and the dummies at each array end, held by a row of the
+       drawn block's own.
+     - Open, with that drawing: a planted layout fault in which one array
+       loses its common centroid.
+   * - R30
+     - No row held even-order distortion, which one-sided wiring or a P/N
+       skew raises while every other row stays met.
+     - low
+     - Row ``hd2`` of the project's own on the ``hd3`` testbench's HD2, at
+       most -80 dBc at every corner in both ranges, without mismatch.
+     - ``hd2`` row. ``make hd3-mc`` records HD2 over the mismatch samples.
