@@ -17,14 +17,17 @@ Two biquads are cascaded, the low-Q section (Q 0.541) first and the high-Q
 section (Q 1.307) second. Each biquad integrates on cap_cmim banks between two
 nodes, and each node has its own inverter common-mode load.
 
-The tuning loop compares a replica of six unit transconductors, driven by
-V(REFP) - V(REFN) = 300 mV, with a current of 9 IREF injected into its
+The tuning loop compares a replica of four unit transconductors, driven by
+V(REFP) - V(REFN) = 300 mV, with a current of 6 IREF injected into its
 outputs. A two-stage op-amp drives a PMOS pass device from VDD until the
 replica's G equals the injected current over the reference voltage (200 uS a
 unit at 20 uA and 300 mV). Every cell on the rail then has the same G per
 finger, and the cutoff is set by G over the integrating capacitance. The 40 MHz
 range enables a second set of units (B units) beside the A units and removes
-the switched part of each capacitor bank, so both ranges share one rail.
+the switched part of each capacitor bank, so both ranges share one rail. A
+gated unit's rail switches are off, and two keepers hold its inner rails (the
+NMOS rail at VDDI, the PMOS rail at VCM), so it draws no current and leaves no
+node floating.
 
 .. code-block:: text
 
