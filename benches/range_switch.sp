@@ -25,7 +25,9 @@ echo "band_vddi 0.001" >> meta.txt
 echo "band_cm 0.005" >> meta.txt
 echo "tmax_settle 100e-6" >> meta.txt
 save xdut.xcore.vddi outp outn
-tran 10n 451u 0 200n uic
+* Start from a 5 ns step, because with 10 ns the first steps of the ramp at
+* ss_cold stop with a timestep too small
+tran 5n 451u 0 200n uic
 let vddi = v(xdut.xcore.vddi)
 let vcmout = (v(outp)+v(outn))/2
 wrdata range_switch.dat vddi vcmout
