@@ -23,6 +23,10 @@ vrn refn rc -0.15
 xt refp refn iref vcm vddi op op vdd 0 tune_loop
 xf fa fb fa fb vdd 0 vcm vddi 0 gm_unit nf={104+104*range40}
 
+* First guess of the tuned rail, as in the whole-filter testbenches, because
+* from all nodes at zero Newton fails at some cold crossings
+.nodeset v(vddi)=1.85 v(op)={1.0+0.3*range40} v(xt.pgate)={vdd-0.95} v(iref)=0.95 v(vcm)=0.9 v(xt.xamp.x1)=0.92 v(xt.xamp.x2)=0.92
+
 * probe A unit at the trip point, outputs held at VCM
 vdm inp rc dc 0 ac 1
 edm inn rc inp rc -1

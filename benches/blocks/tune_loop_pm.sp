@@ -30,6 +30,11 @@ vdd vdd 0 {vdd}
 x10 vdd loop_bench nf=104
 x40 vdd loop_bench nf=208
 
+* First guess of each tuned rail, as in the whole-filter testbenches, because
+* from all nodes at zero Newton fails at some cold crossings
+.nodeset v(x10.vddi)=1.85 v(x10.ctrl)=1.0 v(x10.xt.pgate)={vdd-0.95} v(x10.iref)=0.95 v(x10.vcm)=0.9 v(x10.xt.xamp.x1)=0.92 v(x10.xt.xamp.x2)=0.92
+.nodeset v(x40.vddi)=1.85 v(x40.ctrl)=1.3 v(x40.xt.pgate)={vdd-0.95} v(x40.iref)=0.95 v(x40.vcm)=0.9 v(x40.xt.xamp.x1)=0.92 v(x40.xt.xamp.x2)=0.92
+
 .control
 op
 ac dec 20 1 1e9
