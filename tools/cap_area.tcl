@@ -4,22 +4,7 @@
 # Walks the hierarchy below subcircuit TOP and prints the cap_cmim area of
 # every subcircuit that holds one, counted once for each instance, and the total.
 
-proc value {text params} {
-    set text [string trim $text "{}' "]
-    dict for {key number} $params {
-        regsub -all -nocase "\\m$key\\M" $text "($number)" text
-    }
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
-    while {[regexp -nocase -indices {([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])(?![a-z0-9])} $text all number suffix]} {
-        set digits [string range $text {*}$number]
-        set factor [dict get $scale [string tolower [string range $text {*}$suffix]]]
-        set text [string replace $text {*}$all "($digits*$factor)"]
-    }
-    if {[catch {expr $text} result]} {
-        error "cannot evaluate \"$text\""
-    }
-    return $result
-}
+source [file join [file dirname [file normalize [info script]]] spice_value.tcl]
 
 # Split a card into the cell or model and its parameters
 proc card {line} {
@@ -69,19 +54,19 @@ proc walk {subckts name params} {
     global area
     set values {}
     dict for {key text} [dict merge [dict get $subckts $name defaults] $params] {
-        dict set values $key [value $text {}]
+        dict set values $key [spice_value $text {}]
     }
     foreach line [dict get $subckts $name cards] {
         lassign [card $line] cell cardparams
         if {$cell eq "cap_cmim"} {
-            set w [value [dict get $cardparams w] $values]
-            set l [value [dict get $cardparams l] $values]
+            set w [spice_value [dict get $cardparams w] $values]
+            set l [spice_value [dict get $cardparams l] $values]
             set sum [expr {[dict exists $area $name] ? [dict get $area $name] : 0.0}]
             dict set area $name [expr {$sum + $w * $l * 1e12}]
         } elseif {[dict exists $subckts $cell]} {
             set inner {}
             dict for {key text} $cardparams {
-                dict set inner $key [value $text $values]
+                dict set inner $key [spice_value $text $values]
             }
             walk $subckts $cell $inner
         }

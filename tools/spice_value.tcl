@@ -1,0 +1,20 @@
+# SPICE values in Tcl
+
+# Evaluate a SPICE number or braced expression, in SI units
+proc spice_value {text params} {
+    set text [string trim $text "{}' "]
+    dict for {key value} $params {
+        regsub -all -nocase "\\m$key\\M" $text "($value)" text
+    }
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
+    while {[regexp -nocase -indices {([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])(?![a-z0-9])} $text \
+            all number suffix]} {
+        set digits [string range $text {*}$number]
+        set factor [dict get $scale [string tolower [string range $text {*}$suffix]]]
+        set text [string replace $text {*}$all "($digits*$factor)"]
+    }
+    if {[catch {expr $text} value]} {
+        error "cannot evaluate \"$text\": $value"
+    }
+    return $value
+}
