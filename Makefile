@@ -119,7 +119,7 @@ layout: build/layout/biquad_hq.gds build/layout/biquad_hq.spice
 
 # Magic keeps going after a script error, so the GDS is removed first and
 # its absence afterwards fails the target.
-build/layout/biquad_hq.gds: layout/biquad_hq.tcl tools/spice_value.tcl spice/biquad_hq.spice $(LEAVES)
+build/layout/biquad_hq.gds: layout/biquad_hq.tcl tools/spice.tcl spice/biquad_hq.spice $(LEAVES)
 	@mkdir -p build/layout
 	@rm -f $@
 	@echo "layout biquad_hq"

@@ -41,21 +41,7 @@ proc read_deck {path} {
     return $lines
 }
 
-# Split a card into nets, the cell or model, and parameters
-proc parse_card {line} {
-    set nets {}
-    set params {}
-    foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
-        if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
-            dict set params [string tolower $key] $value
-        } else {
-            lappend nets $word
-        }
-    }
-    list [lrange $nets 0 end-1] [lindex $nets end] $params
-}
-
-source tools/spice_value.tcl
+source tools/spice.tcl
 
 # Read one subcircuit: pins, default parameters and element cards
 proc read_subckt {path name} {

@@ -4,21 +4,7 @@
 # Walks the hierarchy below subcircuit TOP and prints the cap_cmim area of
 # every subcircuit that holds one, counted once for each instance, and the total.
 
-source [file join [file dirname [file normalize [info script]]] spice_value.tcl]
-
-# Split a card into the cell or model and its parameters
-proc card {line} {
-    set cell ""
-    set params {}
-    foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
-        if {[regexp {^([^=]+)=(.+)$} $word -> key text]} {
-            dict set params [string tolower $key] $text
-        } else {
-            set cell $word
-        }
-    }
-    list $cell $params
-}
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 # Read every subcircuit: defaults and instance cards
 proc read_netlists {paths} {
@@ -57,7 +43,7 @@ proc walk {subckts name params} {
         dict set values $key [spice_value $text {}]
     }
     foreach line [dict get $subckts $name cards] {
-        lassign [card $line] cell cardparams
+        lassign [parse_card $line] nets cell cardparams
         if {$cell eq "cap_cmim"} {
             set w [spice_value [dict get $cardparams w] $values]
             set l [spice_value [dict get $cardparams l] $values]

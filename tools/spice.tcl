@@ -1,4 +1,18 @@
-# SPICE values in Tcl
+# SPICE cards and values in Tcl
+
+# Split a card into nets, the cell or model, and parameters
+proc parse_card {line} {
+    set nets {}
+    set params {}
+    foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+        if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+            dict set params [string tolower $key] $value
+        } else {
+            lappend nets $word
+        }
+    }
+    list [lrange $nets 0 end-1] [lindex $nets end] $params
+}
 
 # Evaluate a SPICE number or braced expression, in SI units
 proc spice_value {text params} {
