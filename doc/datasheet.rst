@@ -143,16 +143,14 @@ Driving VCM
 Centring REFP and REFN
     The tuning loop sets G from the large-signal current of the replica at
     150 mV a side. Keep the centre of REFP and REFN within 30 mV of VCM, where
-    G stayed within 0.7% of its centred value at every locked corner and at
-    sf and fs (``make refcentre-all`` on commit b001064, two-unit replica; not
-    run again on the six-unit replica). A centre 0.1 V off moved G by up to
-    2.9% at sf and 85 C.
+    G stayed within 0.7% of its centred value at every locked corner and within
+    0.9% at sf and fs (``make refcentre-all`` on commit a3d00d6). On an earlier
+    circuit a centre 0.1 V off moved G by up to 2.9% at sf and 85 C.
 
 RANGE timing
     RANGE is static. After a change the rail and the output common mode settle
-    within 14 us at the corners recorded (``make range-switch`` on commit
-    764989e), against the
-    100 us of the port table. Hold off conversions for 100 us after a change.
+    within 6 us at the corners recorded (``make range-switch`` on commit
+    a96c5bf), against the 100 us of the port table. Hold off conversions for 100 us after a change.
     The real-number model applies a change after 100 us.
 
 Start-up
@@ -162,12 +160,12 @@ Start-up
 
 Linear range and overload
     HD3 stays below -40 dBc up to 500 mV pp differential at the output at tt,
-    ss_cold and ff_cold, and reaches -38.8 dBc at 600 mV pp (``make hd-sweep``
-    on commit c42cb39). An input beyond
+    ss_cold and ff_cold, and reaches -38.1 dBc at 600 mV pp (``make hd-sweep``
+    on commit 0ccb94b). An input beyond
     500 mV pp leaves the linear range, and the model flags it on its
     ``overload`` output. After a 1.5 V pp burst the tone is back within 1%
-    in less than one period, and the rail within 1 mV after 4 us to 10 us
-    (``make overload`` at tt and ss_cold on commit 0543515).
+    in less than one period, and the rail within 1 mV after 1.6 us to 4.4 us
+    (``make overload`` at tt and ss_cold on commit 0ccb94b).
 
 Curves
 ------
@@ -188,9 +186,8 @@ sign-off run named above the characteristics table and of the recorded runs.
 .. figure:: plots/harmonics.png
 
    HD3 and HD2 against the differential output swing, tone at fc/5
-   (``make hd-sweep`` on commit c42cb39, no mismatch). With mismatch HD2
-   reached -55.6 dBc at 300 mV pp (``make hd3-mc`` on commit b001064,
-   two-unit replica).
+   (``make hd-sweep`` on commit 0ccb94b, no mismatch). With mismatch HD2
+   reached -52.5 dBc at 300 mV pp (``make hd3-mc`` on commit 0ccb94b).
 
 .. figure:: plots/loop.png
 
@@ -204,12 +201,12 @@ sign-off run named above the characteristics table and of the recorded runs.
 .. figure:: plots/range_switch.png
 
    VDDI and the output common mode when RANGE is switched to 10 MHz at 151 us
-   and back at 301 us (``make range-switch`` on commit 764989e).
+   and back at 301 us (``make range-switch`` on commit a96c5bf).
 
 .. figure:: plots/overload.png
 
    Output and rail during and after a 1.5 V pp input burst (``make
-   overload`` on commit 0543515).
+   overload`` on commit 0ccb94b).
 
 .. figure:: biquad_hq_layout.png
 
@@ -276,7 +273,7 @@ corner and in both ranges (row model_fc of the sign-off run named above the
 characteristics table). From 1 MHz to twice the cutoff its output noise is
 within 5% of the transistors' at tt. Below about 1 MHz it lacks the
 inverters' flicker noise. ``make model-records`` made the curves below at tt
-on commit febe4f2.
+on commit a3d00d6.
 
 .. figure:: plots/model_noise.png
 
@@ -287,5 +284,5 @@ on commit febe4f2.
 
    Step response of the model to 100 mV differential, and the group delay of
    its sections. The group delay is 41.5 ns (10 MHz range) and 10.4 ns
-   (40 MHz range) at low frequency and peaks at 61.9 ns and 15.4 ns near the
+   (40 MHz range) at low frequency and peaks at 62.0 ns and 15.5 ns near the
    cutoff.
