@@ -3,12 +3,17 @@ Crossings
 
 Each block's shortest testbench and the whole filter's ac and hd3 testbenches
 were run once at the crossings that the specification's ranges allow, with
-``make crossings`` (configuration ``benches/records.toml``, no mismatch). The
-circuit was that of commit b001064. The block testbenches ``gm_unit_gm``,
-``biquad_ac`` and ``biquad_cm`` hold VDDI at the tuned rail of tt (1.8367 V), so
-their G is untuned at a crossing and only ratios (Q, CM loop gain, node
-conductance) compare with tt. The tuning loop testbenches and the whole filter
-run with the loop closed.
+``make crossings`` (configuration ``benches/records.toml``, no mismatch) on
+commit a3d00d6, which holds the circuit of commit 305faa2. The block testbenches
+took 368 s, and the testbenches swept over both ranges (the tuning loop's
+start-up and mismatch testbenches and the whole filter) took 186 s, each on
+4 cores. The block testbenches ``biquad_ac`` and ``biquad_cm`` hold VDDI at
+1.8367 V, close to the tuned rail of tt (1.839 V), and ``gm_unit_gm`` holds it
+at 1.9391 V. Their G is therefore untuned at a crossing, and only ratios (Q, CM
+loop gain) compare with tt. The tuning loop testbenches and the whole filter run
+with the loop closed. The whole filter found its operating point by Newton in
+every ac and hd3 run (``op_fallbacks`` 0), and the tuning loop testbenches
+converge directly from their first guess of the loop's operating point.
 
 .. list-table::
    :header-rows: 1
@@ -31,68 +36,76 @@ run with the loop closed.
      - 3.3
      - 3.0
    * - Filter cutoff error, 10 MHz (%)
-     - +8.35
-     - -8.04
-     - +0.45
-     - -0.66
-     - +0.05
-     - -1.01
-     - +8.63
+     - +10.67
+     - -8.07
+     - +0.66
+     - -0.49
+     - +0.52
+     - -0.71
+     - +8.97
    * - Filter cutoff error, 40 MHz (%)
-     - +6.99
+     - +9.27
      - -7.51
-     - +0.27
-     - -0.18
-     - -0.14
-     - -0.64
-     - +7.26
+     - +0.50
+     - -0.08
+     - +0.25
+     - -0.38
+     - +7.52
    * - HD3, 10 MHz (dBc)
-     - -50.6
-     - -49.3
-     - -50.2
-     - -54.2
-     - -49.9
-     - -53.9
-     - -53.8
-   * - HD3, 40 MHz (dBc)
-     - -51.3
+     - -51.0
+     - -49.4
      - -50.3
-     - -51.1
-     - -54.6
-     - -50.7
-     - -54.3
+     - -54.2
+     - -50.1
      - -54.0
+     - -53.9
+   * - HD3, 40 MHz (dBc)
+     - -51.4
+     - -50.0
+     - -50.8
+     - -54.4
+     - -50.6
+     - -54.1
+     - -53.9
    * - HD2, 10 MHz / 40 MHz (dBc)
-     - -97.8 / -86.1
-     - -95.3 / -84.8
-     - -98.9 / -85.0
-     - -98.9 / -90.7
-     - -99.3 / -86.2
-     - -99.7 / -92.0
-     - -101.4 / -90.0
-   * - 2f rail ripple, 10 MHz (% of VDDI)
-     - 0.150
-     - 0.170
-     - 0.158
-     - 0.102
-     - 0.159
-     - 0.102
-     - 0.123
+     - -98.1 / -88.6
+     - -97.7 / -83.2
+     - -97.5 / -84.7
+     - -99.4 / -89.7
+     - -97.6 / -85.8
+     - -100.5 / -91.0
+     - -99.1 / -90.2
+   * - 2f rail ripple, 10 MHz / 40 MHz (% of VDDI)
+     - 0.145 / 0.133
+     - 0.169 / 0.153
+     - 0.156 / 0.143
+     - 0.100 / 0.093
+     - 0.157 / 0.143
+     - 0.100 / 0.093
+     - 0.119 / 0.112
+   * - Operating points by transient fallback, ac and hd3
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - Q of the low-Q section, 10 / 40 MHz
      - 0.542 / 0.540
-     - 0.540 / 0.540
+     - 0.539 / 0.540
      - 0.541 / 0.541
      - 0.540 / 0.541
      - 0.541 / 0.539
      - 0.539 / 0.539
      - 0.538 / 0.541
    * - Q of the high-Q section, 10 / 40 MHz
-     - 1.326 / 1.325
+     - 1.327 / 1.326
      - 1.292 / 1.290
-     - 1.312 / 1.313
-     - 1.300 / 1.305
-     - 1.306 / 1.302
-     - 1.292 / 1.294
+     - 1.313 / 1.314
+     - 1.300 / 1.306
+     - 1.306 / 1.303
+     - 1.293 / 1.295
      - 1.285 / 1.301
    * - CM loop gain, low-Q / high-Q
      - 0.338 / 0.414
@@ -103,45 +116,37 @@ run with the loop closed.
      - 0.336 / 0.412
      - 0.335 / 0.411
    * - Op-amp gain (dB), phase margin (deg)
-     - 114.1, 75.5
-     - 114.5, 76.8
+     - 114.2, 75.5
+     - 114.6, 76.8
      - 114.6, 76.0
      - 113.0, 76.3
      - 114.3, 76.4
-     - 112.7, 76.7
+     - 112.8, 76.7
      - 112.2, 75.4
    * - Tuning loop phase margin, 10 / 40 MHz (deg)
-     - 75.4 / 81.6
-     - 80.4 / 84.6
-     - 78.5 / 83.5
-     - 81.1 / 84.9
-     - 78.7 / 83.6
-     - 81.3 / 85.0
-     - 77.4 / 82.7
+     - 65.4 / 75.2
+     - 73.3 / 80.2
+     - 69.9 / 78.1
+     - 74.4 / 80.7
+     - 70.4 / 78.4
+     - 74.9 / 80.9
+     - 68.2 / 76.7
    * - Tuned VDDI (V)
-     - 1.937
-     - 1.685
-     - 1.811
-     - 1.887
-     - 1.818
-     - 1.893
-     - 1.748
-   * - G of a probe unit against 200 uS (%)
-     - -0.78
-     - +1.64
-     - +1.24
-     - +0.99
-     - +1.13
-     - +0.90
-     - +0.78
+     - 1.9500
+     - 1.6854
+     - 1.8132
+     - 1.8884
+     - 1.8205
+     - 1.8953
+     - 1.7508
    * - G shift, centre 30 mV below / above VCM (%)
-     - +0.27 / -0.12
-     - +0.34 / -0.23
-     - -0.01 / +0.14
-     - -0.54 / +0.69
-     - +0.60 / -0.48
-     - -0.11 / +0.26
-     - -0.34 / +0.49
+     - +0.08 / +0.13
+     - +0.15 / +0.05
+     - -0.17 / +0.37
+     - -0.65 / +0.86
+     - +0.41 / -0.20
+     - -0.25 / +0.48
+     - -0.47 / +0.71
    * - Start-up from a 1 us ramp, 10 / 40 MHz
      - 1 / 1
      - 1 / 1
@@ -150,6 +155,14 @@ run with the loop closed.
      - 1 / 1
      - 1 / 1
      - 1 / 1
+   * - Start-up settling, 10 / 40 MHz (us)
+     - 3.0 / 3.1
+     - 3.1 / 3.4
+     - 3.0 / 3.3
+     - 3.7 / 4.2
+     - 3.0 / 3.3
+     - 3.7 / 4.2
+     - 3.5 / 3.7
    * - Flicker corner of one unit (kHz)
      - 1132
      - 1512
@@ -159,29 +172,32 @@ run with the loop closed.
      - 1115
      - 1254
 
-Every block works at every crossing, and no locked row is missed there. The
-cutoff stays within 8.7% of nominal, where the capacitor corner against the
-transistor corner moves it most. HD3 stays below -49 dBc.
-
-The first run of the whole filter at ff, 3.0 V and 85 C in the 10 MHz range
-was refused by the operating point check: the DC point met to reltol 1e-4 sat
-0.15 mV off on the rail and drifted. The testbenches now solve the operating
-point to reltol 1e-5 before the check, and that case was run again with
-``make crossings CORNERS=ff_hot_3v0 RANGES=0 CROSSING_BENCHES=``, which gave
-the values in its column.
+Every block works at every crossing. The cutoff stays within 10.7% of nominal,
+against the 20% of the fc_error row. It moves most at the three crossings whose
+passives sit at their bcs or wcs corner, because the loop tunes G but not the
+capacitors. With the two-unit replica of commit b001064 it stayed within 8.7%.
+HD3 stays below -49 dBc, against the -40 dBc of the hd3 row, HD2 below -83 dBc,
+and the 2f rail ripple below its 0.2% budget (0.169% at ff 0 C wcs in the 10 MHz
+range). The tuning loop's phase margin is lowest at ss 0 C bcs in the 10 MHz
+range (65.4 degrees). It comes from ``tune_loop_pm``, the loop alone with a
+gm_unit load in place of the filter, so it differs from the margins of the whole
+filter's loop testbench in ``doc/runs.rst``. When the loop starts up in the
+10 MHz range, VDDI overshoots its final value by up to 169 mV (2.119 V against
+1.950 V at ss 0 C bcs). In the 40 MHz range the peak stays within 1 mV of the
+final value.
 
 Supply rejection at ff, 3.0 V and 85 C needs mismatch samples, because the
 nominal circuit is symmetric. ``make psrr-crossing`` ran the psrr testbench with
-10 fixed-seed samples there: the worst sample gave 64.5 dB in the 10 MHz range
-and 72.6 dB in the 40 MHz range, against the 30 dB of the specification. On
-commit 764989e the same run gave 66.4 dB and 72.9 dB.
+10 fixed-seed samples there on commit 0ccb94b. The worst sample gave 61.9 dB in
+the 10 MHz range and 70.2 dB in the 40 MHz range, against the 30 dB of the
+specification, and every sample found its operating point by Newton. On commit
+764989e (six-unit replica) the same run gave 66.4 dB and 72.9 dB.
 
-Since commit b001064 the tuning loop has changed: the replica is six A units
-with its load scaled and 9 IREF of injection (R18), and the cascodes of the OA
-injection sit in their own wells (R22). The crossings above were not run again
-on it, except the psrr crossing and ``tune_loop_op``, which
-``signoff sim benches/records.toml tune_loop_op`` ran at every locked corner and
-crossing on commit 4038445:
+``tune_loop_op`` runs the tuning loop alone with its bias block and a probe A
+unit. It ran at every crossing in ``make crossings`` and at every locked corner,
+with sf and fs, in ``make refcentre-all``, both on commit a3d00d6. G is the
+probe's against 200 uS with the 10 MHz rail load, and the 40 MHz load gives the
+same figures.
 
 .. list-table::
    :header-rows: 1
@@ -195,8 +211,8 @@ crossing on commit 4038445:
      - +0.22
      - 0.85
    * - ss_cold, ss 0 C bcs
-     - +1.51
-     - -0.31
+     - +1.52
+     - -0.30
      - 0.42
    * - ss_hot
      - +1.06
@@ -207,16 +223,16 @@ crossing on commit 4038445:
      - +0.55
      - 1.29
    * - ff_cold, ff 0 C wcs
-     - +1.70
+     - +1.72
      - +0.65
      - 1.26
    * - sf 0 C / 85 C
-     - +1.60 / +1.20
+     - +1.61 / +1.19
      - +0.25 / +0.21
      - 0.90 / 0.92
    * - fs 0 C / 85 C
-     - +1.65 / +1.24
-     - +0.21 / +0.18
+     - +1.67 / +1.24
+     - +0.22 / +0.18
      - 0.79 / 0.81
    * - ff, 3.0 V, 85 C
      - +1.16
@@ -224,4 +240,6 @@ crossing on commit 4038445:
      - 0.69
 
 Every case meets the rows of the project's own in ``benches/records.toml``
-(balance within 1%, margin above 0 V).
+(balance within 1%, margin above 0 V). G sits 1.06% to 1.72% above 200 uS at
+every corner without mismatch, close to the mean of +1.51% that ``make
+tune-mc`` finds at tt under mismatch (``doc/runs.rst``).

@@ -1,21 +1,27 @@
 Recorded runs
 =============
 
-These runs sit outside the locked rows and were each run once, with the make
-target named, on the schematic netlists of the leaf cells and the extracted
-high-Q biquad. Each section names the commit it ran on. Commit b001064 had the
-two-unit replica, and the sections that name it were not run again on the
-six-unit replica. Their configuration is
-``benches/records.toml``, except where ``signoff/filter.toml`` is named, and each
-target leaves its tables in ``build/records/``.
+These runs sit outside the locked rows. Each was made once with the make target
+named, on the schematic netlists of the leaf cells and the extracted high-Q
+biquad, and every one except the extracted capacitance below ran on the circuit
+of commit 305faa2. That circuit has keepers on the gated rails, a replica of
+four A units with 6 IREF of injection and three 7.1 pF capacitors of rail
+decoupling. Each section names the commit that was checked out (0ccb94b,
+a96c5bf or a3d00d6). These commits changed only the datasheet and the
+testbenches, not the circuit. The configuration is ``benches/records.toml``,
+except where ``signoff/filter.toml`` is named, and each target leaves its tables
+in ``build/records/``. Wherever a testbench reports ``op_fallbacks``, the whole
+filter's operating point was found by Newton (0 in every run).
 
 Extracted capacitance of the high-Q biquad
 ------------------------------------------
 
 The wiring capacitance of the drawn high-Q biquad was read from its extracted
 netlist (``build/signoff/filter/spec/ac/*/cells.spice`` of the full sign-off
-run of commit 44fce07, whose layout is the same). The differential capacitance
-of a side counts the capacitance between P and N twice.
+run of commit 44fce07). The layout has since gained the keepers, one PMOS and
+one NMOS finger in each gm_unit and cm_load, and was not measured again. The
+differential capacitance of a side counts the capacitance between P and N
+twice.
 
 .. list-table::
    :header-rows: 1
@@ -36,19 +42,20 @@ of a side counts the capacitance between P and N twice.
      - 214 / 216
      - 15
 
-Both capacitor banks were re-centred on the extracted netlist at tt (see
-``doc/failures.rst``). With them ``signoff sim signoff/biquad_hq.toml hq --corner
-tt --at range40=0,1`` gave w0 of 10.00 MHz and 39.97 MHz and Q of 1.308 and
-1.309, and ``biquad_ac`` through ``benches/records.toml`` at tt a cascade within
-0.2% of nominal at the fixed tt rail.
+Both capacitor banks were re-centred on that extracted netlist at tt (see
+``doc/failures.rst``). On that earlier layout ``signoff sim
+signoff/biquad_hq.toml hq --corner tt --at range40=0,1`` gave w0 of 10.00 MHz
+and 39.97 MHz and Q of 1.308 and 1.309, and ``biquad_ac`` through
+``benches/records.toml`` at tt a cascade within 0.2% of nominal at the fixed tt
+rail.
 
 Tuning loop under mismatch
 --------------------------
 
 ``make tune-mc`` runs the tuning loop alone, with its bias block, a
 self-biased rail load and a probe A unit, over 100 fixed-seed mismatch samples
-at tt in both rail loads. The figures below are from commit 6cf3813, with the
-six-unit replica and the 8 um bias mirrors.
+at tt in both rail loads. It ran on commit a3d00d6 in 32 s on 4 cores. The two
+rail loads give the same figures, and the table shows the 10 MHz load.
 
 .. list-table::
    :header-rows: 1
@@ -58,29 +65,36 @@ six-unit replica and the 8 um bias mirrors.
      - Sigma
      - Range
    * - G of the probe unit against 200 uS (%)
-     - +1.06
-     - 1.13
-     - -2.15 to +3.41
+     - +1.51
+     - 0.95
+     - -0.78 to +3.90
    * - V(OA) - V(OB) (mV)
-     - +0.20
-     - 1.88
-     - -4.94 to +3.92
+     - -0.22
+     - 2.02
+     - -5.12 to +4.40
    * - VDDI (V)
-     - 1.837
-     - 0.0058
-     - 1.822 to 1.850
+     - 1.840
+     - 0.0054
+     - 1.824 to 1.854
 
-The sigma of G meets the design target of 1.5%. It includes the mismatch of
-the single probe unit (about 0.67% a sigma), which a filter section does not see
-in full because its cutoff depends on several units. With the two-unit replica
-and 4 um mirrors of commit b001064 the same run gave 1.60% (mean +1.25%), and
-``doc/failures.rst`` gives the split of the variance between the blocks.
+The sigma of G meets the design target of 1.5% (row g_sigma). It includes the
+mismatch of the single probe unit, which a filter section does not see in full
+because its cutoff depends on several units. The mean of +1.51% misses the
+printed-only g_mean row (within 1%). It is the loop's systematic error, not a
+product of mismatch, because ``tune_loop_op`` without mismatch gives +1.46% at
+tt and +1.06% to +1.72% at every locked corner and crossing (``make
+refcentre-all`` and ``make crossings`` on commit a3d00d6, see
+``doc/crossings.rst``). With the six-unit replica of commit 6cf3813 the same
+run gave a sigma of 1.13% (mean +1.06%), and with the two-unit replica of
+commit b001064 1.60% (mean +1.25%). ``doc/failures.rst`` gives the split of the
+variance between the blocks, measured on the two-unit replica.
 
 Cutoff spread at tt
 -------------------
 
 ``signoff sim signoff/filter.toml ac --corner tt --at range40=0,1 --samples 30``
-gave the cutoff over 30 fixed-seed mismatch samples, on commit 6cf3813.
+gave the cutoff over 30 fixed-seed mismatch samples, on commit a96c5bf (123 s
+on 4 cores).
 
 .. list-table::
    :header-rows: 1
@@ -90,25 +104,26 @@ gave the cutoff over 30 fixed-seed mismatch samples, on commit 6cf3813.
      - Cutoff error, range (%)
      - Sigma (%)
    * - 10 MHz
-     - +0.07
-     - -3.07 to +3.32
-     - 1.38
+     - +0.06
+     - -3.95 to +2.27
+     - 1.44
    * - 40 MHz
-     - +0.48
-     - -2.03 to +4.58
-     - 1.29
+     - +0.04
+     - -2.66 to +2.12
+     - 1.27
 
-Both meet the design target of 1.5%. With the two-unit replica (commit b001064)
-the same run gave 1.76% and 1.67%, and before the op-amp's offset was reduced
-3.5% and 3.7%. What remains is mostly the mismatch of the units and capacitors
-in the sections.
+Both meet the design target of 1.5%, the 10 MHz range with little to spare.
+With the six-unit replica (commit 6cf3813) the same run gave 1.38% and 1.29%,
+with the two-unit replica (commit b001064) 1.76% and 1.67%, and before the
+op-amp's offset was reduced 3.5% and 3.7%. What remains is mostly the mismatch
+of the units and capacitors in the sections.
 
 Harmonics under mismatch
 ------------------------
 
 ``make hd3-mc`` runs the hd3 testbench with 10 mismatch samples at ss_cold and
 ff_cold in both ranges, and prints HD2 beside HD3, because harmonic imaging
-reads the second harmonic. The figures are from commit b001064.
+reads the second harmonic. It ran on commit 0ccb94b in 387 s on 4 cores.
 
 .. list-table::
    :header-rows: 1
@@ -118,34 +133,36 @@ reads the second harmonic. The figures are from commit b001064.
      - HD2, 10 samples (dBc)
      - 2f rail ripple (% of VDDI)
    * - ss_cold, 10 MHz
-     - -49.8 to -49.1
-     - -62.4 to -55.6
-     - 0.129 to 0.140
+     - -50.3 to -49.4
+     - -78.5 to -52.5
+     - 0.127 to 0.137
    * - ss_cold, 40 MHz
-     - -50.8 to -50.4
-     - -73.5 to -56.9
-     - 0.108 to 0.112
+     - -50.8 to -50.2
+     - -72.8 to -57.4
+     - 0.118 to 0.123
    * - ff_cold, 10 MHz
-     - -50.5 to -49.7
-     - -64.3 to -56.1
-     - 0.183 to 0.200
+     - -50.8 to -49.6
+     - -76.0 to -52.5
+     - 0.179 to 0.196
    * - ff_cold, 40 MHz
-     - -51.1 to -50.7
-     - -69.9 to -57.9
-     - 0.159 to 0.165
+     - -51.0 to -50.3
+     - -73.6 to -57.7
+     - 0.169 to 0.179
 
-Mismatch raises HD2 from below -84 dBc to -55.6 dBc at worst, while HD3 moves
-by less than 1 dB. The 2f ripple reaches its 0.2% budget at ff_cold in the
-10 MHz range (0.1997% in the worst sample), with three 7.1 pF decoupling
-capacitors on the rail.
+Every sample meets the -40 dBc of the hd3_mismatch row. Mismatch raises HD2
+from -85.5 dBc or below without mismatch (``make hd-sweep`` at 0.3 V, below) to
+-52.5 dBc at worst, while HD3 moves by less than 1 dB. The 2f ripple comes
+close to its 0.2% budget at ff_cold in the 10 MHz range (0.196% in the worst
+sample), with three 7.1 pF decoupling capacitors on the rail.
 
 Reference centre at the edges of its tolerance
 ----------------------------------------------
 
-``make refcentre-all`` runs the loop and startup testbenches with the centre of
-REFP and REFN 30 mV below and above VCM at every locked corner, both ranges,
-and ``tune_loop_op`` there and at sf and fs. G is given against its value with
-the reference centred.
+``make refcentre-all`` runs the loop and startup testbenches of
+``signoff/filter.toml`` with the centre of REFP and REFN 30 mV below and above
+VCM at every locked corner, both ranges, and ``tune_loop_op`` there and at sf
+and fs. It ran on commit a3d00d6. G is given against its value with the
+reference centred, and the phase margin is the lower of the two offsets.
 
 .. list-table::
    :header-rows: 1
@@ -155,37 +172,39 @@ the reference centred.
      - Phase margin, 10 MHz / 40 MHz (deg)
      - Started, every case
    * - tt
-     - +0.00 / +0.13
-     - 79.2 / 84.0
+     - -0.15 / +0.36
+     - 71.2 / 79.0
      - 1
    * - ss_cold
-     - +0.27 / -0.12
-     - 81.1 / 85.1
+     - +0.08 / +0.13
+     - 75.0 / 81.4
      - 1
    * - ss_hot
-     - -0.34 / +0.49
-     - 83.1 / 86.2
+     - -0.46 / +0.66
+     - 78.2 / 83.1
      - 1
    * - ff_hot
-     - -0.31 / +0.46
-     - 77.0 / 82.6
+     - -0.44 / +0.68
+     - 67.2 / 76.3
      - 1
    * - ff_cold
-     - +0.34 / -0.23
-     - 73.6 / 80.6
+     - +0.15 / +0.05
+     - 61.1 / 72.8
      - 1
    * - sf, 0 C / 85 C
-     - -0.01 / +0.14, -0.54 / +0.69
+     - -0.17 / +0.37, -0.65 / +0.86
      - (crossings)
      - (crossings)
    * - fs, 0 C / 85 C
-     - +0.60 / -0.48, -0.11 / +0.26
+     - +0.41 / -0.20, -0.25 / +0.48
      - (crossings)
      - (crossings)
 
-G stays within 0.7% of its centred value everywhere, against the 1% asked.
-With a 0.1 V or 50 mV tolerance it did not (``doc/failures.rst``), so the port
-table gives 30 mV.
+G stays within 0.7% of its centred value at the locked corners and within 0.9%
+at sf and fs, against the 1% asked. With a 0.1 V or 50 mV tolerance it did not
+on an earlier circuit (``doc/failures.rst``), so the port table gives 30 mV.
+The phase margin is lowest at ff_cold in the 10 MHz range (61.1 degrees),
+against the 50 degrees of the loop_pm row.
 
 RANGE switching
 ---------------
@@ -193,8 +212,8 @@ RANGE switching
 ``make range-switch`` powers the filter up in the 40 MHz range, switches RANGE
 to 10 MHz at 151 us (the first switch after power-up) and back at 301 us,
 through the fixture's 1 kohm driver. Settling is to 1 mV on VDDI and 5 mV on the
-output common mode. The figures are from commit 764989e (six-unit replica,
-cascodes of the OA injection in their own wells).
+output common mode. It ran on commit a96c5bf, whose testbench starts the
+transient from a 5 ns step (``doc/failures.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -205,39 +224,41 @@ cascodes of the OA injection in their own wells).
      - VDDI step and settling, to 40 MHz
      - CM step and settling, to 40 MHz
    * - ss_cold
-     - +139 mV, 7.3 us
-     - +65 mV, 4.2 us
-     - -119 mV, 8.6 us
-     - -56 mV, 4.1 us
+     - +179 mV, 2.6 us
+     - +98 mV, 1.8 us
+     - -155 mV, 3.4 us
+     - -73 mV, 1.7 us
    * - ss_hot
-     - +204 mV, 11.4 us
-     - +101 mV, 7.0 us
-     - -170 mV, 13.7 us
-     - -83 mV, 7.2 us
+     - +265 mV, 4.4 us
+     - +138 mV, 3.0 us
+     - -215 mV, 5.7 us
+     - -105 mV, 3.1 us
    * - ff_cold
-     - +125 mV, 2.9 us
-     - +58 mV, 1.8 us
-     - -109 mV, 3.4 us
-     - -51 mV, 1.6 us
+     - +162 mV, 1.3 us
+     - +92 mV, 0.8 us
+     - -145 mV, 1.0 us
+     - -68 mV, 0.5 us
 
-Every switch settles within 14 us, against the 100 us of the port table. With
-the two-unit replica (commit b001064) the steps were larger (up to +279 mV) and
-the settling shorter (up to 11.0 us), because the rail then carried less load.
+Every switch settles within 6 us, against the 100 us of the port table. The
+steps are larger and the settling shorter than with the six-unit replica of
+commit 764989e (up to +204 mV and 13.7 us), which fits the lighter load on the
+rail.
 
 Start-up from a 1 ms supply ramp
 --------------------------------
 
 ``make startup-1ms`` ramps VDD, IREF and RANGE over 1 ms at every locked corner,
-both ranges, on commit 764989e. The rail follows the ramp and is within 1% of
+both ranges, on commit 0ccb94b. The rail follows the ramp and is within 1% of
 its final value when the ramp ends in every case, with no overshoot (peak VDDI
 equals the final value, 1.685 V at ff_cold to 2.037 V at ss_hot). The peak
-supply current is 0.97 mA to 1.89 mA.
+supply current is 0.70 mA to 1.53 mA.
 
 Rail load step
 --------------
 
 ``make railstep-all`` adds 100 uA of load to VDDI with a 10 ns edge at every
-locked corner (``signoff/filter.toml``), on commit 764989e.
+locked corner (``signoff/filter.toml``), on commit 0ccb94b. The overshoot is the
+swing back past the final value, as a share of the excursion.
 
 .. list-table::
    :header-rows: 1
@@ -245,26 +266,35 @@ locked corner (``signoff/filter.toml``), on commit 764989e.
    * - Corner
      - Excursion, 10 / 40 MHz (mV)
      - Settling to 1 mV, 10 / 40 MHz (us)
+     - Overshoot, 10 / 40 MHz (%)
    * - tt
-     - 43.3 / 28.1
-     - 3.6 / 4.9
+     - 60.0 / 34.3
+     - 1.07 / 2.04
+     - 0.009 / <0.001
    * - ss_cold
-     - 43.7 / 28.4
-     - 4.8 / 6.5
+     - 60.6 / 34.6
+     - 1.61 / 2.74
+     - <0.001 / <0.001
    * - ss_hot
-     - 43.6 / 28.5
-     - 7.1 / 9.5
+     - 59.2 / 34.6
+     - 2.68 / 4.16
+     - <0.001 / <0.001
    * - ff_hot
-     - 43.0 / 28.0
-     - 3.0 / 4.1
+     - 58.7 / 34.0
+     - 0.73 / 1.63
+     - 0.75 / 0.001
    * - ff_cold
-     - 43.4 / 28.1
-     - 1.9 / 2.7
+     - 61.2 / 34.4
+     - 0.89 / 0.97
+     - 10.8 / 0.008
 
-The overshoot past the final value is below 0.0001% everywhere, so the rail
-recovers without ringing. Against the two-unit replica of commit b001064 the
-excursion fell from 63 mV to 43 mV in the 10 MHz range, and the settling
-lengthened by about a third.
+The rail settles to 1 mV within 4.2 us. In the 10 MHz range at ff_cold it
+overshoots by 10.8%, and at ff_hot by 0.75%, which are the corners where the
+loop has the least phase margin in that range (see Reference centre at the
+edges of its tolerance). Everywhere else the overshoot stays below 0.01%.
+Against the six-unit replica of commit 764989e, which recovered without
+ringing, the excursion rose from about 43 mV to 60 mV in the 10 MHz range, and
+the settling became two to four times shorter.
 
 Harmonics against output swing
 ------------------------------
@@ -272,7 +302,7 @@ Harmonics against output swing
 ``make hd-sweep`` runs the hd3 testbench at tt, ss_cold and ff_cold, both
 ranges, with the differential output swing set by ``--at vout_pp`` from 0.1 V to
 0.6 V peak-to-peak (the locked hd3 row uses the default of 0.3 V). It ran on
-commit c42cb39 without mismatch, on 3 cores in 2169 s, and every one of the 36
+commit 0ccb94b without mismatch, on 3 cores in 462 s, and every one of the 36
 runs passed. The target prints one table for each figure, and
 ``build/records/hd_sweep.md`` keeps them.
 
@@ -287,47 +317,47 @@ runs passed. The target prints one table for each figure, and
      - 0.5 V
      - 0.6 V
    * - tt, 10 MHz
-     - -71.6
-     - -59.6
-     - -52.6
-     - -47.6
-     - -43.8
-     - -40.7
+     - -70.7
+     - -58.7
+     - -51.7
+     - -46.7
+     - -42.9
+     - -39.8
    * - tt, 40 MHz
-     - -71.7
-     - -59.7
-     - -52.7
-     - -47.7
-     - -43.8
-     - -40.7
+     - -71.1
+     - -59.1
+     - -52.1
+     - -47.1
+     - -43.2
+     - -40.1
    * - ss_cold, 10 MHz
-     - -69.6
+     - -69.0
+     - -57.0
+     - -49.9
+     - -45.0
+     - -41.2
+     - -38.1
+   * - ss_cold, 40 MHz
+     - -69.7
      - -57.6
      - -50.6
-     - -45.7
+     - -45.6
      - -41.8
-     - -38.8
-   * - ss_cold, 40 MHz
-     - -70.1
-     - -58.0
-     - -51.0
-     - -46.0
-     - -42.2
-     - -39.0
+     - -38.7
    * - ff_cold, 10 MHz
-     - -70.5
-     - -58.5
-     - -51.5
-     - -46.6
-     - -42.8
-     - -39.7
+     - -69.4
+     - -57.4
+     - -50.4
+     - -45.4
+     - -41.6
+     - -38.5
    * - ff_cold, 40 MHz
-     - -70.5
-     - -58.4
-     - -51.4
-     - -46.4
-     - -42.6
-     - -39.5
+     - -69.8
+     - -57.8
+     - -50.8
+     - -45.8
+     - -42.0
+     - -38.9
 
 .. list-table:: HD2 (dBc)
    :header-rows: 1
@@ -340,59 +370,58 @@ runs passed. The target prints one table for each figure, and
      - 0.5 V
      - 0.6 V
    * - tt, 10 MHz
-     - -111.7
-     - -106.6
-     - -99.7
+     - -106.7
+     - -101.7
+     - -98.5
+     - -96.1
      - -94.2
-     - -90.0
-     - -86.8
+     - -92.7
    * - tt, 40 MHz
-     - -104.3
-     - -97.4
-     - -91.2
-     - -86.2
-     - -82.1
-     - -78.7
+     - -103.3
+     - -94.1
+     - -86.9
+     - -81.6
+     - -77.5
+     - -74.2
    * - ss_cold, 10 MHz
-     - -112.1
-     - -101.8
-     - -93.9
-     - -88.4
-     - -84.4
-     - -81.2
+     - -106.8
+     - -102.1
+     - -99.0
+     - -96.8
+     - -95.0
+     - -93.4
    * - ss_cold, 40 MHz
-     - -103.5
-     - -96.4
-     - -90.2
-     - -85.2
-     - -81.1
-     - -77.6
+     - -102.6
+     - -92.8
+     - -85.5
+     - -80.2
+     - -76.0
+     - -72.7
    * - ff_cold, 10 MHz
-     - -107.0
-     - -103.0
+     - -105.4
      - -100.5
-     - -98.8
-     - -97.3
-     - -95.9
+     - -97.4
+     - -95.0
+     - -93.2
+     - -91.6
    * - ff_cold, 40 MHz
-     - -105.0
-     - -96.2
-     - -88.0
-     - -82.2
-     - -77.8
-     - -74.4
+     - -103.0
+     - -95.8
+     - -88.1
+     - -82.6
+     - -78.5
+     - -75.4
 
 HD3 grows by 2 dB for each dB of swing, as a third-order term should, and the
-three corners lie within about 2 dB of each other. At 0.3 V the tt figure in the
-10 MHz range (-52.59 dBc) is the same as with the fixed 150 mV peak drive used
-before ``vout_pp`` existed. The -40 dBc limit of the hd3 row holds up to 0.5 V
-at every corner and is missed at 0.6 V at ss_cold and ff_cold. The -46 dBc
-stretch holds at 0.4 V at tt and ff_cold. At ss_cold it is missed there by
-0.3 dB in the 10 MHz range and by 0.001 dB in the 40 MHz range.
-HD2 stays below -74 dBc without mismatch. Under mismatch it rises to about
--56 dBc at 0.3 V (see Harmonics under mismatch). The 2f rail ripple grows with
-the square of the swing, from 0.011% to 0.016% at 0.1 V to 0.39% to 0.56% at
-0.6 V, the largest at ff_cold.
+three corners lie within about 2 dB of each other. The -40 dBc limit of the hd3
+row holds up to 0.5 V at every corner. At 0.6 V it holds only at tt in the
+40 MHz range (-40.1 dBc). The -46 dBc stretch holds at 0.4 V at tt and is
+missed there at ss_cold and ff_cold, by 0.2 dB to 1.0 dB. HD2 stays below
+-72 dBc without mismatch. Under mismatch it rises to -52.5 dBc at 0.3 V (see
+Harmonics under mismatch). The 2f rail ripple grows with the square of the
+swing, from 0.013% to 0.021% at 0.1 V to 0.47% to 0.73% at 0.6 V, the largest
+at ff_cold. It meets its 0.2% budget up to 0.3 V and exceeds it at 0.4 V at
+every corner (0.21% to 0.33%).
 
 Input overload and recovery
 ---------------------------
@@ -406,8 +435,8 @@ burst, and its recovery time is when these fits last enter 1% of the amplitude
 before the burst. VDDI is judged the same way by its mean over each period,
 which removes the 2f ripple, against 1 mV. The excursions are the largest
 departures of VDDI and of the output common mode from their levels before the
-burst, taken while the burst lasts. The run was made on commit 0543515, on
-2 cores in 922 s, and all four runs passed.
+burst, taken while the burst lasts. The run was made on commit 0ccb94b, on
+2 cores in 320 s, and all four runs passed.
 
 .. list-table::
    :header-rows: 1
@@ -419,40 +448,40 @@ burst, taken while the burst lasts. The run was made on commit 0543515, on
      - Output CM excursion (mV)
      - VDDI within 1 mV (us)
    * - tt, 10 MHz
-     - 1385
+     - 1342
      - 0.37
-     - -99.8
-     - -38.4
-     - 4.36
+     - -175.2
+     - -64.3
+     - 1.64
    * - tt, 40 MHz
      - 1402
      - 0.09
-     - -118.9
-     - -47.5
-     - 7.28
+     - -148.1
+     - -59.5
+     - 3.12
    * - ss_cold, 10 MHz
-     - 1442
-     - 0.40
-     - -112.0
-     - -45.2
-     - 5.75
+     - 1399
+     - 0.39
+     - -170.9
+     - -68.4
+     - 2.26
    * - ss_cold, 40 MHz
-     - 1441
-     - 0.11
-     - -130.5
-     - -55.8
-     - 9.73
+     - 1440
+     - 0.10
+     - -162.6
+     - -69.0
+     - 4.40
 
-The burst compresses the output by 4% to 8% against the 1.5 V that the
-filter's unity passband gain would give, and pulls VDDI down by 100 mV to
-130 mV. The tone is back within 1% less than one period after the burst ends,
+The burst compresses the output by 4% to 11% against the 1.5 V that the
+filter's unity passband gain would give, and pulls VDDI down by 148 mV to
+175 mV. The tone is back within 1% less than one period after the burst ends,
 which is close to the quarter-period resolution of the fits. It recovers this
 early because the passband gain at one fifth of the cutoff hardly depends on
 the rail, so the tone does not wait for the tuning loop. The rail itself
-settles to 1 mV within 10 us, slower in the 40 MHz range as in the rail load
-step. At ss_cold in the 10 MHz range the check transient took ngspice's
-transient operating point, as the hd3 testbench does there, and its drift of
-0.06 mV passed the 0.1 mV limit.
+settles to 1 mV within 4.4 us, slower in the 40 MHz range as in the rail load
+step. On commit 0543515 (six-unit replica) the rail dipped less, by 100 mV to
+130 mV, and took 4.4 us to 9.7 us to settle. Every case found its operating
+point by Newton, and the check transient drifted by less than 2 nV.
 
 Model records at tt
 -------------------
@@ -461,8 +490,8 @@ Model records at tt
 ``signoff/filter.toml`` at tt in both ranges into ``build/records/model_tt/``,
 then runs the real-number model from the parameter files that the model bench
 wrote in the same run, one for each range, merged into one file. The model and
-the transistors then come from the same corner and commit. The figures below are from commit febe4f2, after the model bench's noise
-reading was moved above the flicker corner (``doc/failures.rst``). The model part
+the transistors then come from the same corner and commit. The figures below
+are from commit a3d00d6. The model part
 needs only Icarus and can be repeated on a finished run folder with
 ``tclsh tools/model_records.tcl build/model/gmc_filter_tb.vvp build/records/model_tt``.
 
@@ -474,7 +503,7 @@ samples at 500 MHz in the 10 MHz range and 32768 samples at 1 GHz in the
 frequency either side (at least one bin either side), the transistors' .noise
 sweep alike. The analytic column is the density that the model's parameters
 give, and shows the scatter of the estimate. It stays within 8% below 1 MHz
-and within 5% above. Both ranges draw from the same seed, so their scatter
+and within 6% above. Both ranges draw from the same seed, so their scatter
 below the cutoff is the same.
 
 .. list-table:: Differential output noise density, 10 MHz range (nV/rtHz)
@@ -511,7 +540,7 @@ below the cutoff is the same.
      - 62.6
      - +0.06
    * - 4.4
-     - 68.5
+     - 68.6
      - 65.3
      - 59.7
      - +1.20
@@ -521,10 +550,10 @@ below the cutoff is the same.
      - 59.0
      - +0.42
    * - 20
-     - 11.3
+     - 11.2
      - 11.4
      - 14.5
-     - -2.21
+     - -2.22
 
 .. list-table:: Differential output noise density, 40 MHz range (nV/rtHz)
    :header-rows: 1
@@ -565,15 +594,15 @@ below the cutoff is the same.
      - 37.7
      - +0.12
    * - 31
-     - 40.9
+     - 41.0
      - 41.1
-     - 41.9
-     - -0.21
+     - 42.0
+     - -0.22
    * - 80
      - 6.9
      - 6.9
      - 10.2
-     - -3.38
+     - -3.39
 
 Below about 1 MHz the transistors add flicker noise, which the white model
 lacks, so the model reads low there. The integrated noise is taken from 1 MHz
@@ -596,10 +625,10 @@ to twice the nominal cutoff. The noise bench column is that bench's own
      - 209.4
      - +4.5
    * - 40 MHz
-     - 270.5
-     - 270.3
-     - 283.8
+     - 270.4
+     - 270.2
      - 283.7
+     - 283.6
      - -4.7
 
 From 1 MHz to twice the cutoff the model is within 5% of the transistors in
@@ -612,7 +641,7 @@ The step is 100 mV differential with the model's noise off. The group delay
 from the step is the area between the normalized response and its final
 value. ``group_delay_10.dat`` and ``group_delay_40.dat`` hold the analytic
 cascade of the model's sections beside the ideal Butterworth. Read from them,
-the group delay peaks at 61.9 ns at 8.9 MHz and at 15.4 ns at 35.8 MHz.
+the group delay peaks at 62.0 ns at 8.9 MHz and at 15.5 ns at 35.8 MHz.
 
 .. list-table:: Step response and group delay of the model
    :header-rows: 1
@@ -623,13 +652,13 @@ the group delay peaks at 61.9 ns at 8.9 MHz and at 15.4 ns at 35.8 MHz.
      - Group delay from the step (ns)
      - Group delay at DC, analytic (ns)
    * - 10 MHz
-     - 38.59
-     - 10.77
-     - 41.45
-     - 41.45
+     - 38.61
+     - 10.80
+     - 41.47
+     - 41.47
    * - 40 MHz
-     - 9.64
-     - 10.65
+     - 9.65
+     - 10.71
      - 10.36
      - 10.36
 
