@@ -21,7 +21,9 @@ echo "tol 0.01" >> meta.txt
 echo "tmax_settle 30e-6" >> meta.txt
 echo "tstop 40e-6" >> meta.txt
 save vdd#branch xdut.xcore.vddi xdut.xcore.xtune.oa xdut.xcore.xtune.ob
-tran 10n 40u 0 200n uic
+* Start from a 5 ns step, because with 10 ns the first steps of the ramp at
+* ss_cold stop with a timestep too small
+tran 5n 40u 0 200n uic
 let vddi = v(xdut.xcore.vddi)
 let idd = -i(vdd)
 let voa = v(xdut.xcore.xtune.oa)
