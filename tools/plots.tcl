@@ -141,7 +141,7 @@ proc plot_startup {} {
         write_data $data [list [lmap t $time {expr {$t * 1e6}}] $vddi]
         lappend clauses "'$data' using 1:2 with lines title '$corner'"
     }
-    set script "set xlabel 'Time (us)'\nset ylabel 'VDDI (V)'\nset xrange \[0:60\]\n[plot_line $clauses]\n"
+    set script "set xlabel 'Time (us)'\nset ylabel 'VDDI (V)'\nset xrange \[0:20\]\n[plot_line $clauses]\n"
     gnuplot [file join $out startup.png] $script
 }
 

@@ -21,35 +21,41 @@ reference voltage. Devices are sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh on
 ## Results
 
 The table is `build/signoff/filter/spec/table.md` of `signoff run
-signoff/filter.toml` in the clean-clone run of `.ci/run` on commit 4ae89b9 (the
-run on commit c6fed67 gave the same table and values.csv), at
+signoff/filter.toml` in the clean-clone run of `.ci/run` on commit c025317, at
 the five locked corners (tt, ss_cold, ss_hot, ff_hot, ff_cold), both ranges, with
-10 fixed-seed mismatch samples for fc_error and psrr. The verdict was SIGNOFF
-PASS. The datasheet (`doc/datasheet.rst`) and its characteristics table come
-from the same run.
+10 fixed-seed mismatch samples for fc_error, psrr and the two operating-point
+rows. The verdict was SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) and its
+characteristics table come from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency against 10 MHz or 40 MHz, untrimmed, with the extracted high-Q biquad | at least -20, at most 20 | 12.485 | % | ff_cold range40=0 sample 1 | -10.416 | 12.485 | met |
-| integrated differential output noise, 10 kHz to twice the cutoff, from .noise | at most 450 | 332.23 | uV rms | ff_hot range40=1 | 230.89 | 332.23 | met |
-| integrated differential output noise, stretch | at most 350 | 332.23 | uV rms | ff_hot range40=1 | 230.89 | 332.23 | met (stretch) |
-| HD3 at 300 mV peak-to-peak differential output, tone at one fifth of the cutoff, transient | at most -40 | -50.871 | dBc | ss_cold range40=0 | -54.891 | -50.871 | met |
-| HD3 at 300 mV peak-to-peak differential output, stretch | at most -46 | -50.871 | dBc | ss_cold range40=0 | -54.891 | -50.871 | met (stretch) |
-| supply power in the 40 MHz range, from a transient | at most 7 | 5.0011 | mW | tt range40=1 | 5.0011 | 5.0011 | met |
-| supply power in the 10 MHz range, from a transient | at most 4 | 3.6234 | mW | tt range40=0 | 3.6234 | 3.6234 | met |
-| differential supply rejection at 1 MHz, over fixed-seed mismatch samples | at least 30 | 65.664 | dB | ff_cold range40=0 sample 4 | 65.664 | 89.782 | met |
-| phase margin of the replica-gm tuning loop | at least 50 | 78.391 | deg | ff_cold range40=0 | 78.391 | 87.08 | met |
+| -3 dB frequency against 10 MHz or 40 MHz, untrimmed, with the extracted high-Q biquad | at least -20, at most 20 | -12.223 | % | ss_hot range40=0 sample 7 | -12.223 | 11.995 | met |
+| integrated differential output noise, 10 kHz to twice the cutoff, from .noise | at most 450 | 332.14 | uV rms | ff_hot range40=1 | 230.84 | 332.14 | met |
+| integrated differential output noise, stretch | at most 350 | 332.14 | uV rms | ff_hot range40=1 | 230.84 | 332.14 | met (stretch) |
+| HD3 at 300 mV peak-to-peak differential output, tone at one fifth of the cutoff, transient | at most -40 | -49.948 | dBc | ss_cold range40=0 | -54.398 | -49.948 | met |
+| HD3 at 300 mV peak-to-peak differential output, stretch | at most -46 | -49.948 | dBc | ss_cold range40=0 | -54.398 | -49.948 | met (stretch) |
+| supply power in the 40 MHz range, from a transient | at most 7 | 4.0339 | mW | tt range40=1 | 4.0339 | 4.0339 | met |
+| supply power in the 10 MHz range, from a transient | at most 4 | 2.6561 | mW | tt range40=0 | 2.6561 | 2.6561 | met |
+| differential supply rejection at 1 MHz, over fixed-seed mismatch samples | at least 30 | 59.717 | dB | ff_cold range40=0 sample 8 | 59.717 | 93.251 | met |
+| phase margin of the replica-gm tuning loop | at least 50 | 61.102 | deg | ff_cold range40=0 | 61.102 | 83.307 | met |
 | 1 when the tuning loop brings the rail up from 0 V and settles on its target | at least 1 | 1 |  | tt range40=0 | 1 | 1 | met |
-| output common mode settled within 5 mV after a 100 mV input common-mode step | at most 1000 | 144.92 | ns | ss_cold range40=0 | 29.985 | 144.92 | met |
-| differential gain at one fifth of the cutoff, whole filter by transient | at least -1, at most 1 | 0.25715 | dB | tt range40=0 | 0.17178 | 0.25715 | met |
-| rejection at four times the nominal cutoff against the passband tone, whole filter by transient | at least 30 | 44.87 | dB | ff_cold range40=0 | 44.87 | 51.372 | met |
-| model cutoff against the transistors' cutoff at the same corner | at least -5, at most 5 | 0.168 | % | ss_cold range40=0 | 0.006522 | 0.168 | met |
+| output common mode settled within 5 mV after a 100 mV input common-mode step | at most 1000 | 164.78 | ns | ss_cold range40=0 | 32.02 | 164.78 | met |
+| differential gain at one fifth of the cutoff, whole filter by transient | at least -1, at most 1 | 0.25781 | dB | tt range40=0 | 0.17288 | 0.25781 | met |
+| rejection at four times the nominal cutoff against the passband tone, whole filter by transient | at least 30 | 44.914 | dB | ff_cold range40=0 | 44.914 | 51.394 | met |
+| model cutoff against the transistors' cutoff at the same corner | at least -5, at most 5 | 0.16796 | % | ss_cold range40=0 | 0.001562 | 0.16796 | met |
+| analyses that fell back to a transient operating point, ac bench | at most 0 | 0 |  | tt range40=0 sample 1 | 0 | 0 | met |
+| analyses that fell back to a transient operating point, psrr bench | at most 0 | 0 |  | tt range40=0 sample 1 | 0 | 0 | met |
+| HD2 at 300 mV peak-to-peak differential output, tone at one fifth of the cutoff, transient, without mismatch | at most -80 | -85.501 | dBc | ss_cold range40=1 | -100.74 | -85.501 | met |
 
 The fc_error, noise, hd3, psrr, cm_step and function figures are simulated on the
 extracted high-Q biquad (Magic, capacitance only) and the schematic netlists of
 every other block. The power, loop and start-up figures use the same netlists.
 The model row compares the real-number model, fitted at each corner, with the
-whole filter's ac cutoff in the same run. Every item not built or not met is listed in
+whole filter's ac cutoff in the same run. The last three rows are the project's
+own. Two count the analyses whose operating point came from ngspice's transient
+fallback rather than Newton, and one holds HD2, which one-sided wiring or a P/N
+skew raises. Power at tt is 2.66 mW in the 10 MHz range and 4.03 mW in the
+40 MHz range, 34% and 42% below the limits. Every item not built or not met is listed in
 `signoff/pending`, which CI prints. `signoff run signoff/biquad_hq.toml` signs off
 the drawn biquad alone: DRC, LVS, extraction and its Q at every corner (SIGNOFF
 PASS).
@@ -58,8 +64,8 @@ The filter holds 30,981 um2 of cap_cmim, summed from its netlists by `make
 cap-area`: 15,033 um2 in the four capacitor banks, 14,283 um2 of rail decoupling
 (three 7.1 pF capacitors, sized by the 2f rail ripple) and 1,665 um2 for the
 op-amp's Miller capacitor. The first circuit had 56,000 um2, most of it in 50 pF
-of decoupling. The drawn high-Q
-biquad occupies 0.11 mm2.
+of decoupling. The drawn high-Q biquad occupies 0.125 mm2 (242 x 515 um,
+`biquad_hq.area_um2` of the same CI run).
 
 ## Use
 
@@ -115,11 +121,11 @@ table of every figure by corner and leaves it in `build/records/`. `CORNERS`,
 
 CI (`.ci/run`) installs the Debian packages it uses, builds the netlists and the
 layout, runs `signoff run` on each configuration in `signoff/`, prints
-`signoff/pending` and runs `make test`. On a clean clone of commit c6fed67,
+`signoff/pending` and runs `make test`. On a clean clone of commit c025317,
 with 8 cores and an empty HOME, it gave SIGNOFF PASS for both configurations and
-took 3479 s to the end of sign-off (2210 s for the filter's specification and
-1245 s for its planted faults), and the tests took 31 s more. The run of commit
-4ae89b9 took 5077 s.
+took 530 s in all: 509 s to the end of sign-off (439 s for the filter's
+specification, 55 s for its planted faults and about 20 s for the drawn biquad)
+and 21 s of tests.
 
 Each configuration also plants its faults, patches under `tests/faults/` that
 `signoff run` applies to a copy. In `signoff/filter.toml` the common-mode loads
