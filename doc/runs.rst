@@ -49,6 +49,48 @@ and 39.97 MHz and Q of 1.308 and 1.309, and ``biquad_ac`` through
 ``benches/records.toml`` at tt a cascade within 0.2% of nominal at the fixed tt
 rail.
 
+Testbench lengths
+-----------------
+
+Four whole-filter testbenches were shortened to what their measurements need.
+Each was run with ``signoff sim signoff/filter.toml`` at tt and ss_cold in both
+ranges before (commit f0a17f0) and after (commit dd100d0, the same circuit),
+with these figures. Times are the wall time of one run in the 10 MHz range,
+with the old and new testbench run side by side under the same load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 36 20
+
+   * - Testbench
+     - Change
+     - Figures before and after (tt 10 / 40 MHz, ss_cold 10 / 40 MHz)
+     - Time at tt / ss_cold (s)
+   * - ``function``
+     - 10 cutoff periods of settling in place of 20, one period of fc/5
+       measured in place of two
+     - Gain 0.25765 / 0.17278 / 0.28797 / 0.20073 dB and 0.25766 / 0.17278 /
+       0.28794 / 0.2007 dB. Rejection 48.278 / 47.701 / 51.265 / 50.127 dB and
+       48.283 / 47.706 / 51.273 / 50.131 dB.
+     - 82 to 48, 79 to 41
+   * - ``startup``
+     - 40 us in place of 500 us, settling judged by 30 us
+     - Settling 2.2169 / 3.3083 / 2.4026 / 3.9005 us both times, started = 1
+     - 35 to 12, 36 to 14
+   * - ``cmstep``
+     - Step at 0.1 us in place of 0.5 us, 2.5 us after it
+     - 133.53 / 33.37 / 146.25 / 35.418 ns both times
+     - 25 to 23, 23 to 22
+   * - ``model``
+     - Each run simulates its own range only
+     - Every section, noise and cutoff figure the same
+     - 32 to 17, 21 to 11
+
+The hd3 testbench keeps its length, because with 10 periods of settling and
+10 measured its HD2 at tt moved from -100.7 dBc to -84.4 dBc. The ac, noise,
+psrr and loop testbenches run no transient beyond the 10 us check at rest that
+the operating point check needs.
+
 Tuning loop under mismatch
 --------------------------
 
