@@ -23,24 +23,6 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Read a deck with continuation lines joined
-proc read_deck {path} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read $path"
-    }
-    set lines {}
-    foreach line [split [read $channel] \n] {
-        set line [string trim $line]
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $channel
-    return $lines
-}
-
 source tools/spice.tcl
 
 # Read one subcircuit: pins, default parameters and element cards

@@ -10,9 +10,8 @@ source [file join [file dirname [file normalize [info script]]] spice.tcl]
 proc read_netlists {paths} {
     set subckts {}
     foreach path $paths {
-        set channel [open $path r]
         set inside ""
-        foreach line [split [read $channel] \n] {
+        foreach line [read_deck $path] {
             set words [regexp -all -inline {\S+} $line]
             set first [string tolower [lindex $words 0]]
             if {$first eq ".subckt"} {
@@ -30,7 +29,6 @@ proc read_netlists {paths} {
                 dict with subckts $inside {lappend cards $line}
             }
         }
-        close $channel
     }
     return $subckts
 }
@@ -55,6 +53,8 @@ proc walk {subckts name params} {
                 dict set inner $key [spice_value $text $values]
             }
             walk $subckts $cell $inner
+        } elseif {$cell ni {sg13_hv_nmos sg13_hv_pmos rhigh cparasitic}} {
+            error "$name: no netlist holds $cell, so its capacitors are not counted"
         }
     }
 }

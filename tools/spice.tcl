@@ -1,5 +1,23 @@
 # SPICE cards and values in Tcl
 
+# Read a deck with continuation lines joined
+proc read_deck {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path"
+    }
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $channel
+    return $lines
+}
+
 # Split a card into nets, the cell or model, and parameters
 proc parse_card {line} {
     set nets {}
