@@ -28,6 +28,10 @@ edm inn rc inp rc -1
 xpr inp inn outp outn vdd 0 vcm vddi 0 gm_unit nf=8
 vop outp rc 0
 von outn rc 0
+* First guess of the tuned rail, as in the whole-filter testbenches, because
+* from all nodes at zero Newton fails at some cold crossings
+.nodeset v(vddi)=1.85 v(op)={1.0+0.3*(nf>104)} v(xt.pgate)={vdd-0.95} v(iref)=0.95 v(vcm)=0.9
++ v(xt.xamp.x1)=0.92 v(xt.xamp.x2)=0.92
 .ends loop_bench
 
 vdd vdd 0 {vdd}
@@ -37,15 +41,6 @@ x10lo vdd loop_bench nf=104 centre={-refoff}
 x10hi vdd loop_bench nf=104 centre={refoff}
 x40lo vdd loop_bench nf=208 centre={-refoff}
 x40hi vdd loop_bench nf=208 centre={refoff}
-
-* First guess of each tuned rail, as in the whole-filter testbenches, because
-* from all nodes at zero Newton fails at some cold crossings
-.nodeset v(x10.vddi)=1.85 v(x10.op)=1.0 v(x10.xt.pgate)={vdd-0.95} v(x10.iref)=0.95 v(x10.vcm)=0.9 v(x10.xt.xamp.x1)=0.92 v(x10.xt.xamp.x2)=0.92
-.nodeset v(x40.vddi)=1.85 v(x40.op)=1.3 v(x40.xt.pgate)={vdd-0.95} v(x40.iref)=0.95 v(x40.vcm)=0.9 v(x40.xt.xamp.x1)=0.92 v(x40.xt.xamp.x2)=0.92
-.nodeset v(x10lo.vddi)=1.85 v(x10lo.op)=1.0 v(x10lo.xt.pgate)={vdd-0.95} v(x10lo.iref)=0.95 v(x10lo.vcm)=0.9 v(x10lo.xt.xamp.x1)=0.92 v(x10lo.xt.xamp.x2)=0.92
-.nodeset v(x10hi.vddi)=1.85 v(x10hi.op)=1.0 v(x10hi.xt.pgate)={vdd-0.95} v(x10hi.iref)=0.95 v(x10hi.vcm)=0.9 v(x10hi.xt.xamp.x1)=0.92 v(x10hi.xt.xamp.x2)=0.92
-.nodeset v(x40lo.vddi)=1.85 v(x40lo.op)=1.3 v(x40lo.xt.pgate)={vdd-0.95} v(x40lo.iref)=0.95 v(x40lo.vcm)=0.9 v(x40lo.xt.xamp.x1)=0.92 v(x40lo.xt.xamp.x2)=0.92
-.nodeset v(x40hi.vddi)=1.85 v(x40hi.op)=1.3 v(x40hi.xt.pgate)={vdd-0.95} v(x40hi.iref)=0.95 v(x40hi.vcm)=0.9 v(x40hi.xt.xamp.x1)=0.92 v(x40hi.xt.xamp.x2)=0.92
 
 .control
 op

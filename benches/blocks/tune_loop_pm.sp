@@ -24,16 +24,15 @@ vrn refn rc {centre-0.15}
 xt refp refn iref vcm vddi op ctrl vdd 0 tune_loop
 vinj ctrl op dc 0 ac 1
 xf fa fb fa fb vdd 0 vcm vddi 0 gm_unit nf={nf}
+* First guess of the tuned rail, as in the whole-filter testbenches, because
+* from all nodes at zero Newton fails at some cold crossings
+.nodeset v(vddi)=1.85 v(ctrl)={1.0+0.3*(nf>104)} v(xt.pgate)={vdd-0.95} v(iref)=0.95 v(vcm)=0.9
++ v(xt.xamp.x1)=0.92 v(xt.xamp.x2)=0.92
 .ends loop_bench
 
 vdd vdd 0 {vdd}
 x10 vdd loop_bench nf=104
 x40 vdd loop_bench nf=208
-
-* First guess of each tuned rail, as in the whole-filter testbenches, because
-* from all nodes at zero Newton fails at some cold crossings
-.nodeset v(x10.vddi)=1.85 v(x10.ctrl)=1.0 v(x10.xt.pgate)={vdd-0.95} v(x10.iref)=0.95 v(x10.vcm)=0.9 v(x10.xt.xamp.x1)=0.92 v(x10.xt.xamp.x2)=0.92
-.nodeset v(x40.vddi)=1.85 v(x40.ctrl)=1.3 v(x40.xt.pgate)={vdd-0.95} v(x40.iref)=0.95 v(x40.vcm)=0.9 v(x40.xt.xamp.x1)=0.92 v(x40.xt.xamp.x2)=0.92
 
 .control
 op
