@@ -125,9 +125,9 @@ layout, runs `signoff run` on each configuration in `signoff/`, prints
 with 8 cores and an empty HOME, it gave SIGNOFF PASS for both configurations and
 took 530 s in all: 509 s to the end of sign-off (439 s for the filter's
 specification, 55 s for its planted faults and about 20 s for the drawn biquad)
-and 21 s of tests. The same run on commit 0576aaf, whose changes since c025317
-are documents, comments, the start-up plot's time axis and pending rows, gave
-the same table in 517 s.
+and 21 s of tests. The same run on commit fd76c93, whose changes since c025317
+leave the netlists and the drawn biquad as they were, gave the same table in
+526 s.
 
 Each configuration also plants its faults, patches under `tests/faults/` that
 `signoff run` applies to a copy. In `signoff/filter.toml` the common-mode loads
