@@ -1,6 +1,6 @@
 Filter AC response and cutoff error
-.param range40=0 refoff=0 vdd=3.3
-.csparam fnom={10e6+30e6*range40}
+.param range40=0 refoff=0 vdd=3.3 mid=0
+.csparam fnom={10e6+30e6*range40+mid*(10e6-30e6*range40)}
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
 .include benches/guess.spice
@@ -8,9 +8,11 @@ Filter AC response and cutoff error
 Vdd VDD 0 {vdd}
 Iiref 0 IREF 20u
 Vrange rsrc 0 {range40*vdd}
+Vmid msrc 0 {mid*vdd}
+Vpd pdsrc 0 0
 Ecm cm 0 VCM 0 1
 Vsig sig 0 dc 0 ac 1
-Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+Xdut INP INN OUTP OUTN VCM RANGE MID PD IREF REFP REFN VDD 0 gmc_filter
 
 .control
 echo "fnom $&fnom" > meta.txt

@@ -1,5 +1,5 @@
 Filter output common-mode settling after a 100 mV input step
-.param range40=0 refoff=0 vdd=3.3
+.param range40=0 refoff=0 vdd=3.3 mid=0
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
 .include benches/guess.spice
@@ -7,11 +7,13 @@ Filter output common-mode settling after a 100 mV input step
 Vdd VDD 0 {vdd}
 Iiref 0 IREF 20u
 Vrange rsrc 0 {range40*vdd}
+Vmid msrc 0 {mid*vdd}
+Vpd pdsrc 0 0
 Ecm cmbase 0 VCM 0 1
 * Common-mode step, applied after the operating point check
 Vstep cm cmbase pwl(0 0 1 0)
 Vsig sig 0 dc 0
-Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+Xdut INP INN OUTP OUTN VCM RANGE MID PD IREF REFP REFN VDD 0 gmc_filter
 
 .control
 echo "tstep 0.1e-6" > meta.txt

@@ -12,8 +12,10 @@ Vrefoff refc cmref {refoff}
 Vrefp REFP refc 0.15
 Vrefn refc REFN 0.15
 
-* Range pin from a 1 kohm driver, static from the operating point on
+* Range, setting and power-down pins from 1 kohm drivers
 Rrange rsrc RANGE 1k
+Rmid msrc MID 1k
+Rpd pdsrc PD 1k
 
 * ADC sampling capacitors, 0.5 pF a side
 Xcload_p OUTP 0 cap_cmim w=18.2u l=18.2u

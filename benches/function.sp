@@ -1,7 +1,7 @@
 Filter passband gain and stopband rejection by transient
-.param range40=0 refoff=0 vdd=3.3
-.csparam fnom={10e6+30e6*range40}
-.param fnomp={10e6+30e6*range40}
+.param range40=0 refoff=0 vdd=3.3 mid=0
+.csparam fnom={10e6+30e6*range40+mid*(10e6-30e6*range40)}
+.param fnomp={10e6+30e6*range40+mid*(10e6-30e6*range40)}
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
 .include benches/guess.spice
@@ -9,11 +9,13 @@ Filter passband gain and stopband rejection by transient
 Vdd VDD 0 {vdd}
 Iiref 0 IREF 20u
 Vrange rsrc 0 {range40*vdd}
+Vmid msrc 0 {mid*vdd}
+Vpd pdsrc 0 0
 Ecm cm 0 VCM 0 1
 * Tones at rest until the operating point check has run
-Vsig1 sig mid dc 0 sin(0 0 {fnomp/5})
-Vsig2 mid 0 dc 0 sin(0 0 {4*fnomp})
-Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+Vsig1 sig tone2 dc 0 sin(0 0 {fnomp/5})
+Vsig2 tone2 0 dc 0 sin(0 0 {4*fnomp})
+Xdut INP INN OUTP OUTN VCM RANGE MID PD IREF REFP REFN VDD 0 gmc_filter
 
 .control
 let f1 = fnom/5

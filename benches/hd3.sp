@@ -1,6 +1,6 @@
 Filter third and second harmonics at the output swing vout_pp, 300 mV peak-to-peak differential by default
-.param range40=0 refoff=0 vdd=3.3 vout_pp=0.3
-.csparam fnom={10e6+30e6*range40}
+.param range40=0 refoff=0 vdd=3.3 mid=0 vout_pp=0.3
+.csparam fnom={10e6+30e6*range40+mid*(10e6-30e6*range40)}
 .csparam vout_peak={vout_pp/2}
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
@@ -9,10 +9,12 @@ Filter third and second harmonics at the output swing vout_pp, 300 mV peak-to-pe
 Vdd VDD 0 {vdd}
 Iiref 0 IREF 20u
 Vrange rsrc 0 {range40*vdd}
+Vmid msrc 0 {mid*vdd}
+Vpd pdsrc 0 0
 Ecm cm 0 VCM 0 1
 * Tone at rest, set after the operating point check
 Vsig sig 0 dc 0 ac 1 sin(0 0 2e6)
-Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+Xdut INP INN OUTP OUTN VCM RANGE MID PD IREF REFP REFN VDD 0 gmc_filter
 
 .control
 let f0 = fnom/5

@@ -1,14 +1,16 @@
 Tuning loop gain, broken at the op-amp output
-.param range40=0 refoff=0 vdd=3.3
+.param range40=0 refoff=0 vdd=3.3 mid=0
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
 
 Vdd VDD 0 {vdd}
 Iiref 0 IREF 20u
 Vrange rsrc 0 {range40*vdd}
+Vmid msrc 0 {mid*vdd}
+Vpd pdsrc 0 0
 Ecm cm 0 VCM 0 1
 Vsig sig 0 dc 0
-Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN OPOUT CTRL VDD 0 gmc_core
+Xdut INP INN OUTP OUTN VCM RANGE MID PD IREF REFP REFN OPOUT CTRL VDD 0 gmc_core
 
 * First guess of the operating point, as benches/guess.spice for the open core
 .nodeset v(xdut.vddi)=1.9 v(ctrl)=1.0 v(xdut.xtune.pgate)=2.5

@@ -68,7 +68,7 @@ proc top_level {dir} {
 proc deck {dir tag range40 top} {
     global root
     set includes [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
-    set params [list ".param range40=$range40 refoff=0" \
+    set params [list ".param range40=$range40 refoff=0 mid=0" \
         ".csparam fnom={10e6+30e6*range40}" ".csparam range_seen={range40}"]
     foreach path [list [file join $root spice biquad_lq.spice] [file join $root spice tune_loop.spice] $top \
             [file join $root benches fixture.spice] [file join $root benches guess.spice]] {
@@ -83,9 +83,11 @@ proc deck {dir tag range40 top} {
 Vdd VDD 0 {vdd}
 Iiref 0 IREF 20u
 Vrange rsrc 0 {range40*vdd}
+Vmid msrc 0 {mid*vdd}
+Vpd pdsrc 0 0
 Ecm cm 0 VCM 0 1
 Vsig sig 0 dc 0 ac 1
-Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+Xdut INP INN OUTP OUTN VCM RANGE MID PD IREF REFP REFN VDD 0 gmc_filter
 
 .control
 let nstart = fnom/10

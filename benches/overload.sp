@@ -1,8 +1,8 @@
 Filter recovery from an input overload burst
-.param range40=0 refoff=0 vdd=3.3
-.param ftone={(10e6+30e6*range40)/5}
+.param range40=0 refoff=0 vdd=3.3 mid=0
+.param ftone={(10e6+30e6*range40+mid*(10e6-30e6*range40))/5}
 .param tburst={8/ftone} tend={18/ftone} tedge={0.01/ftone}
-.csparam fnom={10e6+30e6*range40}
+.csparam fnom={10e6+30e6*range40+mid*(10e6-30e6*range40)}
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
 .include benches/guess.spice
@@ -10,6 +10,8 @@ Filter recovery from an input overload burst
 Vdd VDD 0 {vdd}
 Iiref 0 IREF 20u
 Vrange rsrc 0 {range40*vdd}
+Vmid msrc 0 {mid*vdd}
+Vpd pdsrc 0 0
 Ecm cm 0 VCM 0 1
 
 * Small tone and the burst in series, both at rest until set after the
@@ -19,7 +21,7 @@ Vsig sig burst dc 0 ac 1 sin(0 0 2e6)
 Bburst burst 0 V = v(gate) * v(extra) * sin(6.283185307179586 * {ftone} * time)
 Vgate gate 0 pwl(0 0 {tburst} 0 {tburst+tedge} 1 {tend} 1 {tend+tedge} 0)
 Vextra extra 0 dc 0
-Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+Xdut INP INN OUTP OUTN VCM RANGE MID PD IREF REFP REFN VDD 0 gmc_filter
 
 .control
 * Burst over periods 8 to 18 of the tone, then at least 16 us to recover

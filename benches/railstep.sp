@@ -1,5 +1,5 @@
 Tuning loop response to a rail load step
-.param range40=0 refoff=0 vdd=3.3
+.param range40=0 refoff=0 vdd=3.3 mid=0
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
 .include benches/guess.spice
@@ -7,9 +7,11 @@ Tuning loop response to a rail load step
 Vdd VDD 0 {vdd}
 Iiref 0 IREF 20u
 Vrange rsrc 0 {range40*vdd}
+Vmid msrc 0 {mid*vdd}
+Vpd pdsrc 0 0
 Ecm cm 0 VCM 0 1
 Vsig sig 0 dc 0
-Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+Xdut INP INN OUTP OUTN VCM RANGE MID PD IREF REFP REFN VDD 0 gmc_filter
 
 * Rail load step, applied after the operating point check
 Istep xdut.xcore.vddi 0 pwl(0 0 1 0)

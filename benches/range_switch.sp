@@ -1,5 +1,5 @@
 Filter RANGE switched both ways while running
-.param range40=1 refoff=0 vdd=3.3
+.param range40=1 refoff=0 vdd=3.3 mid=0
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
 
@@ -9,9 +9,11 @@ Vdd VDD 0 pwl(0 0 1u {vdd})
 Iiref 0 IREF pwl(0 0 1u 20u)
 Vrange rsrc 0 pwl(0 0 1u {range40*vdd} 151u {range40*vdd} 151.01u {(1-range40)*vdd}
 + 301u {(1-range40)*vdd} 301.01u {range40*vdd})
+Vmid msrc 0 pwl(0 0 1u {mid*vdd})
+Vpd pdsrc 0 0
 Ecm cm 0 VCM 0 1
 Vsig sig 0 dc 0
-Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+Xdut INP INN OUTP OUTN VCM RANGE MID PD IREF REFP REFN VDD 0 gmc_filter
 
 .control
 * VDDI is judged within 1 mV, which moves G by about 0.14% at tt (gm_unit_gm at

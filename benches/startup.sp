@@ -1,14 +1,16 @@
 Tuning loop start-up from a zero rail, 1 us supply ramp
-.param range40=0 refoff=0 vdd=3.3
+.param range40=0 refoff=0 vdd=3.3 mid=0
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
 
 Vdd VDD 0 pwl(0 0 1u {vdd})
 Iiref 0 IREF pwl(0 0 1u 20u)
 Vrange rsrc 0 pwl(0 0 1u {range40*vdd})
+Vmid msrc 0 pwl(0 0 1u {mid*vdd})
+Vpd pdsrc 0 0
 Ecm cm 0 VCM 0 1
 Vsig sig 0 dc 0
-Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+Xdut INP INN OUTP OUTN VCM RANGE MID PD IREF REFP REFN VDD 0 gmc_filter
 
 * No operating point check here. The run starts from a zero rail with uic,
 * so there is no operating point to judge.

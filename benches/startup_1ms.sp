@@ -1,14 +1,16 @@
 Tuning loop start-up from a zero rail, 1 ms supply ramp
-.param range40=0 refoff=0 vdd=3.3
+.param range40=0 refoff=0 vdd=3.3 mid=0
 .include spice/gmc_filter.spice
 .include benches/fixture.spice
 
 Vdd VDD 0 pwl(0 0 1m {vdd})
 Iiref 0 IREF pwl(0 0 1m 20u)
 Vrange rsrc 0 pwl(0 0 1m {range40*vdd})
+Vmid msrc 0 pwl(0 0 1m {mid*vdd})
+Vpd pdsrc 0 0
 Ecm cm 0 VCM 0 1
 Vsig sig 0 dc 0
-Xdut INP INN OUTP OUTN VCM RANGE IREF REFP REFN VDD 0 gmc_filter
+Xdut INP INN OUTP OUTN VCM RANGE MID PD IREF REFP REFN VDD 0 gmc_filter
 
 .control
 echo "tramp 1e-3" > meta.txt

@@ -1,36 +1,39 @@
 * High-Q biquad, Q 1.307
-.subckt biquad_hq INP INN OUTP OUTN EN40 EN40B SEL10 VCM VDD VDDI VSS
+.subckt biquad_hq INP INN OUTP OUTN ENA ENAB EN40 EN40B SEL10 VCM VDD VDDI VSS
 
 * input transconductor
-xgin_a INP INN AP AN VDD VSS VCM VDDI VSS gm_unit nf=8
+xgin_a INP INN AP AN ENA ENAB VCM VDDI VSS gm_unit nf=8
 xgin_b INP INN AP AN EN40 EN40B VCM VDDI VSS gm_unit nf=8
 
 * integrator A to B, node B is the output
-xgab_a AP AN OUTP OUTN VDD VSS VCM VDDI VSS gm_unit nf=8
+xgab_a AP AN OUTP OUTN ENA ENAB VCM VDDI VSS gm_unit nf=8
 xgab_b AP AN OUTP OUTN EN40 EN40B VCM VDDI VSS gm_unit nf=8
 
 * integrator B to A, outputs crossed for the negative feedback
-xgba_a OUTP OUTN AN AP VDD VSS VCM VDDI VSS gm_unit nf=8
+xgba_a OUTP OUTN AN AP ENA ENAB VCM VDDI VSS gm_unit nf=8
 xgba_b OUTP OUTN AN AP EN40 EN40B VCM VDDI VSS gm_unit nf=8
 
 * damping at A
 * 5 fingers against 6.1 ideal, because output conductance at A and B adds about 0.06 G
 * of damping. The ratio of the node capacitances at A and B then sets Q (1.309 on the
 * extracted biquad at tt).
-xgq_a AP AN AP AN VDD VSS VCM VDDI VSS gm_unit nf=5
+xgq_a AP AN AP AN ENA ENAB VCM VDDI VSS gm_unit nf=5
 xgq_b AP AN AP AN EN40 EN40B VCM VDDI VSS gm_unit nf=5
 
 * common-mode loads
-xcma_a AP AN VDD VSS VCM VDDI VSS cm_load nc=5 nx=5
+xcma_a AP AN ENA ENAB VCM VDDI VSS cm_load nc=5 nx=5
 xcma_b AP AN EN40 EN40B VCM VDDI VSS cm_load nc=5 nx=5
-xcmb_a OUTP OUTN VDD VSS VCM VDDI VSS cm_load nc=5 nx=5
+xcmb_a OUTP OUTN ENA ENAB VCM VDDI VSS cm_load nc=5 nx=5
 xcmb_b OUTP OUTN EN40 EN40B VCM VDDI VSS cm_load nc=5 nx=5
 
 * integrating capacitors
+* The trim part (wt) is in while the B units are gated and is worth the input
+* capacitance that gating takes off the node, so the 20 MHz settings keep the node
+* totals of the 40 MHz (MID with RANGE 0) and 10 MHz (MID with RANGE 1) ranges.
 * Square sides in um. Node totals with parasitics are 3.23 pF per side at 10 MHz and 1.61 pF
 * at 40 MHz, set so that w0 is 10 and 40 MHz at G = 200 uS (tt). The fixed part at B leaves
 * out the 0.5 pF ADC load on OUTP and OUTN.
-xcapa AP AN SEL10 VDD VSS cap_bank wf=24.29u lf=24.29u ws=33.19u ls=33.19u
-xcapb OUTP OUTN SEL10 VDD VSS cap_bank wf=22.57u lf=22.57u ws=35.29u ls=35.29u
+xcapa AP AN SEL10 EN40 EN40B VDD VSS cap_bank wf=24.07u lf=24.07u ws=33.00u ls=33.00u wt=4.72u lt=4.72u
+xcapb OUTP OUTN SEL10 EN40 EN40B VDD VSS cap_bank wf=22.33u lf=22.33u ws=35.15u ls=35.15u wt=4.49u lt=4.49u
 
 .ends biquad_hq

@@ -17,6 +17,8 @@ B 5 77.5 -42.5 82.5 -37.5 {name=IOA dir=out}
 B 5 77.5 -22.5 82.5 -17.5 {name=IOB dir=out}
 B 5 77.5 -2.5 82.5 2.5 {name=IOPAMP dir=out}
 B 5 77.5 17.5 82.5 22.5 {name=IGD dir=out}
+B 5 -82.5 17.5 -77.5 22.5 {name=ENA dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=ENAB dir=in}
 B 5 -22.5 -102.5 -17.5 -97.5 {name=VDDI dir=inout}
 B 5 17.5 -102.5 22.5 -97.5 {name=VDD dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Switchable integrating capacitor pair} 0 -520 0 0 0.4 0.4 {}
-T {Fixed cap from each node to VSS, plus a switched cap whose bottom plate is grounded by MS in the 10 MHz range (SEL10 high).
+T {Fixed cap from each node to VSS, plus a switched cap whose bottom plate is grounded by MS when SEL10 is high.
 The top plate c0 sits on the signal node so the bottom-plate parasitic stays on the switched plate.} 0 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 -300 0 0 {name=CF_P model=cap_cmim w=\{wf\} l=\{lf\} m=1 spiceprefix=X}
 T {fixed part, wf x lf at 1.5 fF/um2} 140 -360 0 0 0.2 0.2 {}
@@ -15,8 +15,8 @@ C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=CS_P model=cap_cmim w=\{ws\} l=\{l
 T {switched part, ws x ls, doubles the node total in the 10 MHz range} 440 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -330 0 1 {name=l3 lab=P}
 C {lab_pin.sym} 400 -270 0 1 {name=l4 lab=PLP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -140 0 0 {name=MS_P l=0.45u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {about 45 ohm on at tt and 60 ohm at ss_hot, where Ron x Cs stays under 0.5 degrees at 10 MHz} 440 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -140 0 0 {name=MS_P l=0.45u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {64 um: Ron x Cs stays under 0.5 degrees at 20 MHz at ss_hot, for the 20 MHz low-noise setting} 440 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 -140 0 0 {name=l5 lab=SEL10}
 C {lab_pin.sym} 420 -170 0 1 {name=l6 lab=PLP}
 C {lab_pin.sym} 420 -110 0 1 {name=l7 lab=VSS}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1000 -270 0 1 {name=l50 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=CS_N model=cap_cmim w=\{ws\} l=\{ls\} m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 1 {name=l51 lab=N}
 C {lab_pin.sym} 1300 -270 0 1 {name=l52 lab=PLN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -140 0 0 {name=MS_N l=0.45u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -140 0 0 {name=MS_N l=0.45u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -140 0 0 {name=l53 lab=SEL10}
 C {lab_pin.sym} 1320 -170 0 1 {name=l54 lab=PLN}
 C {lab_pin.sym} 1320 -110 0 1 {name=l55 lab=VSS}
@@ -134,8 +134,38 @@ C {lab_pin.sym} 980 900 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 1020 870 0 1 {name=l94 lab=N_B9}
 C {lab_pin.sym} 1020 930 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1020 900 0 1 {name=l96 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1600 -300 0 0 {name=CT_P model=cap_cmim w=\{wt\} l=\{lt\} m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -330 0 1 {name=l9001 lab=P}
+C {lab_pin.sym} 1600 -270 0 1 {name=l9002 lab=PTP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -140 0 0 {name=MTI_P l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -140 0 0 {name=l9003 lab=EN40B}
+C {lab_pin.sym} 1620 -170 0 1 {name=l9004 lab=PTP}
+C {lab_pin.sym} 1620 -140 0 1 {name=l9005 lab=VSS}
+C {lab_pin.sym} 1620 -110 0 1 {name=l9006 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MTO_P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 0 0 0 {name=l9007 lab=EN40}
+C {lab_pin.sym} 1620 -30 0 1 {name=l9008 lab=PTP}
+C {lab_pin.sym} 1620 0 0 1 {name=l9009 lab=VSS}
+C {lab_pin.sym} 1620 30 0 1 {name=l9010 lab=P}
+C {sg13g2_pr/cap_cmim.sym} 2000 -300 0 0 {name=CT_N model=cap_cmim w=\{wt\} l=\{lt\} m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -330 0 1 {name=l9011 lab=N}
+C {lab_pin.sym} 2000 -270 0 1 {name=l9012 lab=PTN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -140 0 0 {name=MTI_N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 -140 0 0 {name=l9013 lab=EN40B}
+C {lab_pin.sym} 2020 -170 0 1 {name=l9014 lab=PTN}
+C {lab_pin.sym} 2020 -140 0 1 {name=l9015 lab=VSS}
+C {lab_pin.sym} 2020 -110 0 1 {name=l9016 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=MTO_N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 0 0 0 {name=l9017 lab=EN40}
+C {lab_pin.sym} 2020 -30 0 1 {name=l9018 lab=PTN}
+C {lab_pin.sym} 2020 0 0 1 {name=l9019 lab=VSS}
+C {lab_pin.sym} 2020 30 0 1 {name=l9020 lab=N}
+T {trim cap, in while the B units are gated (EN40B high), worth the input capacitance that gating takes off the node} 1600 -420 0 0 0.2 0.2 {}
+T {MTO shorts the trim cap while the B units are on, so its plate never floats} 1600 70 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=SEL10}
-C {iopin.sym} -300 -270 0 0 {name=p2 lab=VDD}
-C {iopin.sym} -300 -240 0 0 {name=p3 lab=P}
-C {iopin.sym} -300 -210 0 0 {name=p4 lab=N}
-C {iopin.sym} -300 -180 0 0 {name=p5 lab=VSS}
+C {ipin.sym} -300 -270 0 0 {name=p2 lab=EN40}
+C {ipin.sym} -300 -240 0 0 {name=p3 lab=EN40B}
+C {iopin.sym} -300 -210 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -300 -180 0 0 {name=p5 lab=P}
+C {iopin.sym} -300 -150 0 0 {name=p6 lab=N}
+C {iopin.sym} -300 -120 0 0 {name=p7 lab=VSS}

@@ -38,8 +38,22 @@ C {lab_pin.sym} 700 -30 0 0 {name=l25 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 -60 0 0 {name=CD3 model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -90 0 0 {name=l26 lab=VDDI}
 C {lab_pin.sym} 800 -30 0 0 {name=l27 lab=VSS}
-C {ipin.sym} -200 -300 0 0 {name=p1 lab=CTRL}
-C {iopin.sym} -200 -270 0 0 {name=p2 lab=IGD}
-C {opin.sym} -200 -240 0 0 {name=p3 lab=VDDI}
-C {iopin.sym} -200 -210 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -200 -180 0 0 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MUG l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -200 0 0 {name=l9049 lab=ENA}
+C {lab_pin.sym} 420 -230 0 1 {name=l9050 lab=VDD}
+C {lab_pin.sym} 420 -200 0 1 {name=l9051 lab=VDD}
+C {lab_pin.sym} 420 -170 0 1 {name=l9052 lab=IGD}
+T {power-down: pass gate to VDD} 440 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MDR l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 0 0 0 {name=l9053 lab=ENAB}
+C {lab_pin.sym} 420 -30 0 1 {name=l9054 lab=VDDI}
+C {lab_pin.sym} 420 0 0 1 {name=l9055 lab=VSS}
+C {lab_pin.sym} 420 30 0 1 {name=l9056 lab=VSS}
+T {power-down: rail held at VSS; discharges the rail decoupling in about 0.1 us} 440 -30 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -300 0 0 {name=p1 lab=CTRL}
+C {iopin.sym} -300 -270 0 0 {name=p2 lab=IGD}
+C {ipin.sym} -300 -240 0 0 {name=p3 lab=ENA}
+C {ipin.sym} -300 -210 0 0 {name=p4 lab=ENAB}
+C {opin.sym} -300 -180 0 0 {name=p5 lab=VDDI}
+C {iopin.sym} -300 -150 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -300 -120 0 0 {name=p7 lab=VSS}

@@ -13,6 +13,8 @@ L 4 60 60 -60 60 {}
 L 4 -60 60 -60 -60 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=CTRL dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=IGD dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=ENA dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=ENAB dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=VDDI dir=out}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}

@@ -56,9 +56,27 @@ C {lab_pin.sym} 880 40 0 0 {name=l39 lab=X2}
 C {lab_pin.sym} 920 10 0 1 {name=l40 lab=OUT}
 C {lab_pin.sym} 920 40 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 920 70 0 1 {name=l42 lab=VSS}
-C {ipin.sym} -200 -300 0 0 {name=p1 lab=INP}
-C {ipin.sym} -200 -270 0 0 {name=p2 lab=INN}
-C {opin.sym} -200 -240 0 0 {name=p3 lab=OUT}
-C {iopin.sym} -200 -210 0 0 {name=p4 lab=IBIAS}
-C {iopin.sym} -200 -180 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -200 -150 0 0 {name=p6 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=MUP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -400 0 0 {name=l9037 lab=ENA}
+C {lab_pin.sym} 1220 -430 0 1 {name=l9038 lab=VDD}
+C {lab_pin.sym} 1220 -400 0 1 {name=l9039 lab=VDD}
+C {lab_pin.sym} 1220 -370 0 1 {name=l9040 lab=IBIAS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -160 0 0 {name=MDX l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -160 0 0 {name=l9041 lab=ENAB}
+C {lab_pin.sym} 1220 -190 0 1 {name=l9042 lab=X2}
+C {lab_pin.sym} 1220 -160 0 1 {name=l9043 lab=VSS}
+C {lab_pin.sym} 1220 -130 0 1 {name=l9044 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MDO l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 0 0 0 {name=l9045 lab=ENAB}
+C {lab_pin.sym} 1220 -30 0 1 {name=l9046 lab=OUT}
+C {lab_pin.sym} 1220 0 0 1 {name=l9047 lab=VSS}
+C {lab_pin.sym} 1220 30 0 1 {name=l9048 lab=VSS}
+T {power-down: bias off, second stage and output held at VSS, which also turns the rail's gate driver off} 1200 -480 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -300 0 0 {name=p1 lab=INP}
+C {ipin.sym} -300 -270 0 0 {name=p2 lab=INN}
+C {opin.sym} -300 -240 0 0 {name=p3 lab=OUT}
+C {iopin.sym} -300 -210 0 0 {name=p4 lab=IBIAS}
+C {ipin.sym} -300 -180 0 0 {name=p5 lab=ENA}
+C {ipin.sym} -300 -150 0 0 {name=p6 lab=ENAB}
+C {iopin.sym} -300 -120 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -300 -90 0 0 {name=p8 lab=VSS}

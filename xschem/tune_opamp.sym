@@ -14,6 +14,8 @@ B 5 -82.5 -42.5 -77.5 -37.5 {name=INP dir=in}
 B 5 -82.5 37.5 -77.5 42.5 {name=INN dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=OUT dir=out}
 B 5 -2.5 -82.5 2.5 -77.5 {name=IBIAS dir=inout}
+B 5 37.5 -82.5 42.5 -77.5 {name=ENA dir=in}
+B 5 37.5 77.5 42.5 82.5 {name=ENAB dir=in}
 B 5 -42.5 -82.5 -37.5 -77.5 {name=VDD dir=inout}
 B 5 -42.5 77.5 -37.5 82.5 {name=VSS dir=inout}
 T {+} -55 -50 0 0 0.2 0.2 {}

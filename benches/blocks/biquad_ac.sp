@@ -3,6 +3,7 @@ Biquad AC response in both ranges
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
 .param range40=0
+.param mid=0
 .param vddi=1.8367
 .include build/netlist/gm_unit.spice
 .include build/netlist/cm_load.spice
@@ -18,7 +19,8 @@ vddi vddi 0 {vddi}
 
 * range select
 vrange range 0 {range40*vdd}
-xrd range en40 en40b sel10 vdd 0 range_driver
+vmid mid 0 {mid*vdd}
+xrd range mid 0 ena enab en40 en40b sel10 vdd 0 range_driver
 
 * common mode at the inverter trip point
 xtrip trip trip trip trip vdd 0 trip vddi 0 gm_unit nf=8
@@ -35,23 +37,23 @@ r3p sp in3p 200
 r3n sn in3n 200
 
 * low-Q biquad loaded as in the filter, by the high-Q input and the wire between them
-xlq in1p in1n o1p o1n en40 en40b sel10 trip vdd vddi 0 biquad_lq
+xlq in1p in1n o1p o1n ena enab en40 en40b sel10 trip vdd vddi 0 biquad_lq
 xw1p o1p 0 cparasitic c=20f
 xw1n o1n 0 cparasitic c=20f
-xld o1p o1n d1p d1n en40 en40b sel10 trip vdd vddi 0 biquad_hq
+xld o1p o1n d1p d1n ena enab en40 en40b sel10 trip vdd vddi 0 biquad_hq
 xl1p d1p 0 cap_cmim w=18.2u l=18.2u
 xl1n d1n 0 cap_cmim w=18.2u l=18.2u
 
 * high-Q biquad alone, ADC load
-xhq in2p in2n o2p o2n en40 en40b sel10 trip vdd vddi 0 biquad_hq
+xhq in2p in2n o2p o2n ena enab en40 en40b sel10 trip vdd vddi 0 biquad_hq
 xl2p o2p 0 cap_cmim w=18.2u l=18.2u
 xl2n o2n 0 cap_cmim w=18.2u l=18.2u
 xw2p o2p 0 cparasitic c=15f
 xw2n o2n 0 cparasitic c=15f
 
 * cascade
-xc1 in3p in3n m3p m3n en40 en40b sel10 trip vdd vddi 0 biquad_lq
-xc2 m3p m3n o3p o3n en40 en40b sel10 trip vdd vddi 0 biquad_hq
+xc1 in3p in3n m3p m3n ena enab en40 en40b sel10 trip vdd vddi 0 biquad_lq
+xc2 m3p m3n o3p o3n ena enab en40 en40b sel10 trip vdd vddi 0 biquad_hq
 xl3p o3p 0 cap_cmim w=18.2u l=18.2u
 xl3n o3n 0 cap_cmim w=18.2u l=18.2u
 xw3p m3p 0 cparasitic c=20f
@@ -62,22 +64,22 @@ xw4n o3n 0 cparasitic c=15f
 * node DM conductance: one node of a copy held at +-1 mV about cm, the other node at cm
 vdmp dmp cm dc 1m
 vdmn dmn cm dc -1m
-xgla cm cm glap glan en40 en40b sel10 trip vdd vddi 0 biquad_lq
+xgla cm cm glap glan ena enab en40 en40b sel10 trip vdd vddi 0 biquad_lq
 vglap xgla.ap dmp 0
 vglan xgla.an dmn 0
 vglaop glap cm 0
 vglaon glan cm 0
-xglb cm cm glbp glbn en40 en40b sel10 trip vdd vddi 0 biquad_lq
+xglb cm cm glbp glbn ena enab en40 en40b sel10 trip vdd vddi 0 biquad_lq
 vglbap xglb.ap cm 0
 vglban xglb.an cm 0
 vglbop glbp dmp 0
 vglbon glbn dmn 0
-xgha cm cm ghap ghan en40 en40b sel10 trip vdd vddi 0 biquad_hq
+xgha cm cm ghap ghan ena enab en40 en40b sel10 trip vdd vddi 0 biquad_hq
 vghap xgha.ap dmp 0
 vghan xgha.an dmn 0
 vghaop ghap cm 0
 vghaon ghan cm 0
-xghb cm cm ghbp ghbn en40 en40b sel10 trip vdd vddi 0 biquad_hq
+xghb cm cm ghbp ghbn ena enab en40 en40b sel10 trip vdd vddi 0 biquad_hq
 vghbap xghb.ap cm 0
 vghban xghb.an cm 0
 vghbop ghbp dmp 0

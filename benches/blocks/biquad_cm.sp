@@ -3,6 +3,7 @@ Biquad common-mode loop gain and step
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
 .param range40=0
+.param mid=0
 .param vddi=1.8367
 .include build/netlist/gm_unit.spice
 .include build/netlist/cm_load.spice
@@ -18,7 +19,8 @@ vddi vddi 0 {vddi}
 
 * range select
 vrange range 0 {range40*vdd}
-xrd range en40 en40b sel10 vdd 0 range_driver
+vmid mid 0 {mid*vdd}
+xrd range mid 0 ena enab en40 en40b sel10 vdd 0 range_driver
 
 * common mode at the inverter trip point
 xtrip trip trip trip trip vdd 0 trip vddi 0 gm_unit nf=8
@@ -53,8 +55,8 @@ r1p sp in1p 200
 r1n sp in1n 200
 r2p sp in2p 200
 r2n sp in2n 200
-xlq in1p in1n o1p o1n en40 en40b sel10 trip vdd vddi 0 biquad_lq
-xhq in2p in2n o2p o2n en40 en40b sel10 trip vdd vddi 0 biquad_hq
+xlq in1p in1n o1p o1n ena enab en40 en40b sel10 trip vdd vddi 0 biquad_lq
+xhq in2p in2n o2p o2n ena enab en40 en40b sel10 trip vdd vddi 0 biquad_hq
 xl2p o2p 0 cap_cmim w=18.2u l=18.2u
 xl2n o2n 0 cap_cmim w=18.2u l=18.2u
 

@@ -1,5 +1,5 @@
 High-Q biquad Q and w0 from an AC sweep
-.param vdd=3.3 range40=0 vddi=1.8367
+.param vdd=3.3 range40=0 mid=0 vddi=1.8367
 .include build/netlist/gm_unit.spice
 .include build/netlist/cm_load.spice
 .include build/netlist/cap_bank.spice
@@ -12,7 +12,8 @@ Vddi vddi 0 {vddi}
 
 * range select
 Vrange range 0 {range40*vdd}
-Xrd range en40 en40b sel10 vdd 0 range_driver
+vmid mid 0 {mid*vdd}
+Xrd range mid 0 ena enab en40 en40b sel10 vdd 0 range_driver
 
 * common mode at the trip point of a unit inverter
 Xtrip trip trip trip trip vdd 0 trip vddi 0 gm_unit nf=8
@@ -24,7 +25,7 @@ Vsn sn cm dc 0 ac 0.5 180
 Rp sp inp 200
 Rn sn inn 200
 
-Xdut inp inn outp outn en40 en40b sel10 trip vdd vddi 0 biquad_hq
+Xdut inp inn outp outn ena enab en40 en40b sel10 trip vdd vddi 0 biquad_hq
 
 * ADC load, 0.5 pF a side
 Xlp outp 0 cap_cmim w=18.2u l=18.2u

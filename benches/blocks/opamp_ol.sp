@@ -14,7 +14,7 @@ Tuning op-amp open-loop response
 vdd vdd 0 {vdd}
 vddi vddi 0 1.95
 iref vdd iref 20u
-xbias iref vcmgen ioa iob ibop igd vddi vdd 0 bias
+xbias iref vcmgen ioa iob ibop igd vdd 0 vddi vdd 0 bias
 vioa ioa 0 {vcm}
 viob iob 0 {vcm}
 
@@ -30,9 +30,9 @@ lsrv fb x 1e12
 csrv x 0 1
 
 * real load: driver gate and wire
-xamp inp inn out ibop vdd 0 tune_opamp
+xamp inp inn out ibop vdd 0 vdd 0 tune_opamp
 xwop out 0 cparasitic c=20f
-xpass out igd vddi vdd 0 rail_pass
+xpass out igd vdd 0 vddi vdd 0 rail_pass
 
 .control
 op

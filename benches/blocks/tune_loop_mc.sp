@@ -20,7 +20,7 @@ vrp refp rc 0.15
 vrn refn rc -0.15
 
 * loop closed, self-biased filter load of the selected range on its rail
-xt refp refn iref vcm vddi op op vdd 0 tune_loop
+xt refp refn iref vcm vddi op op vdd 0 vdd 0 tune_loop
 xf fa fb fa fb vdd 0 vcm vddi 0 gm_unit nf={104+104*range40}
 
 * First guess of the tuned rail, as in the whole-filter testbenches, because

@@ -19,7 +19,7 @@ iref vdd iref 20u
 erc rc 0 vcm 0 1
 vrp refp rc {centre+0.15}
 vrn refn rc {centre-0.15}
-xt refp refn iref vcm vddi op op vdd 0 tune_loop
+xt refp refn iref vcm vddi op op vdd 0 vdd 0 tune_loop
 xf fa fb fa fb vdd 0 vcm vddi 0 gm_unit nf={nf}
 
 * probe at the trip point, outputs held at VCM

@@ -21,7 +21,7 @@ iref vdd iref 20u
 erc rc 0 vcm 0 1
 vrp refp rc {centre+0.15}
 vrn refn rc {centre-0.15}
-xt refp refn iref vcm vddi op ctrl vdd 0 tune_loop
+xt refp refn iref vcm vddi op ctrl vdd 0 vdd 0 tune_loop
 vinj ctrl op dc 0 ac 1
 xf fa fb fa fb vdd 0 vcm vddi 0 gm_unit nf={nf}
 * First guess of the tuned rail, as in the whole-filter testbenches, because

@@ -22,7 +22,7 @@ vrp refp rc 0.15
 vrn refn rc -0.15
 
 * loop closed, filter stand-in on the rail
-xt refp refn iref vcm vddi op op vdd 0 tune_loop
+xt refp refn iref vcm vddi op op vdd 0 vdd 0 tune_loop
 xf fa fb fa fb vdd 0 vcm vddi 0 gm_unit nf={104*(1+range40)}
 
 * window runs 500 us past the end of the ramp
