@@ -6,6 +6,8 @@ failing case, and the first circuit and the revised plan were reviewed again
 in the same way (rows R11 to R21), and the six-unit replica of R18 once
 more (row R22). The signed-off filter was reviewed by reading its netlists,
 layout script and sign-off runs, and by runs outside CI (rows R23 to R30).
+The plan of the 20 MHz setting and the power-down was reviewed in the same
+way on the schematic netlists (rows R31 to R35).
 The table gives the case, its severity, the
 fix built into the circuit (or the reason for none) and the test or run that
 covers it. Recorded runs are in ``doc/runs.rst`` and ``doc/crossings.rst``, and
@@ -268,3 +270,48 @@ anything still open is listed in ``signoff/pending``.
      - Row ``hd2`` of the project's own on the ``hd3`` testbench's HD2, at
        most -80 dBc at every corner in both ranges, without mismatch.
      - ``hd2`` row. ``make hd3-mc`` records HD2 over the mismatch samples.
+   * - R31
+     - In power-down the 20 uA into IREF either keeps flowing, which alone is
+       four times the 5 uA standby line, or loses its path, and then an ideal
+       current source of a testbench has no compliance and its node runs away,
+       so there is no DC point.
+     - medium
+     - IREF keeps sinking its 20 uA into the diode MNR in power-down, and the
+       port table says so. The mirrors' gate line is switched off the diode
+       and grounded. The standby row counts the VDD pin and the MID and PD
+       pull-downs, apart from the IREF path, and the ``pd`` testbench feeds
+       IREF through a PMOS mirror from VDD.
+     - ``standby`` row at every corner, both ranges.
+   * - R32
+     - A gated unit has about 12 fF less input capacitance than an enabled
+       one, so a bank centred with the B units gated is 2 to 3% off with them
+       on, and the two 20 MHz settings split by about 3.2% in fc.
+     - medium
+     - A trim capacitor per node side, switched in with EN40B and shorted by
+       an EN40 switch otherwise, worth the gated units' difference at that
+       node (27 to 41 fF), and the switched capacitor reduced by as much. At
+       tt the node capacitances of the 20 MHz settings equal those of the
+       ranges within 0.05%.
+     - ``fc20`` row at every corner, both 20 MHz settings.
+   * - R33
+     - The bank switch was sized for 0.5 degrees at 10 MHz. In the 20 MHz
+       low-noise setting it reaches about 0.89 degrees at ss_hot with wcs
+       passives, and the high-Q section's Q falls about 1.2%.
+     - low
+     - Bank switches widened from 32 to 64 um, and the fixed capacitors
+       re-centred on their larger off-state junction.
+     - ``hq_q`` row of the drawn high-Q biquad in every setting.
+   * - R34
+     - The start-up testbench settles VDDI within 1%, which is 3% of G, so it
+       cannot judge a wake-up that must bring the cutoff within 1%.
+     - low
+     - Wake-up judged by VDDI within 0.3% of its settled value, with the real
+       power-down devices released.
+     - ``wake`` row at every corner, both ranges.
+   * - R35
+     - The plan's port table still allowed the reference centre 0.1 V off
+       VCM, where G moves more than 1% at ff_cold.
+     - low
+     - The port table allows 30 mV, as the README already did, and the
+       reference-centre runs stay at 30 mV.
+     - ``make refcentre-all`` on the half-load circuit (``doc/runs.rst``).

@@ -12,6 +12,7 @@ set figures {
     loop {post.log {phase_margin_deg unity_khz}}
     startup {post.log settle_us}
     model {command.log fc_error_pct}
+    pd {post.log {standby_ua wake_us}}
 }
 
 # Write a run folder: every figure is base at tt, base - 1 at ss_cold and
@@ -31,6 +32,13 @@ proc write_run {dir base} {
                 write_file [file join $folder $log] $text
             }
         }
+    }
+
+    # The 20 MHz settings of the cutoff, 20 more than the range
+    foreach range {0 1} {
+        set folder [file join $dir ac tt_mid_1.0_range40_$range]
+        file mkdir $folder
+        write_file [file join $folder post.log] "fc_mhz = [expr {$base + $range * 10 + 20}]\ndc_gain_db = 0\npeaking_db = 0\n"
     }
 }
 
@@ -58,6 +66,10 @@ foreach {title pattern} {
     "40 MHz cutoff row" {Cutoff frequency \(-3 dB\)\n     - 40 MHz\n     - 14\n     - 16.5\n     - 18\n}
     "model row from command.log" {Model cutoff against the transistors\n     - 10 MHz\n     - 4\n     - 6.5\n     - 8\n     - %\n     - model}
     "run named in the table title" {list-table:: Electrical characteristics, test run}
+    "20 MHz low-power cutoff row" {Cutoff frequency \(-3 dB\)\n     - 20 MHz, low power\n     - 25\n     - 25\n     - 25\n}
+    "20 MHz low-noise cutoff row" {Cutoff frequency \(-3 dB\)\n     - 20 MHz, low noise\n     - 35\n     - 35\n     - 35\n}
+    "10 MHz row without the 20 MHz runs" {Cutoff frequency \(-3 dB\)\n     - 10 MHz\n     - 4\n     - 6.5\n     - 8\n}
+    "standby row" {Supply current in power-down, besides IREF\n     - 10 MHz\n     - 4\n     - 6.5\n     - 8\n     - uA}
 } {
     record [regexp -- $pattern $text] "characteristics: $title" ""
 }
