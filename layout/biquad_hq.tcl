@@ -9,7 +9,7 @@ set rail_pitch 1.2
 set channel_pitch 3.0
 set rail_half 0.15
 set finger_gap 0.4
-set margin 4.0
+set margin 5.0
 set bus_pitch 3.0
 set bus_half 0.25
 
@@ -269,13 +269,15 @@ proc draw_rows {rows y0 x0} {
         lset upper $k $down
     }
 
-    # Add the tap nets: substrate below the first row, n-well above each PMOS row
+    # Add the tap nets: substrate below the first row, n-well above each PMOS row.
+    # An NMOS top row gets a second substrate tap above it, because the 20 um of
+    # LU.b does not reach a tall stack of NMOS rows from the first.
     set tapnet [lrepeat [expr {$count + 1}] {}]
     lset tapnet 0 [dict get [lindex $rows 0] bulk]
     lset upper 0 [concat [lindex $upper 0] [dict get [lindex $rows 0] bulk]]
     for {set k 0} {$k < $count} {incr k} {
         set row [lindex $rows $k]
-        if {[dict get $row geometry side] < 0} {
+        if {[dict get $row geometry side] < 0 || $k == $count - 1} {
             lset tapnet [expr {$k + 1}] [dict get $row bulk]
             lset lower [expr {$k + 1}] [concat [lindex $lower $k+1] [dict get $row bulk]]
         }
@@ -337,12 +339,12 @@ proc draw_rows {rows y0 x0} {
         draw_row $row $x0 $ry $pitch $below $above $local
     }
 
-    # Draw the taps under their rails: substrate in the first bank, n-well above PMOS rows
+    # Draw the taps under their rails: substrate in the first bank and above an NMOS top row, n-well above PMOS rows
     for {set k 0} {$k <= $count} {incr k} {
         set tap [lindex $tapnet $k]
         if {$tap eq ""} continue
         set ty [dict get [lindex $placed [expr {2 * $k}] 2] $tap]
-        if {$k == 0} {
+        if {$k == 0 || [dict get [lindex $rows $k-1] geometry side] > 0} {
             box values [snap [expr {$x0 - 2.0}]] [snap [expr {$ty - 0.2}]] [snap $xr] [snap [expr {$ty + 0.2}]]
             sg13g2::hvsubconn_draw
         } else {
@@ -462,44 +464,54 @@ proc unit_cap {w l} {
 # Draw the capacitors as a common-centroid array in two rows
 #
 # Each capacitor is split into four units of half its sides, so the area is
-# exact. Row 0 reads A B C D D C B A and row 1 D C B A A B C D, with a dummy
-# column at each end. Bottom plates run to rails below row 0 and above row 1,
-# top plates to rails in the channel between the rows.
-proc draw_caps {elements names y0 x0} {
+# exact. The plan gives the order of each row, and a dummy column is added at
+# each end. Each column is as wide as its widest unit. Bottom plates run to
+# rails below row 0 and above row 1, top plates to rails in the channel
+# between the rows.
+proc draw_caps {elements pattern y0 x0} {
     global channel_pitch
-    set dummy_net [lindex [dict get $elements [lindex $names 0] nets] 1]
-    set pattern {{0 1 2 3 3 2 1 0} {3 2 1 0 0 1 2 3}}
+    set dummy_net [lindex [dict get $elements [lindex $pattern 0 0] nets] 1]
     set unit {}
-    set hx 0
+    set largest {}
     set hy 0
-    foreach name $names {
+    foreach name [lsort -unique [concat {*}$pattern]] {
         set element [dict get $elements $name]
         set geometry [unit_cap [expr {[dict get $element w] / 2.0}] [expr {[dict get $element l] / 2.0}]]
-        lappend unit $geometry
-        set hx [expr {max($hx, [dict get $geometry hx])}]
+        dict set unit $name $geometry
         set hy [expr {max($hy, [dict get $geometry hy])}]
-    }
-    set largest [lindex $unit 0]
-    foreach geometry $unit {
-        if {[dict get $geometry hx] * [dict get $geometry hy] > [dict get $largest hx] * [dict get $largest hy]} {
+        if {$largest eq "" || [dict get $geometry hx] * [dict get $geometry hy]
+                > [dict get $largest hx] * [dict get $largest hy]} {
             set largest $geometry
         }
     }
-    set pitch [snap [expr {2 * $hx + 1.0}]]
 
     # List the units: column, row, geometry, top net, bottom net, dummy
     set placed {}
     for {set row 0} {$row < 2} {incr row} {
         lappend placed [list 0 $row $largest $dummy_net $dummy_net 1]
         set column 1
-        foreach index [lindex $pattern $row] {
-            lassign [dict get $elements [lindex $names $index] nets] top bottom
-            lappend placed [list $column $row [lindex $unit $index] $top $bottom 0]
+        foreach name [lindex $pattern $row] {
+            lassign [dict get $elements $name nets] top bottom
+            lappend placed [list $column $row [dict get $unit $name] $top $bottom 0]
             incr column
         }
         lappend placed [list $column $row $largest $dummy_net $dummy_net 1]
     }
     set columns [expr {[llength [lindex $pattern 0]] + 2}]
+
+    # Centre each column on its own pitch
+    set widest [lrepeat $columns 0]
+    foreach item $placed {
+        lassign $item column row geometry
+        lset widest $column [expr {max([lindex $widest $column], [dict get $geometry hx])}]
+    }
+    set centres {}
+    set x $x0
+    foreach hx $widest {
+        set pitch [snap [expr {2 * $hx + 1.0}]]
+        lappend centres [snap [expr {$x + $pitch / 2.0}]]
+        set x [expr {$x + $pitch}]
+    }
 
     # Rails: bottom plates of row 0, top plates, bottom plates of row 1
     set nets {{} {} {}}
@@ -535,7 +547,7 @@ proc draw_caps {elements names y0 x0} {
     # Place the units and run their plates to the rails
     foreach item $placed {
         lassign $item column row geometry top bottom dummy
-        set cx [snap [expr {$x0 + ($column + 0.5) * $pitch}]]
+        set cx [lindex $centres $column]
         set cy [expr {$row ? $centre1 : $centre0}]
         set ux [dict get $geometry hx]
         set uy [dict get $geometry hy]
@@ -555,7 +567,17 @@ proc draw_caps {elements names y0 x0} {
         set in [expr {-$out}]
         set tx [snap [expr {$cx + $in * ($ux - 0.8) / 2.0}]]
         set edge [expr {$cy + $in * $uy}]
-        rect m6 [expr {$tx - 0.82}] [expr {$edge - $in * 1.3}] [expr {$tx + 0.82}] [expr {$edge + $in * 1.24}]
+        set left [expr {$tx - 0.82}]
+        set right [expr {$tx + 0.82}]
+
+        # Widen the tab over the whole plate of a small unit, whose plate is too
+        # narrow to hold it off-centre, to avoid a TopMetal1 notch (TM1.a)
+        set plate [expr {$ux - 0.8}]
+        if {$left < $cx - $plate || $right > $cx + $plate} {
+            set left [expr {min($left, $cx - $plate)}]
+            set right [expr {max($right, $cx + $plate)}]
+        }
+        rect m6 $left [expr {$edge - $in * 1.3}] $right [expr {$edge + $in * 1.24}]
         rect m5 [expr {$tx - 0.31}] [expr {$edge + $in * 0.3}] [expr {$tx + 0.31}] [expr {$edge + $in * 0.92}]
         rect via5 [expr {$tx - 0.31}] [expr {$edge + $in * 0.3}] [expr {$tx + 0.31}] [expr {$edge + $in * 0.92}]
         set py [expr {$edge + $in * 0.61}]
@@ -569,7 +591,7 @@ proc draw_caps {elements names y0 x0} {
             reach $ry $tx
         }
     }
-    list $rails $height [expr {$x0 + $columns * $pitch}]
+    list $rails $height $x
 }
 
 # Plan the rows and capacitors of a leaf cell
@@ -590,8 +612,15 @@ proc plan {cell elements} {
         cap_bank {
             set rows [list [make_row $elements {MS_P MS_N}] \
                 [make_row $elements [lsort -dictionary [lsearch -all -inline $names MB*_P]] 0] \
-                [make_row $elements [lsort -dictionary [lsearch -all -inline $names MB*_N]] 0]]
-            set caps {CF_P CF_N CS_P CS_N}
+                [make_row $elements [lsort -dictionary [lsearch -all -inline $names MB*_N]] 0] \
+                [make_row $elements {MTI_P MTI_N}] [make_row $elements {MTO_P MTO_N} 0]]
+
+            # The MTO row has no dummies, because they would tie to P alone
+
+            # Keep the small trim units together in the middle columns, so their
+            # narrow pitch holds there and the array widens by little
+            set caps {{CF_P CF_N CS_P CS_N CT_P CT_N CT_N CT_P CS_N CS_P CF_N CF_P}
+                {CS_N CS_P CF_N CF_P CT_N CT_P CT_P CT_N CF_P CF_N CS_P CS_N}}
         }
         default {
             error "no layout plan for $cell"
@@ -613,7 +642,7 @@ proc draw_leaf {name cell subckt params} {
     set pins [dict get $subckt pins]
 
     # Refuse a cell whose plan leaves a device out
-    set planned $caps
+    set planned [concat {*}$caps]
     foreach row $rows {
         lappend planned {*}[dict get $row names]
     }
@@ -641,12 +670,26 @@ proc draw_leaf {name cell subckt params} {
             dict lappend strap $net $ry
         }
     }
-    set sx 0.5
     dict for {net ys} $strap {
         if {[llength $ys] < 2} {
             dict unset strap $net
-            continue
         }
+    }
+
+    # Mirror the P side's straps about the N side's, so that only the innermost
+    # pair runs beside a strap of the other side. A bottom plate follows its node
+    # while its switch is open (or MTO is on), so such a pair bridges P and N.
+    set order {}
+    foreach net [side_sort [dict keys $strap]] {
+        if {[string index $net end] eq "P"} {
+            set order [linsert $order 0 $net]
+        } else {
+            lappend order $net
+        }
+    }
+    set sx 0.5
+    foreach net $order {
+        set ys [dict get $strap $net]
         rect m4 [expr {$sx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
             [expr {$sx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
         foreach ry $ys {
@@ -736,7 +779,7 @@ foreach instance $stack {
 # Run a Metal4 bus for each net left of the stack. Supplies and controls
 # sit between the two sides of each signal pair.
 set i 0
-foreach net [concat {INP VSS INN VDD OUTP VDDI OUTN EN40 AP EN40B AN SEL10} [lsort [dict keys $landings]]] {
+foreach net [concat {INP VSS INN VDD OUTP VDDI OUTN EN40 AP EN40B AN SEL10 ENA ENAB} [lsort [dict keys $landings]]] {
     if {![dict exists $landings $net] || [info exists bus($net)]} continue
     set bx [snap [expr {-2.0 - $i * $bus_pitch}]]
     set ys [dict get $landings $net]
