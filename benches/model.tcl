@@ -60,21 +60,22 @@ proc top_level {dir} {
     return $path
 }
 
-# Write the deck of one range
+# Write the deck of one setting
 #
-# range40 is set again after the header, because the header holds the run's
-# own range and ngspice keeps the last value. The deck echoes it back with
-# the level on EN40, and the bench checks both.
-proc deck {dir tag range40 top} {
+# range40 and mid are set again after the header, because the header holds
+# the run's own setting and ngspice keeps the last value. The deck echoes
+# them back with the levels on EN40 and SEL10, and the bench checks all four.
+proc deck {dir tag range40 mid top} {
     global root
     set includes [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
-    set params [list ".param range40=$range40 refoff=0 mid=0" \
-        ".csparam fnom={10e6+30e6*range40}" ".csparam range_seen={range40}"]
+    set params [list ".param range40=$range40 refoff=0 mid=$mid" \
+        ".csparam fnom={10e6+30e6*range40+mid*(10e6-30e6*range40)}" \
+        ".csparam range_seen={range40}" ".csparam mid_seen={mid}"]
     foreach path [list [file join $root spice biquad_lq.spice] [file join $root spice tune_loop.spice] $top \
             [file join $root benches fixture.spice] [file join $root benches guess.spice]] {
         lappend params ".include \"$path\""
     }
-    set text "Filter sections for the model, range40=$range40\n"
+    set text "Filter sections for the model, range40=$range40 mid=$mid\n"
     foreach path $includes {
         append text ".include \"$path\"\n"
     }
@@ -94,6 +95,7 @@ let nstart = fnom/10
 let nstop = fnom/2
 echo "fnom $&fnom" > @meta.txt
 echo "range40 $&range_seen" >> @meta.txt
+echo "mid $&mid_seen" >> @meta.txt
 
 * Check the operating point at rest
 * A DC point met only to reltol 1e-4 can sit 0.15 mV off on the rail, which
@@ -106,6 +108,9 @@ wrdata @opcheck.dat vddi oaob
 let en40 = v(xdut.xcore.en40)
 let en40_end = en40[length(en40) - 1]
 echo "en40 $&en40_end" >> @meta.txt
+let sel10 = v(xdut.xcore.sel10)
+let sel10_end = sel10[length(sel10) - 1]
+echo "sel10 $&sel10_end" >> @meta.txt
 
 * Write the whole filter and each section
 ac dec 40 100k 400meg
@@ -160,12 +165,14 @@ proc simulate {dir tag deck} {
     }
 }
 
-# Check that the deck ran the range it was given
-proc check_range {dir tag range40 vdd} {
-    set meta [measure::meta [file join $dir $tag meta.txt] {fnom range40 en40}]
-    set fnom [expr {10e6 + 30e6 * $range40}]
-    if {[dict get $meta range40] != $range40} {
-        measure::fail "$tag: ngspice saw range40=[dict get $meta range40], not $range40"
+# Check that the deck ran the setting it was given
+proc check_setting {dir tag range40 mid vdd} {
+    set meta [measure::meta [file join $dir $tag meta.txt] {fnom range40 mid en40 sel10}]
+    set fnom [model::nominal [model::setting $range40 $mid]]
+    foreach name {range40 mid} {
+        if {[dict get $meta $name] != [set $name]} {
+            measure::fail "$tag: ngspice saw $name=[dict get $meta $name], not [set $name]"
+        }
     }
     if {abs([dict get $meta fnom] - $fnom) > 1e-6 * $fnom} {
         measure::fail "$tag: ngspice saw fnom=[dict get $meta fnom], not $fnom"
@@ -173,11 +180,26 @@ proc check_range {dir tag range40 vdd} {
     if {([dict get $meta en40] > $vdd / 2) != $range40} {
         measure::fail "$tag: EN40 sits at [dict get $meta en40] V with range40=$range40"
     }
+    if {([dict get $meta sel10] > $vdd / 2) != ($range40 == $mid)} {
+        measure::fail "$tag: SEL10 sits at [dict get $meta sel10] V with range40=$range40 and mid=$mid"
+    }
     return $fnom
 }
 
-# Compile and run the model for one range
-proc model_fc {dir params range40} {
+# Read a 0 or 1 setting, 0 when it is not set
+proc level {name {default ""}} {
+    if {$default ne "" && (![info exists ::env($name)] || $::env($name) eq "")} {
+        return $default
+    }
+    set value [measure::number [setting $name] $name]
+    if {$value != 0 && $value != 1} {
+        measure::fail "$name is $value, not 0 or 1"
+    }
+    expr {int($value)}
+}
+
+# Compile and run the model in one setting
+proc model_fc {dir params range40 mid} {
     global root
     set log [file join $dir model.log]
     set image [file join $dir model.vvp]
@@ -186,7 +208,7 @@ proc model_fc {dir params range40} {
     if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources >& $log} message]} {
         measure::fail "iverilog failed ($message), see $log"
     }
-    set status [catch {exec vvp $image +gmc_params=$params +task=fc +range40=$range40 2>@1} output]
+    set status [catch {exec vvp $image +gmc_params=$params +task=fc +range40=$range40 +mid=$mid 2>@1} output]
     set channel [open $log a]
     puts $channel $output
     close $channel
@@ -206,25 +228,23 @@ proc bench {} {
     set vdd [measure::number [setting SIGNOFF_VDD] SIGNOFF_VDD]
     setting SIGNOFF_HEADER
     setting SIGNOFF_NETLIST
-    set own [measure::number [setting SIGNOFF_RANGE40] SIGNOFF_RANGE40]
-    if {$own != 0 && $own != 1} {
-        measure::fail "SIGNOFF_RANGE40 is $own, not 0 or 1"
-    }
-    set own [expr {int($own)}]
+    set range40 [level SIGNOFF_RANGE40]
+    set mid [level SIGNOFF_MID 0]
 
     # Prepare the run folder
     spiceinit $dir
     set top [top_level $dir]
 
-    # Simulate the run's own range
-    set range [lindex {10 40} $own]
-    set tag range$range
+    # Simulate the run's own setting
+    set setting [model::setting $range40 $mid]
+    set tag setting$setting
+    set what "$corner range40=$range40 mid=$mid"
     file mkdir [file join $dir $tag]
-    progress "$corner range40=$own: simulating"
+    progress "$what: simulating"
     set begun [clock seconds]
-    simulate $dir $tag [deck $dir $tag $own $top]
-    set fnom [check_range $dir $tag $own $vdd]
-    progress "$corner range40=$own: done in [expr {[clock seconds] - $begun}] s"
+    simulate $dir $tag [deck $dir $tag $range40 $mid $top]
+    set fnom [check_setting $dir $tag $range40 $mid $vdd]
+    progress "$what: done in [expr {[clock seconds] - $begun}] s"
 
     # Fit the sections and their noise
     set values {}
@@ -233,23 +253,23 @@ proc bench {} {
     set fit [model::sections [file join $folder sections.dat]]
     foreach section {lq hq} {
         lassign [dict get $fit $section] gain f0 q
-        dict set values ${section}${range}_f0_hz $f0
-        dict set values ${section}${range}_q $q
-        dict set values ${section}${range}_gain $gain
+        dict set values ${section}${setting}_f0_hz $f0
+        dict set values ${section}${setting}_q $q
+        dict set values ${section}${setting}_gain $gain
         dict set shapes $section [list $f0 $q]
     }
 
     # Read the noise at a fifth of the cutoff, above the inverters' flicker
     # corner, and refer it to low frequency through each section's response
     set at [expr {$fnom / 5}]
-    set mid [model::density [file join $folder noise_mid.dat] $at]
+    set mid_density [model::density [file join $folder noise_mid.dat] $at]
     set out [model::density [file join $folder noise_out.dat] $at]
     set lq_shape [model::shape $at {*}[dict get $shapes lq]]
     set hq_shape [model::shape $at {*}[dict get $shapes hq]]
-    set hq_gain [expr {[dict get $values hq${range}_gain] * $hq_shape}]
-    dict set values lq${range}_noise_vrthz [expr {$mid / $lq_shape}]
-    dict set values hq${range}_noise_vrthz [expr {[model::own_noise $out $mid $hq_gain] / $hq_shape}]
-    foreach key [lrange [model::keys $range] 1 end] {
+    set hq_gain [expr {[dict get $values hq${setting}_gain] * $hq_shape}]
+    dict set values lq${setting}_noise_vrthz [expr {$mid_density / $lq_shape}]
+    dict set values hq${setting}_noise_vrthz [expr {[model::own_noise $out $mid_density $hq_gain] / $hq_shape}]
+    foreach key [lrange [model::keys $setting] 1 end] {
         measure::figure $key {
             dict get $values $key
         }
@@ -268,11 +288,11 @@ proc bench {} {
     # Write the parameters and run the model
     set params [file join $dir gmc_filter.params]
     model::write_params $params $corner $values \
-        "Generated by benches/model.tcl at corner $corner from the transistor-level filter\nwith the extracted high-Q biquad, $range MHz range. Rerun the bench to change it."
+        "Generated by benches/model.tcl at corner $corner from the transistor-level filter\nwith the extracted high-Q biquad, [model::describe $setting] setting. Rerun the bench to change it."
     model::read_params $params
-    progress "$corner: running the model in range40=$own"
+    progress "$what: running the model"
     measure::figure model_fc_mhz {
-        set model [model_fc $dir $params $own]
+        set model [model_fc $dir $params $range40 $mid]
         expr {$model / 1e6}
     }
     measure::figure fc_error_pct -needs {fc_mhz model_fc_mhz} {

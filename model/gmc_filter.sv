@@ -4,6 +4,8 @@
 module gmc_filter #(
     parameter real STEP = 0.1e-9,
     parameter real RANGE_SETTLE = 100e-6,
+    // Delay from PD falling to a running filter, the datasheet's maximum
+    parameter real WAKE = 20e-6,
     // 500 mV peak-to-peak differential, where HD3 stays below -40 dBc at every
     // corner of make hd-sweep
     parameter real VIN_DM_MAX = 0.25,
@@ -13,14 +15,18 @@ module gmc_filter #(
     input real inn,
     input real vcm,
     input logic range40,
+    input logic mid,
+    input logic pd,
     output real outp,
     output real outn,
     output logic overload
 );
 
-    // Sections are indexed 2 * range + section, range 0 for 10 MHz and 1 for
-    // 40 MHz, section 0 for the low-Q and 1 for the high-Q biquad
-    localparam int SETS = 4;
+    // Sections are indexed 2 * setting + section, section 0 for the low-Q and
+    // 1 for the high-Q biquad. The setting is range40 + 2 * mid: 10 MHz,
+    // 40 MHz, 20 MHz low-power and 20 MHz low-noise.
+    localparam int SETTINGS = 4;
+    localparam int SETS = 2 * SETTINGS;
     localparam real PI = 3.14159265358979323846;
 
     string corner;
@@ -46,11 +52,15 @@ module gmc_filter #(
     real lq_y, lq_v, lq_u;
     real hq_y, hq_v, hq_u;
 
-    bit range_given [2];
-    bit range_active;
-    bit range_started;
-    bit range_unknown_seen;
-    realtime range_changed_at;
+    bit setting_given [SETTINGS];
+    int setting_active;
+    bit started;
+    // Last known level of RANGE, MID and PD, and whether each was ever unknown
+    bit pin_level [3];
+    bit pin_unknown_seen [3];
+    bit powered;
+    realtime setting_changed_at;
+    realtime pd_changed_at;
     int overload_events;
 
     bit noise_on;
@@ -95,19 +105,35 @@ module gmc_filter #(
         return i == text.len();
     endfunction
 
+    function automatic string setting_tag(int setting);
+        case (setting)
+            0: return "10";
+            1: return "40";
+            2: return "20l";
+            default: return "20n";
+        endcase
+    endfunction
+
+    function automatic string setting_name(int setting);
+        case (setting)
+            0: return "10 MHz";
+            1: return "40 MHz";
+            2: return "20 MHz low-power";
+            default: return "20 MHz low-noise";
+        endcase
+    endfunction
+
     function automatic string key_name(int set, int field);
         string section;
-        string range;
         string quantity;
         section = set % 2 == 0 ? "lq" : "hq";
-        range = set / 2 == 0 ? "10" : "40";
         case (field)
             0: quantity = "_f0_hz";
             1: quantity = "_q";
             2: quantity = "_gain";
             default: quantity = "_noise_vrthz";
         endcase
-        return {section, range, quantity};
+        return {section, setting_tag(set / 2), quantity};
     endfunction
 
     // Read the parameter file named by +gmc_params
@@ -122,6 +148,7 @@ module gmc_filter #(
         int line_number;
         int field;
         int found;
+        int given;
         int count [SETS * 4 + 1];
         real number;
 
@@ -174,21 +201,23 @@ module gmc_filter #(
         end
         $fclose(channel);
 
-        // Require the corner once and every key of each range given exactly once
+        // Require the corner once and every key of each setting given exactly once
         //
-        // A range counts as given when any of its keys is. The model bench fits
-        // one range in each run, so its file holds that range alone.
+        // A setting counts as given when any of its keys is. The model bench
+        // fits one setting in each run, so its file holds that setting alone.
         if (count[SETS * 4] != 1)
             $fatal(1, "gmc_filter: %s: key corner given %0d times, needed once", path, count[SETS * 4]);
-        foreach (range_given[range]) begin
-            range_given[range] = 0;
-            for (int index = 8 * range; index < 8 * range + 8; index++)
-                if (count[index] > 0) range_given[range] = 1;
+        given = 0;
+        foreach (setting_given[setting]) begin
+            setting_given[setting] = 0;
+            for (int index = 8 * setting; index < 8 * setting + 8; index++)
+                if (count[index] > 0) setting_given[setting] = 1;
+            if (setting_given[setting]) given++;
         end
-        if (!range_given[0] && !range_given[1])
-            $fatal(1, "gmc_filter: %s: no section of either range", path);
+        if (given == 0)
+            $fatal(1, "gmc_filter: %s: no section of any setting", path);
         for (int index = 0; index < SETS * 4; index++)
-            if (range_given[index / 8] && count[index] != 1)
+            if (setting_given[index / 8] && count[index] != 1)
                 $fatal(1, "gmc_filter: %s: key %s given %0d times, needed once",
                        path, key_name(index / 4, index % 4), count[index]);
 
@@ -207,7 +236,7 @@ module gmc_filter #(
         real a;
         real det;
         for (int index = 0; index < SETS; index++) begin
-            if (!range_given[index / 2]) continue;
+            if (!setting_given[index / 2]) continue;
 
             // Take a as w0 T/2
             a = PI * natural_hz[index] * STEP;
@@ -224,24 +253,48 @@ module gmc_filter #(
         end
     endtask
 
-    // Load the coefficients of one range
-    task automatic select_range(bit range);
-        if (!range_given[range])
-            $fatal(1, "gmc_filter: the parameter file has no %0d MHz range", range ? 40 : 10);
-        lq_a11 = a11[2 * range];
-        lq_a12 = a12[2 * range];
-        lq_a21 = a21[2 * range];
-        lq_a22 = a22[2 * range];
-        lq_b1 = b1[2 * range];
-        lq_b2 = b2[2 * range];
-        lq_sigma = noise_sigma[2 * range];
-        hq_a11 = a11[2 * range + 1];
-        hq_a12 = a12[2 * range + 1];
-        hq_a21 = a21[2 * range + 1];
-        hq_a22 = a22[2 * range + 1];
-        hq_b1 = b1[2 * range + 1];
-        hq_b2 = b2[2 * range + 1];
-        hq_sigma = noise_sigma[2 * range + 1];
+    // Load the coefficients of one setting
+    task automatic select_setting(int setting);
+        if (!setting_given[setting])
+            $fatal(1, "gmc_filter: the parameter file has no %0s setting", setting_name(setting));
+        setting_active = setting;
+        lq_a11 = a11[2 * setting];
+        lq_a12 = a12[2 * setting];
+        lq_a21 = a21[2 * setting];
+        lq_a22 = a22[2 * setting];
+        lq_b1 = b1[2 * setting];
+        lq_b2 = b2[2 * setting];
+        lq_sigma = noise_sigma[2 * setting];
+        hq_a11 = a11[2 * setting + 1];
+        hq_a12 = a12[2 * setting + 1];
+        hq_a21 = a21[2 * setting + 1];
+        hq_a22 = a22[2 * setting + 1];
+        hq_b1 = b1[2 * setting + 1];
+        hq_b2 = b2[2 * setting + 1];
+        hq_sigma = noise_sigma[2 * setting + 1];
+    endtask
+
+    task automatic rest_sections();
+        lq_y = 0.0;
+        lq_v = 0.0;
+        lq_u = 0.0;
+        hq_y = 0.0;
+        hq_v = 0.0;
+        hq_u = 0.0;
+    endtask
+
+    // Take a pin's level, keeping the last one over an unknown level
+    //
+    // MID and PD have pull-downs on the chip, so either reads low when floating.
+    task automatic read_pin(input logic pin, input int index);
+        string name;
+        name = index == 0 ? "RANGE" : index == 1 ? "MID" : "PD";
+        if (pin === 1'b0 || pin === 1'b1) pin_level[index] = pin;
+        else if (pin === 1'bz && index > 0) pin_level[index] = 0;
+        else if (!pin_unknown_seen[index]) begin
+            pin_unknown_seen[index] = 1;
+            $warning("gmc_filter: %0s is %b at %.4f us, %b is kept", name, pin, $realtime * 1e6, pin_level[index]);
+        end
     endtask
 
     // Draw a standard normal number, to a millionth of its deviation
@@ -252,10 +305,10 @@ module gmc_filter #(
         return 1e-6 * $dist_normal(noise_seed, 0, 1000000);
     endfunction
 
-    // Flag the linear range
+    // Flag the linear range while the sections run
     always_comb begin
-        overload = inp - inn > VIN_DM_MAX || inn - inp > VIN_DM_MAX
-                   || 0.5 * (inp + inn) - vcm > VCM_WINDOW || vcm - 0.5 * (inp + inn) > VCM_WINDOW;
+        overload = powered && (inp - inn > VIN_DM_MAX || inn - inp > VIN_DM_MAX
+                   || 0.5 * (inp + inn) - vcm > VCM_WINDOW || vcm - 0.5 * (inp + inn) > VCM_WINDOW);
     end
 
     always @(posedge overload) begin
@@ -264,8 +317,9 @@ module gmc_filter #(
                  $realtime * 1e6, inp - inn, 0.5 * (inp + inn) - vcm);
     end
 
-    // Note the time of every RANGE edge
-    always @(range40) range_changed_at = $realtime;
+    // Note the time of every RANGE, MID and PD edge
+    always @(range40 or mid) setting_changed_at = $realtime;
+    always @(pd) pd_changed_at = $realtime;
 
     // Load, then integrate every step
     initial begin
@@ -275,10 +329,15 @@ module gmc_filter #(
         outp = 0.0;
         outn = 0.0;
         overload_events = 0;
-        range_started = 0;
-        range_unknown_seen = 0;
-        range_active = 0;
-        range_changed_at = 0.0;
+        started = 0;
+        powered = 0;
+        foreach (pin_level[index]) begin
+            pin_level[index] = 0;
+            pin_unknown_seen[index] = 0;
+        end
+        setting_active = 0;
+        setting_changed_at = 0.0;
+        pd_changed_at = 0.0;
         load_parameters();
         discretize();
         if (!$value$plusargs("gmc_seed=%d", seed)) seed = 1;
@@ -288,34 +347,50 @@ module gmc_filter #(
             if ($value$plusargs("gmc_noise=%d", flag)) noise_on = flag != 0;
         end
         noise_seed = seed;
-        lq_y = 0.0;
-        lq_v = 0.0;
-        lq_u = 0.0;
-        hq_y = 0.0;
-        hq_v = 0.0;
-        hq_u = 0.0;
+        rest_sections();
 
         forever begin
-            #(STEP);
+            int wanted;
 
-            // Apply the pin level at power-up, then each level held for
-            // RANGE_SETTLE. A level that returns sooner is never applied.
-            if (range40 !== 1'b0 && range40 !== 1'b1 && !range_unknown_seen) begin
-                range_unknown_seen = 1;
-                $warning("gmc_filter: RANGE is %b at %.4f us, the %0d MHz range is kept",
-                         range40, $realtime * 1e6, range_active ? 40 : 10);
+            #(STEP);
+            read_pin(range40, 0);
+            read_pin(mid, 1);
+            read_pin(pd, 2);
+            wanted = pin_level[0] + 2 * pin_level[1];
+
+            // Apply the pin levels at power-up, then each setting held for
+            // RANGE_SETTLE. A setting that returns sooner is never applied.
+            if (!started) begin
+                started = 1;
+                powered = !pin_level[2];
+                select_setting(wanted);
+                $display("gmc_filter: corner %0s, %0s setting, noise %0s, seed %0d%0s",
+                         corner, setting_name(wanted), noise_on ? "on" : "off", seed,
+                         powered ? "" : ", powered down");
+            end else if (powered && wanted != setting_active
+                         && $realtime - setting_changed_at >= RANGE_SETTLE - 1e-3 * STEP) begin
+                select_setting(wanted);
+                $display("gmc_filter: %0s setting in effect at %.4f us", setting_name(wanted), $realtime * 1e6);
             end
-            if (!range_started) begin
-                range_active = range40 === 1'b1;
-                range_started = 1;
-                select_range(range_active);
-                $display("gmc_filter: corner %0s, %0d MHz range, noise %0s, seed %0d",
-                         corner, range_active ? 40 : 10, noise_on ? "on" : "off", seed);
-            end else if ((range40 === 1'b0 || range40 === 1'b1) && range40 != range_active
-                         && $realtime - range_changed_at >= RANGE_SETTLE - 1e-3 * STEP) begin
-                range_active = range40;
-                select_range(range_active);
-                $display("gmc_filter: range %0d MHz in effect at %.4f us", range_active ? 40 : 10, $realtime * 1e6);
+
+            // Power down at once, and wake WAKE after PD last fell with the
+            // sections at rest in the setting then on the pins. The chip's
+            // start-up covers the settling of a setting changed meanwhile.
+            // vcm is not read while powered down, because the chip pulls its
+            // own VCM to VSS then.
+            if (powered && pin_level[2]) begin
+                powered = 0;
+                $display("gmc_filter: powered down at %.4f us", $realtime * 1e6);
+            end else if (!powered && !pin_level[2] && $realtime - pd_changed_at >= WAKE - 1e-3 * STEP) begin
+                powered = 1;
+                rest_sections();
+                select_setting(wanted);
+                $display("gmc_filter: awake in the %0s setting at %.4f us", setting_name(wanted), $realtime * 1e6);
+            end
+            if (!powered) begin
+                outp = 0.0;
+                outn = 0.0;
+                continue;
             end
 
             // Run the low-Q section, noise at its input

@@ -11,14 +11,19 @@ module gmc_filter_tb;
     localparam int NOISE_SAMPLES = 65536;
     localparam int NOISE_DECIMATION = 5;
 
-    // The range check waits out RANGE_SETTLE twice, so it is shortened from
-    // the port table's 100 us to 2 us here.
+    // The setting check waits out RANGE_SETTLE four times, so it is shortened
+    // from the port table's 100 us to 2 us here.
     localparam real RANGE_SETTLE = 2e-6;
+
+    // The power-down check expects the model's own default wake-up time
+    parameter real WAKE = 20e-6;
 
     real inp;
     real inn;
     real vcm;
     logic range40;
+    logic mid;
+    logic pd;
     real outp;
     real outn;
     logic overload;
@@ -37,6 +42,8 @@ module gmc_filter_tb;
         .inn(inn),
         .vcm(vcm),
         .range40(range40),
+        .mid(mid),
+        .pd(pd),
         .outp(outp),
         .outn(outn),
         .overload(overload)
@@ -56,63 +63,69 @@ module gmc_filter_tb;
         return outp - outn;
     endfunction
 
-    function automatic real nominal_hz(bit range);
-        return range ? 40e6 : 10e6;
+    function automatic real nominal_hz(int setting);
+        return setting == 0 ? 10e6 : setting == 1 ? 40e6 : 20e6;
     endfunction
 
+    // Drive RANGE and MID for a setting, range40 + 2 * mid
+    task automatic apply_setting(int setting);
+        range40 = setting % 2 == 1;
+        mid = setting / 2 == 1;
+    endtask
+
     // Analytic magnitude of the continuous cascade
-    function automatic real cascade_gain(bit range, real freq);
+    function automatic real cascade_gain(int setting, real freq);
         real gain;
         real x;
         gain = 1.0;
         for (int section = 0; section < 2; section++) begin
-            x = freq / dut.natural_hz[2 * range + section];
-            gain *= dut.dc_gain[2 * range + section]
-                    / $sqrt((1.0 - x * x) ** 2 + (x / dut.quality[2 * range + section]) ** 2);
+            x = freq / dut.natural_hz[2 * setting + section];
+            gain *= dut.dc_gain[2 * setting + section]
+                    / $sqrt((1.0 - x * x) ** 2 + (x / dut.quality[2 * setting + section]) ** 2);
         end
         return gain;
     endfunction
 
     // Half-power frequency of the continuous cascade against its gain at fnom/20
-    function automatic real analytic_fc(bit range);
+    function automatic real analytic_fc(int setting);
         real target;
         real low;
         real high;
         real middle;
-        low = nominal_hz(range) / 20.0;
-        target = cascade_gain(range, low) / $sqrt(2.0);
+        low = nominal_hz(setting) / 20.0;
+        target = cascade_gain(setting, low) / $sqrt(2.0);
         high = low;
-        while (cascade_gain(range, high) > target && high < 1e4 * low) high *= 2.0;
+        while (cascade_gain(setting, high) > target && high < 1e4 * low) high *= 2.0;
         for (int i = 0; i < 200; i++) begin
             middle = $sqrt(low * high);
-            if (cascade_gain(range, middle) > target) low = middle;
+            if (cascade_gain(setting, middle) > target) low = middle;
             else high = middle;
         end
         return $sqrt(low * high);
     endfunction
 
     // Slowest decay time of either section
-    function automatic real slowest_time(bit range);
+    function automatic real slowest_time(int setting);
         real rate;
         real longest;
         real q;
         longest = 0.0;
         for (int section = 0; section < 2; section++) begin
-            q = dut.quality[2 * range + section];
-            rate = PI * dut.natural_hz[2 * range + section] / q;
+            q = dut.quality[2 * setting + section];
+            rate = PI * dut.natural_hz[2 * setting + section] / q;
             if (q < 0.5) rate *= 1.0 - $sqrt(1.0 - 4.0 * q * q);
             if (1.0 / rate > longest) longest = 1.0 / rate;
         end
         return longest;
     endfunction
 
-    function automatic int settle_steps(bit range);
-        return int'(12.0 * slowest_time(range) / STEP);
+    function automatic int settle_steps(int setting);
+        return int'(12.0 * slowest_time(setting) / STEP);
     endfunction
 
     // Output noise of the continuous cascade, each section's density shaped
     // by the sections after it
-    function automatic real analytic_noise_rms(bit range);
+    function automatic real analytic_noise_rms(int setting);
         localparam int POINTS = 20000;
         real first;
         real last;
@@ -124,19 +137,19 @@ module gmc_filter_tb;
         real x;
         real lq_shape;
         real hq_shape;
-        first = nominal_hz(range) * 1e-4;
-        last = nominal_hz(range) * 1e3;
+        first = nominal_hz(setting) * 1e-4;
+        last = nominal_hz(setting) * 1e3;
         total = 0.0;
         previous_freq = 0.0;
         previous_density = 0.0;
         for (int i = 0; i <= POINTS; i++) begin
             freq = i == 0 ? 0.0 : first * (last / first) ** (real'(i - 1) / (POINTS - 1));
-            x = freq / dut.natural_hz[2 * range];
-            lq_shape = 1.0 / ((1.0 - x * x) ** 2 + (x / dut.quality[2 * range]) ** 2);
-            x = freq / dut.natural_hz[2 * range + 1];
-            hq_shape = 1.0 / ((1.0 - x * x) ** 2 + (x / dut.quality[2 * range + 1]) ** 2);
-            density = dut.noise_vrthz[2 * range] ** 2 * lq_shape * dut.dc_gain[2 * range + 1] ** 2 * hq_shape
-                      + dut.noise_vrthz[2 * range + 1] ** 2 * hq_shape;
+            x = freq / dut.natural_hz[2 * setting];
+            lq_shape = 1.0 / ((1.0 - x * x) ** 2 + (x / dut.quality[2 * setting]) ** 2);
+            x = freq / dut.natural_hz[2 * setting + 1];
+            hq_shape = 1.0 / ((1.0 - x * x) ** 2 + (x / dut.quality[2 * setting + 1]) ** 2);
+            density = dut.noise_vrthz[2 * setting] ** 2 * lq_shape * dut.dc_gain[2 * setting + 1] ** 2 * hq_shape
+                      + dut.noise_vrthz[2 * setting + 1] ** 2 * hq_shape;
             if (i > 0) total += 0.5 * (density + previous_density) * (freq - previous_freq);
             previous_freq = freq;
             previous_density = density;
@@ -188,14 +201,14 @@ module gmc_filter_tb;
     endtask
 
     // Measure the gain at a tone over one whole period after settling
-    task automatic tone_gain(input bit range, input real freq, output real gain);
-        sine_gain(freq, settle_steps(range), int'(1.0 / (freq * STEP)), gain);
+    task automatic tone_gain(input int setting, input real freq, output real gain);
+        sine_gain(freq, settle_steps(setting), int'(1.0 / (freq * STEP)), gain);
     endtask
 
     // Find the model's half-power frequency against its gain at fnom/20 by
     // bisection in log frequency down to a 0.1% bracket, then interpolate
     // log gain across the bracket
-    task automatic model_fc(input bit range, output real fc, output real reference);
+    task automatic model_fc(input int setting, output real fc, output real reference);
         real target;
         real low;
         real high;
@@ -203,19 +216,19 @@ module gmc_filter_tb;
         real gain;
         real low_gain;
         real high_gain;
-        tone_gain(range, nominal_hz(range) / 20.0, reference);
+        tone_gain(setting, nominal_hz(setting) / 20.0, reference);
         target = reference / $sqrt(2.0);
-        low = nominal_hz(range) / 4.0;
-        high = nominal_hz(range) * 4.0;
-        tone_gain(range, low, low_gain);
+        low = nominal_hz(setting) / 4.0;
+        high = nominal_hz(setting) * 4.0;
+        tone_gain(setting, low, low_gain);
         if (low_gain <= target)
             $fatal(1, "gmc_filter_tb: gain %g at %g Hz is already below the half-power level %g", low_gain, low, target);
-        tone_gain(range, high, high_gain);
+        tone_gain(setting, high, high_gain);
         if (high_gain >= target)
             $fatal(1, "gmc_filter_tb: gain %g at %g Hz is still above the half-power level %g", high_gain, high, target);
         while (high / low > 1.001) begin
             middle = $sqrt(low * high);
-            tone_gain(range, middle, gain);
+            tone_gain(setting, middle, gain);
             if (gain > target) begin
                 low = middle;
                 low_gain = gain;
@@ -232,11 +245,16 @@ module gmc_filter_tb;
         for (int k = 0; k < steps; k++) tick();
     endtask
 
-    function automatic bit range_plusarg();
-        int value;
-        if (!$value$plusargs("range40=%d", value) || (value != 0 && value != 1))
+    // Read the setting from +range40 and +mid, MID low when not given
+    function automatic int setting_plusarg();
+        int range_value;
+        int mid_value;
+        if (!$value$plusargs("range40=%d", range_value) || (range_value != 0 && range_value != 1))
             $fatal(1, "gmc_filter_tb: give +range40=0 or +range40=1");
-        return value[0];
+        if (!$value$plusargs("mid=%d", mid_value)) mid_value = 0;
+        if (mid_value != 0 && mid_value != 1)
+            $fatal(1, "gmc_filter_tb: give +mid=0 or +mid=1");
+        return range_value + 2 * mid_value;
     endfunction
 
     function automatic int open_output();
@@ -252,17 +270,17 @@ module gmc_filter_tb;
 
     // Cutoff and passband gain
     task automatic run_fc();
-        bit range;
+        int setting;
         real fc;
         real reference;
-        range = range_plusarg();
-        range40 = range;
+        setting = setting_plusarg();
+        apply_setting(setting);
         dut.noise_on = 0;
-        rest(settle_steps(range));
-        model_fc(range, fc, reference);
+        rest(settle_steps(setting));
+        model_fc(setting, fc, reference);
         $display("model_fc_hz = %.7e", fc);
         $display("model_dc_gain = %.7e", reference);
-        $display("analytic_fc_hz = %.7e", analytic_fc(range));
+        $display("analytic_fc_hz = %.7e", analytic_fc(setting));
     endtask
 
     // Output noise at rest
@@ -270,7 +288,7 @@ module gmc_filter_tb;
     // +noise_samples and +noise_decimation replace the defaults, for the long
     // records of a spectrum.
     task automatic run_noise();
-        bit range;
+        int setting;
         int channel;
         int samples;
         int decimation;
@@ -278,20 +296,20 @@ module gmc_filter_tb;
         real sum;
         real squares;
         real mean;
-        range = range_plusarg();
+        setting = setting_plusarg();
         if (!$value$plusargs("noise_samples=%d", samples)) samples = NOISE_SAMPLES;
         if (!$value$plusargs("noise_decimation=%d", decimation)) decimation = NOISE_DECIMATION;
         if (samples < 2 || decimation < 1)
             $fatal(1, "gmc_filter_tb: %0d samples every %0d steps cannot make a record", samples, decimation);
         channel = open_output();
-        range40 = range;
-        rest(settle_steps(range) + int'(1e-6 / STEP));
+        apply_setting(setting);
+        rest(settle_steps(setting) + int'(1e-6 / STEP));
 
         // Record one sample every decimation steps
         sum = 0.0;
         squares = 0.0;
-        $fdisplay(channel, "# differential output noise, range %0d MHz, sample period %g s",
-                  range ? 40 : 10, decimation * STEP);
+        $fdisplay(channel, "# differential output noise, %0s setting, sample period %g s",
+                  dut.setting_name(setting), decimation * STEP);
         $fdisplay(channel, "# time_s vout_v");
         for (int n = 0; n < samples; n++) begin
             rest(decimation);
@@ -304,12 +322,12 @@ module gmc_filter_tb;
         mean = sum / samples;
         $display("noise_samples = %0d", samples);
         $display("noise_rms_uv = %.5e", 1e6 * $sqrt(squares / samples - mean * mean));
-        $display("analytic_noise_rms_uv = %.5e", 1e6 * analytic_noise_rms(range));
+        $display("analytic_noise_rms_uv = %.5e", 1e6 * analytic_noise_rms(setting));
     endtask
 
     // Step response: rise time, overshoot and group delay
     task automatic run_step();
-        bit range;
+        int setting;
         int channel;
         int count;
         real start;
@@ -330,16 +348,16 @@ module gmc_filter_tb;
 
         levels[0] = 0.1;
         levels[1] = 0.9;
-        range = range_plusarg();
+        setting = setting_plusarg();
         channel = open_output();
-        range40 = range;
+        apply_setting(setting);
         dut.noise_on = 0;
-        rest(settle_steps(range));
+        rest(settle_steps(setting));
 
         // Take the step half a step before a model step, where the
         // trapezoidal rule centres its input ramp
         start = $realtime;
-        count = int'(2.5 * settle_steps(range));
+        count = int'(2.5 * settle_steps(setting));
         drive = STEP_SIZE;
         for (int k = 0; k < count; k++) begin
             tick();
@@ -347,7 +365,7 @@ module gmc_filter_tb;
             values.push_back(output_diff());
         end
 
-        $fdisplay(channel, "# step of %g V differential at time 0, range %0d MHz", STEP_SIZE, range ? 40 : 10);
+        $fdisplay(channel, "# step of %g V differential at time 0, %0s setting", STEP_SIZE, dut.setting_name(setting));
         $fdisplay(channel, "# time_s vout_v");
         foreach (times[k]) $fdisplay(channel, "%.10e %.8e", times[k], values[k]);
         $fclose(channel);
@@ -380,7 +398,7 @@ module gmc_filter_tb;
 
         expected_delay = 0.0;
         for (int section = 0; section < 2; section++)
-            expected_delay += 1.0 / (2.0 * PI * dut.natural_hz[2 * range + section] * dut.quality[2 * range + section]);
+            expected_delay += 1.0 / (2.0 * PI * dut.natural_hz[2 * setting + section] * dut.quality[2 * setting + section]);
         $display("step_final_v = %.6e", final_value);
         $display("rise_time_ns = %.5f", 1e9 * (high_time - low_time));
         $display("overshoot_pct = %.4f", 100.0 * (peak - final_value) / final_value);
@@ -398,17 +416,80 @@ module gmc_filter_tb;
         end
     endfunction
 
-    // Self-check: cutoff, range switch and overload
-    task automatic run_check();
+    function automatic bit close_to(real value, real expected, real tolerance);
+        return value / expected - 1.0 <= tolerance && value / expected - 1.0 >= -tolerance;
+    endfunction
+
+    // Check a setting's cutoff and passband gain against the analytic cascade
+    task automatic check_cutoff(input int setting);
         real fc;
         real expected_fc;
         real reference;
+        real expected;
+        model_fc(setting, fc, reference);
+        expected_fc = analytic_fc(setting);
+        verdict(close_to(fc, expected_fc, 2e-3), $sformatf("%0s cutoff", dut.setting_name(setting)),
+                $sformatf("model %.6f MHz, analytic %.6f MHz", fc / 1e6, expected_fc / 1e6));
+        expected = cascade_gain(setting, nominal_hz(setting) / 20.0);
+        verdict(close_to(reference, expected, 1e-3), $sformatf("%0s passband gain", dut.setting_name(setting)),
+                $sformatf("model %.6f, analytic %.6f at %g MHz", reference, expected, nominal_hz(setting) / 20e6));
+    endtask
+
+    // Step through every setting with a 20 MHz tone running
+    //
+    // The order changes RANGE and MID alone in turn. Both 20 MHz settings
+    // have nearly the same response, so the setting in effect is read from
+    // the model as well.
+    task automatic check_settings();
+        int order [4];
+        int from;
+        int target;
+        int settle;
+        int setting_early;
+        int setting_late;
         real gain;
         real expected;
         real switched_at;
-        bit range_early;
-        bit range_late;
-        int settle;
+
+        order = '{1, 3, 2, 0};
+        check_cutoff(0);
+        settle = int'(RANGE_SETTLE / STEP);
+        from = 0;
+        foreach (order[k]) begin
+            target = order[k];
+            tone_gain(from, 20e6, gain);
+            apply_setting(target);
+            switched_at = $realtime;
+
+            sine_gain(20e6, settle * 2 / 5, settle * 2 / 5, gain);
+            expected = cascade_gain(from, 20e6);
+            verdict(close_to(gain, expected, 0.01),
+                    $sformatf("%0s kept to %.1f us after switching to %0s", dut.setting_name(from),
+                              0.8 * RANGE_SETTLE * 1e6, dut.setting_name(target)),
+                    $sformatf("gain %.5f, expected %.5f", gain, expected));
+
+            while ($realtime < switched_at + RANGE_SETTLE - STEP) tick();
+            setting_early = dut.setting_active;
+            tick();
+            tick();
+            setting_late = dut.setting_active;
+            verdict(setting_early == from && setting_late == target,
+                    $sformatf("switch to %0s in effect after %.1f us", dut.setting_name(target), RANGE_SETTLE * 1e6),
+                    $sformatf("setting %0d one step before, %0d one step after", setting_early, setting_late));
+
+            tone_gain(target, 20e6, gain);
+            expected = cascade_gain(target, 20e6);
+            verdict(close_to(gain, expected, 0.01),
+                    $sformatf("%0s response after the switch", dut.setting_name(target)),
+                    $sformatf("gain %.5f at 20 MHz, expected %.5f", gain, expected));
+            if (target != 0) check_cutoff(target);
+            from = target;
+        end
+    endtask
+
+    // Run a 200 mV peak-to-peak tone, then a 1.5 V one for three periods,
+    // then rest, then a common-mode shift, checking the flag every step
+    task automatic check_overload();
         int flagged;
         int missed;
         int events;
@@ -416,53 +497,6 @@ module gmc_filter_tb;
         bit outside;
         bit was_outside;
 
-        passed = 0;
-        failed = 0;
-        range40 = 1'b0;
-        dut.noise_on = 0;
-        rest(settle_steps(0));
-
-        // Check the 10 MHz cutoff against the analytic cascade
-        model_fc(0, fc, reference);
-        expected_fc = analytic_fc(0);
-        verdict(fc / expected_fc - 1.0 < 2e-3 && fc / expected_fc - 1.0 > -2e-3, "10 MHz cutoff",
-                $sformatf("model %.6f MHz, analytic %.6f MHz", fc / 1e6, expected_fc / 1e6));
-        expected = cascade_gain(0, nominal_hz(0) / 20.0);
-        verdict(reference / expected - 1.0 < 1e-3 && reference / expected - 1.0 > -1e-3, "10 MHz passband gain",
-                $sformatf("model %.6f, analytic %.6f at 0.5 MHz", reference, expected));
-
-        // Switch to 40 MHz and back with a 20 MHz tone running
-        settle = int'(RANGE_SETTLE / STEP);
-        for (int target = 1; target >= 0; target--) begin
-            tone_gain(!target[0], 20e6, gain);
-            range40 = target[0];
-            switched_at = $realtime;
-
-            sine_gain(20e6, settle * 2 / 5, settle * 2 / 5, gain);
-            expected = cascade_gain(!target[0], 20e6);
-            verdict(gain / expected - 1.0 < 0.01 && gain / expected - 1.0 > -0.01,
-                    $sformatf("old range kept to %.1f us after switching to %0d MHz",
-                              0.8 * RANGE_SETTLE * 1e6, target[0] ? 40 : 10),
-                    $sformatf("gain %.5f, expected %.5f", gain, expected));
-
-            while ($realtime < switched_at + RANGE_SETTLE - STEP) tick();
-            range_early = dut.range_active;
-            tick();
-            tick();
-            range_late = dut.range_active;
-            verdict(range_early == !target[0] && range_late == target[0],
-                    $sformatf("switch to %0d MHz in effect after %.1f us", target[0] ? 40 : 10, RANGE_SETTLE * 1e6),
-                    $sformatf("range40 in effect %0d one step before, %0d one step after", range_early, range_late));
-
-            tone_gain(target[0], 20e6, gain);
-            expected = cascade_gain(target[0], 20e6);
-            verdict(gain / expected - 1.0 < 0.01 && gain / expected - 1.0 > -0.01,
-                    $sformatf("%0d MHz response after the switch", target[0] ? 40 : 10),
-                    $sformatf("gain %.5f at 20 MHz, expected %.5f", gain, expected));
-        end
-
-        // Run a 200 mV peak-to-peak tone, then a 1.5 V one for three periods,
-        // then rest, then a common-mode shift, checking the flag every step
         flagged = 0;
         missed = 0;
         excursions = 0;
@@ -490,9 +524,109 @@ module gmc_filter_tb;
         verdict(events == excursions && events > 0, "one warning per overload event",
                 $sformatf("%0d events, %0d excursions", events, excursions));
         verdict(!overload, "overload released at rest", $sformatf("overload %b", overload));
+    endtask
 
+    // Count the steps at which either output leaves 0 V
+    task automatic powered_down_steps(input real seconds, input real amplitude, inout int moved, inout int flagged);
+        for (int k = 0; k < int'(seconds / STEP); k++) begin
+            phase += 2.0 * PI * 5e6 * STEP;
+            if (phase > 2.0 * PI) phase -= 2.0 * PI;
+            drive = amplitude * $sin(phase);
+            tick();
+            if (outp != 0.0 || outn != 0.0) moved++;
+            if (overload) flagged++;
+        end
+    endtask
+
+    // Check the power-down hold and the wake-up delay
+    //
+    // PD is released for 5 us and asserted again before the final release, so
+    // the wake-up must count from the last falling edge.
+    task automatic check_power_down();
+        int moved;
+        int flagged;
+        int wake_moved;
+        real released_at;
+        real common;
+        real expected;
+
+        // Assert PD with a tone running, then overdrive the input
+        phase = 0.0;
+        sine_gain(5e6, settle_steps(dut.setting_active), int'(1.0 / (5e6 * STEP)), expected);
+        pd = 1'b1;
+        moved = 0;
+        flagged = 0;
+        powered_down_steps(STEP, TONE, moved, flagged);
+        powered_down_steps(1e-6, 0.75, moved, flagged);
+        verdict(moved == 0, "outputs at 0 V from the first step of power-down",
+                $sformatf("%0d steps off 0 V", moved));
+        verdict(flagged == 0, "no overload flagged in power-down", $sformatf("%0d steps flagged", flagged));
+
+        // Release PD briefly, assert it again, then release it for good
+        pd = 1'b0;
+        powered_down_steps(5e-6, TONE, moved, flagged);
+        pd = 1'b1;
+        powered_down_steps(0.5e-6, TONE, moved, flagged);
+        pd = 1'b0;
+        released_at = $realtime;
+        verdict(moved == 0, "outputs held at 0 V through a PD release shorter than WAKE",
+                $sformatf("%0d steps off 0 V", moved));
+
+        // Hold a step input from the release up to the last model step before WAKE
+        wake_moved = 0;
+        drive = STEP_SIZE;
+        while ($realtime < released_at + WAKE - 0.5 * STEP) begin
+            tick();
+            if (outp != 0.0 || outn != 0.0) wake_moved++;
+        end
+        verdict(wake_moved == 0, $sformatf("outputs held at 0 V until %.4f us after PD fell", WAKE * 1e6),
+                $sformatf("%0d steps off 0 V", wake_moved));
+
+        // Check that the sections start from rest at the first step after WAKE
+        tick();
+        common = 0.5 * (outp + outn);
+        verdict(common - vcm < 1e-9 && vcm - common < 1e-9 && output_diff() < 1e-3 * STEP_SIZE
+                && output_diff() > -1e-3 * STEP_SIZE,
+                $sformatf("outputs leave 0 V at %.4f us with the sections at rest", WAKE * 1e6),
+                $sformatf("common mode %.6f V, differential %.3g V at the first step", common, output_diff()));
+        hold_input(settle_steps(dut.setting_active));
+        expected = cascade_gain(dut.setting_active, 0.0) * STEP_SIZE;
+        verdict(close_to(output_diff(), expected, 1e-3), "step response after the wake-up",
+                $sformatf("%.6f V, expected %.6f V", output_diff(), expected));
+        drive = 0.0;
+    endtask
+
+    task automatic hold_input(input int steps);
+        for (int k = 0; k < steps; k++) tick();
+    endtask
+
+    task automatic report();
         $display("gmc_filter_tb: %0d checks passed, %0d failed", passed, failed);
         if (failed > 0) $fatal(1, "gmc_filter_tb: %0d checks failed", failed);
+    endtask
+
+    // Self-check: every setting, overload and power-down
+    task automatic run_check();
+        passed = 0;
+        failed = 0;
+        apply_setting(0);
+        dut.noise_on = 0;
+        rest(settle_steps(0));
+        check_settings();
+        check_overload();
+        check_power_down();
+        report();
+    endtask
+
+    // Power-down checks alone, in the 10 MHz setting
+    task automatic run_power_down();
+        passed = 0;
+        failed = 0;
+        apply_setting(0);
+        dut.noise_on = 0;
+        rest(settle_steps(0));
+        check_power_down();
+        report();
     endtask
 
     initial begin
@@ -502,16 +636,19 @@ module gmc_filter_tb;
         shift = 0.0;
         phase = 0.0;
         range40 = 1'b0;
+        mid = 1'b0;
+        pd = 1'b0;
         inp = vcm;
         inn = vcm;
         #(0.5 * STEP);
 
         if (!$value$plusargs("task=%s", name))
-            $fatal(1, "gmc_filter_tb: give +task=fc, noise, step or check");
+            $fatal(1, "gmc_filter_tb: give +task=fc, noise, step, check or pd");
         if (name == "fc") run_fc();
         else if (name == "noise") run_noise();
         else if (name == "step") run_step();
         else if (name == "check") run_check();
+        else if (name == "pd") run_power_down();
         else $fatal(1, "gmc_filter_tb: unknown task %s", name);
         $finish(0);
     end

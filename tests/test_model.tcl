@@ -68,9 +68,23 @@ proc read_params {path} {
     return $values
 }
 
-proc sections {values range} {
-    lmap key [list lq${range}_f0_hz lq${range}_q lq${range}_gain hq${range}_f0_hz hq${range}_q hq${range}_gain] {
+proc sections {values setting} {
+    lmap key [list lq${setting}_f0_hz lq${setting}_q lq${setting}_gain hq${setting}_f0_hz hq${setting}_q hq${setting}_gain] {
         dict get $values $key
+    }
+}
+
+# Check that a run failed with a message and printed no cutoff
+proc stops {title result pattern} {
+    set text "[dict get $result out]\n[dict get $result err]"
+    if {[dict get $result status] == 0} {
+        record 0 $title "exit status 0"
+    } elseif {![regexp -- $pattern $text]} {
+        record 0 $title "no message like '$pattern': [string trim $text]"
+    } elseif {[dict exists [figures $text] model_fc_hz]} {
+        record 0 $title "printed model_fc_hz anyway"
+    } else {
+        record 1 $title "exit [dict get $result status]"
     }
 }
 
@@ -101,43 +115,46 @@ if {$ready} {
 }
 
 if {$ready} {
-    # Check the cutoff and passband gain of known sections in both ranges
+    # Check the cutoff and passband gain of known sections in every setting
     set known [file join $model_cases known.params]
     set values [read_params $known]
-    foreach {range fnom} {10 10e6 40 40e6} {
-        set result [run vvp -n $image +task=fc +range40=[expr {$range == 40}] +gmc_params=$known]
+    foreach {setting range40 mid fnom} {10 0 0 10e6 40 1 0 40e6 20l 0 1 20e6 20n 1 1 20e6} {
+        puts "  setting $setting"
+        flush stdout
+        set result [run vvp -n $image +task=fc +range40=$range40 +mid=$mid +gmc_params=$known]
         if {[dict get $result status] != 0} {
-            record 0 "model: known sections, $range MHz" "exit [dict get $result status]: [dict get $result out]"
+            record 0 "model: known sections, setting $setting" "exit [dict get $result status]: [dict get $result out]"
             continue
         }
         set printed [figures [dict get $result out]]
-        set sections [sections $values $range]
+        set sections [sections $values $setting]
         set fc [expected_fc $sections $fnom]
-        within "model: known sections, $range MHz cutoff" $printed model_fc_hz $fc 0.005
-        within "model: known sections, $range MHz analytic cutoff" $printed analytic_fc_hz $fc 1e-5
-        within "model: known sections, $range MHz passband gain" $printed model_dc_gain \
+        within "model: known sections, setting $setting cutoff" $printed model_fc_hz $fc 0.005
+        within "model: known sections, setting $setting analytic cutoff" $printed analytic_fc_hz $fc 1e-5
+        within "model: known sections, setting $setting passband gain" $printed model_dc_gain \
             [cascade_gain $sections [expr {$fnom / 20.0}]] 1e-3
     }
 
-    # Run a file of one range in that range, and refuse the other
+    # Run a file of one setting in that setting, and refuse the others
     set channel [open $known r]
     set text [read $channel]
     close $channel
-    set single [file join $build range10.params]
+    set single [file join $build setting10.params]
     set channel [open $single w]
-    puts -nonewline $channel [regsub -all -line {^[lh]q40_.*$} $text ""]
+    puts -nonewline $channel [regsub -all -line {^[lh]q(40|20l|20n)_.*$} $text ""]
     close $channel
     set result [run vvp -n $image +task=fc +range40=0 +gmc_params=$single]
     if {[dict get $result status] != 0} {
-        record 0 "model: 10 MHz range alone" "exit [dict get $result status]: [dict get $result out]"
+        record 0 "model: 10 MHz setting alone" "exit [dict get $result status]: [dict get $result out]"
     } else {
         set fc [expected_fc [sections $values 10] 10e6]
-        within "model: 10 MHz range alone, cutoff" [figures [dict get $result out]] model_fc_hz $fc 0.005
+        within "model: 10 MHz setting alone, cutoff" [figures [dict get $result out]] model_fc_hz $fc 0.005
     }
-    set result [run vvp -n $image +task=fc +range40=1 +gmc_params=$single]
-    set text "[dict get $result out]\n[dict get $result err]"
-    record [expr {[dict get $result status] != 0 && [regexp {has no 40 MHz range} $text]}] \
-        "model: 40 MHz range refused from a 10 MHz file" "exit [dict get $result status]"
+    foreach {name arguments} {"40 MHz" {+range40=1} "20 MHz low-power" {+range40=0 +mid=1} "20 MHz low-noise" {+range40=1 +mid=1}} {
+        stops "model: $name setting refused from a 10 MHz file" \
+            [run vvp -n $image +task=fc {*}$arguments +gmc_params=$single] "has no $name setting"
+    }
+    stops "model: MID of 2 refused" [run vvp -n $image +task=fc +range40=0 +mid=2 +gmc_params=$known] {give \+mid=0}
 
     # Refuse a missing or faulty parameter file
     foreach {label argument pattern} [list \
@@ -146,21 +163,36 @@ if {$ready} {
         "unknown key" +gmc_params=[file join $model_cases unknown_key.params] {unknown key hq10_quality} \
         "bad number" +gmc_params=[file join $model_cases bad_number.params] {lq40_gain is not a number} \
         "missing key" +gmc_params=[file join $model_cases missing_key.params] {hq40_noise_vrthz given 0 times} \
+        "missing 20 MHz key" +gmc_params=[file join $model_cases missing_key20.params] {hq20n_q given 0 times} \
         "repeated key" +gmc_params=[file join $model_cases repeated_key.params] {lq10_f0_hz given 2 times} \
         "zero gain" +gmc_params=[file join $model_cases zero_gain.params] {hq10_gain must be above zero} \
         "negative noise" +gmc_params=[file join $model_cases negative_noise.params] {lq10_noise_vrthz must not be negative} \
         "text after a value" +gmc_params=[file join $model_cases extra_text.params] {text after the value of hq40_q} \
     ] {
-        set result [run vvp -n $image +task=fc +range40=0 {*}$argument]
-        set text "[dict get $result out]\n[dict get $result err]"
-        if {[dict get $result status] == 0} {
-            record 0 "model: $label" "exit status 0"
-        } elseif {![regexp -- $pattern $text]} {
-            record 0 "model: $label" "no message like '$pattern': [string trim $text]"
-        } elseif {[dict exists [figures $text] model_fc_hz]} {
-            record 0 "model: $label" "printed model_fc_hz anyway"
-        } else {
-            record 1 "model: $label" "exit [dict get $result status]"
+        stops "model: $label" [run vvp -n $image +task=fc +range40=0 {*}$argument] $pattern
+    }
+
+    # Run the power-down checks, then expect WAKE one step either side of the
+    # model's, which must fail the check that meets the other edge
+    puts "  power-down"
+    flush stdout
+    set result [run vvp -n $image +task=pd +gmc_params=$known]
+    record [expr {[dict get $result status] == 0 && [regexp {6 checks passed, 0 failed} [dict get $result out]]}] \
+        "model: power-down hold and wake-up" [lindex [regexp -inline -line {^.*checks passed.*$} [dict get $result out]] 0]
+    foreach {wake label pattern} {
+        20.0001e-6 "an output that moves before WAKE" {FAIL  outputs held at 0 V until 20.0001 us}
+        19.9999e-6 "an output still at 0 V after WAKE" {FAIL  outputs leave 0 V at 19.9999 us}
+    } {
+        set shifted [file join $build wake_$wake.vvp]
+        set result [run iverilog -g2012 -Wall -Pgmc_filter_tb.WAKE=$wake -o $shifted \
+            [file join $root model gmc_filter.sv] [file join $root model gmc_filter_tb.sv]]
+        if {[dict get $result status] != 0 || ![file exists $shifted]} {
+            record 0 "model: $label fails" "iverilog: [dict get $result err]"
+            continue
         }
+        set result [run vvp -n $shifted +task=pd +gmc_params=$known]
+        set text "[dict get $result out]\n[dict get $result err]"
+        record [expr {[regexp -- $pattern $text] && [regexp {5 checks passed, 1 failed} $text] && [regexp {checks failed} $text]}] \
+            "model: $label fails" [lindex [regexp -inline -line {^.*FAIL.*$} $text] 0]
     }
 }

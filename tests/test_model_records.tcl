@@ -136,6 +136,16 @@ refuses "model records: no vn_above_1mhz_uv in post.log" {records::logged [file 
 set dir [folder model-records-empty]
 refuses "model records: no model bench run" {records::main /nonexistent.vvp $dir} {no run of the model bench}
 
+# Refuse model runs of the 20 MHz settings alone
+set dir [folder model-records-20]
+set example [model::read_params [file join $cases model_bench example.params]]
+foreach setting {20l 20n} {
+    set run [file join $dir spec model tt_$setting]
+    file mkdir $run
+    model::write_params [file join $run gmc_filter.params] tt [dict filter $example key *${setting}_*] "header"
+}
+refuses "model records: runs of the 20 MHz settings alone" {records::main /nonexistent.vvp $dir} {need 10 and 40}
+
 # Record a short noise run of the testbench with its own count and decimation
 set build [file join $scratch model-records-vvp]
 file mkdir $build

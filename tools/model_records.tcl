@@ -508,7 +508,7 @@ proc records::main {image out} {
         measure::fail "[file join $spec model]: no run of the model bench"
     }
 
-    # Merge the runs' parameters, each run holding its own range
+    # Merge the runs' parameters, each run holding its own setting
     set params {}
     foreach run $model_runs {
         dict for {key value} [model::read_params [file join $run gmc_filter.params]] {
@@ -518,8 +518,9 @@ proc records::main {image out} {
             dict set params $key $value
         }
     }
-    if {[model::given $params] ne $model::ranges} {
-        measure::fail "[file join $spec model]: the runs give the [join [model::given $params] ,] MHz range only, the records need both"
+    set given [model::given $params]
+    if {10 ni $given || 40 ni $given} {
+        measure::fail "[file join $spec model]: the runs give the [join $given ,] settings only, the records need 10 and 40"
     }
     set work [file join $out model]
     file mkdir $work

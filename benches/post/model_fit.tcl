@@ -2,24 +2,39 @@
 
 source [file join [file dirname [file normalize [info script]]] .. .. tools measure.tcl]
 
+# Settings by their key tag: 10 and 40 MHz with MID low, the 20 MHz
+# low-power (RANGE low) and low-noise (RANGE high) settings with MID high
 namespace eval model {
-    variable ranges {10 40}
+    variable settings {10 40 20l 20n}
+}
+
+# Name the setting of the RANGE and MID levels
+proc model::setting {range40 mid} {
+    lindex $model::settings [expr {$range40 + 2 * $mid}]
+}
+
+proc model::nominal {setting} {
+    dict get {10 10e6 40 40e6 20l 20e6 20n 20e6} $setting
+}
+
+proc model::describe {setting} {
+    dict get {10 "10 MHz" 40 "40 MHz" 20l "20 MHz low-power" 20n "20 MHz low-noise"} $setting
 }
 
 # List the parameter keys in file order, corner first
-proc model::keys {{ranges ""}} {
-    if {$ranges eq ""} {
-        set ranges $model::ranges
+proc model::keys {{settings ""}} {
+    if {$settings eq ""} {
+        set settings $model::settings
     }
     set keys {corner}
-    foreach range $ranges {
+    foreach setting $settings {
         foreach section {lq hq} {
             foreach field {f0_hz q gain} {
-                lappend keys $section${range}_$field
+                lappend keys $section${setting}_$field
             }
         }
         foreach section {lq hq} {
-            lappend keys $section${range}_noise_vrthz
+            lappend keys $section${setting}_noise_vrthz
         }
     }
     return $keys
@@ -121,14 +136,14 @@ proc model::own_noise {out mid gain} {
     expr {sqrt($own)}
 }
 
-# List the ranges that have any key in a dict of values
+# List the settings that have any key in a dict of values
 proc model::given {values} {
-    variable ranges
+    variable settings
     set given {}
-    foreach range $ranges {
-        foreach key [lrange [keys $range] 1 end] {
+    foreach setting $settings {
+        foreach key [lrange [keys $setting] 1 end] {
             if {[dict exists $values $key]} {
-                lappend given $range
+                lappend given $setting
                 break
             }
         }
@@ -136,7 +151,7 @@ proc model::given {values} {
     return $given
 }
 
-# Write the parameter file, with every key of each range that has any
+# Write the parameter file, with every key of each setting that has any
 proc model::write_params {path corner values header} {
     set text ""
     foreach line [split $header \n] {
@@ -144,7 +159,7 @@ proc model::write_params {path corner values header} {
     }
     set given [given $values]
     if {$given eq ""} {
-        measure::fail "$path: no value of either range"
+        measure::fail "$path: no value of any setting"
     }
     append text "\ncorner $corner\n"
     foreach key [lrange [keys $given] 1 end] {
@@ -158,7 +173,7 @@ proc model::write_params {path corner values header} {
     close $channel
 }
 
-# Read the parameter file back: the corner and every key of each range
+# Read the parameter file back: the corner and every key of each setting
 # that has any, exactly once, and nothing else
 proc model::read_params {path} {
     set values {}
@@ -180,7 +195,7 @@ proc model::read_params {path} {
     }
     set given [given $values]
     if {$given eq ""} {
-        measure::fail "$path: no value of either range"
+        measure::fail "$path: no value of any setting"
     }
     foreach key [keys $given] {
         if {![dict exists $values $key]} {
