@@ -548,11 +548,15 @@ module gmc_filter_tb;
         int wake_moved;
         real released_at;
         real common;
+        real gain;
         real expected;
 
-        // Assert PD with a tone running, then overdrive the input
+        // Run a tone through the powered filter, then assert PD and overdrive the input
         phase = 0.0;
-        sine_gain(5e6, settle_steps(dut.setting_active), int'(1.0 / (5e6 * STEP)), expected);
+        sine_gain(5e6, settle_steps(dut.setting_active), int'(1.0 / (5e6 * STEP)), gain);
+        expected = cascade_gain(dut.setting_active, 5e6);
+        verdict(close_to(gain, expected, 0.01), "5 MHz tone before power-down",
+                $sformatf("gain %.5f, expected %.5f", gain, expected));
         pd = 1'b1;
         moved = 0;
         flagged = 0;

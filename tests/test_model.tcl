@@ -177,7 +177,7 @@ if {$ready} {
     puts "  power-down"
     flush stdout
     set result [run vvp -n $image +task=pd +gmc_params=$known]
-    record [expr {[dict get $result status] == 0 && [regexp {6 checks passed, 0 failed} [dict get $result out]]}] \
+    record [expr {[dict get $result status] == 0 && [regexp {7 checks passed, 0 failed} [dict get $result out]]}] \
         "model: power-down hold and wake-up" [lindex [regexp -inline -line {^.*checks passed.*$} [dict get $result out]] 0]
     foreach {wake label pattern} {
         20.0001e-6 "an output that moves before WAKE" {FAIL  outputs held at 0 V until 20.0001 us}
@@ -192,7 +192,7 @@ if {$ready} {
         }
         set result [run vvp -n $shifted +task=pd +gmc_params=$known]
         set text "[dict get $result out]\n[dict get $result err]"
-        record [expr {[regexp -- $pattern $text] && [regexp {5 checks passed, 1 failed} $text] && [regexp {checks failed} $text]}] \
+        record [expr {[regexp -- $pattern $text] && [regexp {6 checks passed, 1 failed} $text] && [regexp {checks failed} $text]}] \
             "model: $label fails" [lindex [regexp -inline -line {^.*FAIL.*$} $text] 0]
     }
 }
