@@ -15,6 +15,7 @@ Xdut INP INN OUTP OUTN VCM RANGE MID PD IREF REFP REFN OPOUT CTRL VDD 0 gmc_core
 * First guess of the operating point, as benches/guess.spice for the open core
 .nodeset v(xdut.vddi)=1.9 v(ctrl)=1.0 v(xdut.xtune.pgate)=2.5
 .nodeset v(vcm)=0.95 v(xdut.xtune.oa)=0.95 v(xdut.xtune.ob)=0.95
+.nodeset v(iref)=0.9 v(xdut.xtune.xbias.irefm)=0.9
 
 * Middlebrook injection between the op-amp output and the driver gate: a
 * series voltage, then a shunt current, each alone

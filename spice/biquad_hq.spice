@@ -27,13 +27,14 @@ xcmb_a OUTP OUTN ENA ENAB VCM VDDI VSS cm_load nc=5 nx=5
 xcmb_b OUTP OUTN EN40 EN40B VCM VDDI VSS cm_load nc=5 nx=5
 
 * integrating capacitors
-* The trim part (wt) is in while the B units are gated and is worth the input
-* capacitance that gating takes off the node, so the 20 MHz settings keep the node
-* totals of the 40 MHz (MID with RANGE 0) and 10 MHz (MID with RANGE 1) ranges.
-* Square sides in um. Node totals with parasitics are 3.23 pF per side at 10 MHz and 1.61 pF
-* at 40 MHz, set so that w0 is 10 and 40 MHz at G = 200 uS (tt). The fixed part at B leaves
-* out the 0.5 pF ADC load on OUTP and OUTN.
-xcapa AP AN SEL10 EN40 EN40B VDD VSS cap_bank wf=24.07u lf=24.07u ws=33.00u ls=33.00u wt=4.72u lt=4.72u
-xcapb OUTP OUTN SEL10 EN40 EN40B VDD VSS cap_bank wf=22.33u lf=22.33u ws=35.15u ls=35.15u wt=4.49u lt=4.49u
+* Square sides in um, centred on the extracted layout at tt. Node totals with parasitics
+* are about 3.2 pF per side at 10 MHz and 1.6 pF at 40 MHz, so that w0 is 10 and 40 MHz
+* at G = 200 uS. The fixed part at B leaves out the 0.5 pF ADC load on OUTP and OUTN.
+* The trim part (wt) is in while the B units are gated. It is worth the input
+* capacitance that gating takes off the node plus the drawn trim plate's wiring, which
+* loads the node while the trim is shorted, so the 20 MHz settings keep the node totals
+* of the 40 MHz (MID with RANGE 0) and 10 MHz (MID with RANGE 1) ranges within 0.4%.
+xcapa AP AN SEL10 EN40 EN40B VDD VSS cap_bank wf=23.07u lf=23.07u ws=33.28u ls=33.28u wt=6.03u lt=6.03u
+xcapb OUTP OUTN SEL10 EN40 EN40B VDD VSS cap_bank wf=21.29u lf=21.29u ws=35.38u ls=35.38u wt=5.97u lt=5.97u
 
 .ends biquad_hq
