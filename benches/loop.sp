@@ -13,9 +13,29 @@ Vsig sig 0 dc 0
 Xdut INP INN OUTP OUTN VCM RANGE MID PD IREF REFP REFN OPOUT CTRL VDD 0 gmc_core
 
 * First guess of the operating point, as benches/guess.spice for the open core
-.nodeset v(xdut.vddi)=1.9 v(ctrl)=1.0 v(xdut.xtune.pgate)=2.5
-.nodeset v(vcm)=0.95 v(xdut.xtune.oa)=0.95 v(xdut.xtune.ob)=0.95
+.nodeset v(xdut.vddi)=1.84 v(ctrl)=1.0 v(xdut.xtune.pgate)={vdd-0.86}
+.nodeset v(vcm)=0.92 v(xdut.xtune.oa)=0.92 v(xdut.xtune.ob)=0.92
+
+* Start the IREF diode and the mirrors' switched gate line on, because an
+* ideal source into an off diode sends that node far off in Newton
 .nodeset v(iref)=0.9 v(xdut.xtune.xbias.irefm)=0.9
+
+* Set the bias stack and the op-amp's bias near their working points
+.nodeset v(xdut.xtune.xbias.pa)={vdd-1.09} v(xdut.xtune.xbias.pc)={vdd-1.09}
+.nodeset v(xdut.xtune.xbias.pb)={vdd-2.17} v(xdut.xtune.ibop)={vdd-1.08}
+.nodeset v(xdut.xtune.xbias.railp)=1.83 v(xdut.xtune.xbias.railn)=0
+
+* Put the decoder in the state of the pins, because Newton spends most of its
+* iterations flipping logic nodes that start at zero
+.nodeset v(xdut.ena)={vdd} v(xdut.enab)=0 v(xdut.xrange.pdb)={vdd}
+.nodeset v(xdut.xrange.pdi)=0
+.nodeset v(xdut.en40)={vdd*range40} v(xdut.en40b)={vdd*(1-range40)}
+.nodeset v(xdut.xrange.rangei)={vdd*range40} v(xdut.xrange.rangeb)={vdd*(1-range40)}
+.nodeset v(xdut.xrange.rp)={vdd*range40} v(xdut.xrange.rpb)={vdd*(1-range40)}
+.nodeset v(xdut.xrange.midi)={vdd*mid} v(xdut.xrange.midb)={vdd*(1-mid)}
+.nodeset v(xdut.sel10)={vdd*(1-range40-mid+2*range40*mid)}
+.nodeset v(xdut.xrange.xs)={vdd*(1-range40-mid+2*range40*mid)}
+.nodeset v(xdut.xrange.xsb)={vdd*(range40+mid-2*range40*mid)}
 
 * Middlebrook injection between the op-amp output and the driver gate: a
 * series voltage, then a shunt current, each alone
