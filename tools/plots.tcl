@@ -22,14 +22,21 @@ set ranges {0 1}
 set range_name {0 "10 MHz range" 1 "40 MHz range"}
 
 # Find the folder of one nominal run, whatever the printed form of range40
-proc run_folder {root bench corner range} {
-    foreach form [list $range $range.0] {
-        set dir [file join $root $bench ${corner}_range40_$form]
-        if {[file isdirectory $dir]} {
-            return $dir
+# and mid; a run of MID low may carry mid in its name or not
+proc run_folder {root bench corner range {mid 0}} {
+    set prefixes [list ${corner}_mid_${mid}_ ${corner}_mid_$mid.0_]
+    if {$mid == 0} {
+        lappend prefixes ${corner}_
+    }
+    foreach prefix $prefixes {
+        foreach form [list $range $range.0] {
+            set dir [file join $root $bench ${prefix}range40_$form]
+            if {[file isdirectory $dir]} {
+                return $dir
+            }
         }
     }
-    measure::fail "no run folder of $bench at $corner range40=$range under $root"
+    measure::fail "no run folder of $bench at $corner range40=$range mid=$mid under $root"
 }
 
 # Write columns as a gnuplot data file
@@ -83,9 +90,25 @@ proc plot_ranges {name axes read} {
 # model bench's ac runs
 proc response_curve {corner range} {
     global run
-    set dir [file join [run_folder $run model $corner $range] [expr {$range ? "range40" : "range10"}]]
+    set dir [file join [run_folder $run model $corner $range] [expr {$range ? "setting40" : "setting10"}]]
     lassign [measure::table [file join $dir ac.dat] 1 5] freq magnitude
     list $freq [measure::db $magnitude "|H|"]
+}
+
+# Response of the four settings at tt, from the model bench's ac runs
+proc plot_settings {} {
+    global run work out
+    set clauses {}
+    foreach {range mid tag title} {0 0 10 "10 MHz" 0 1 20l "20 MHz, low power" 1 1 20n "20 MHz, low noise" 1 0 40 "40 MHz"} {
+        set dir [file join [run_folder $run model tt $range $mid] setting$tag]
+        lassign [measure::table [file join $dir ac.dat] 1 5] freq magnitude
+        set data [file join $work settings_$tag.dat]
+        write_data $data [list $freq [measure::db $magnitude "|H|"]]
+        lappend clauses "'$data' using 1:2 with lines title '$title'"
+    }
+    set script "set logscale x\nset format x '%.0s%c'\nset xlabel 'Frequency (Hz)'\nset ylabel 'Gain (dB)'\n"
+    append script "set yrange \[-60:5\]\nset key inside left bottom\n[plot_line $clauses]\n"
+    gnuplot [file join $out settings.png] $script
 }
 
 proc plot_response {} {
@@ -143,6 +166,24 @@ proc plot_startup {} {
     }
     set script "set xlabel 'Time (us)'\nset ylabel 'VDDI (V)'\nset xrange \[0:20\]\n[plot_line $clauses]\n"
     gnuplot [file join $out startup.png] $script
+}
+
+# VDDI after PD falls, every corner, 10 MHz range
+proc plot_wake {} {
+    global run work out corners
+    set clauses {}
+    foreach corner $corners {
+        set dir [run_folder $run pd $corner 0]
+        set meta [measure::meta [file join $dir meta.txt] {toff tedge}]
+        set fall [expr {[dict get $meta toff] + [dict get $meta tedge] / 2}]
+        lassign [measure::table [file join $dir pd.dat] 5 10] time vddi
+        set data [file join $work wake_$corner.dat]
+        write_data $data [list [lmap t $time {expr {($t - $fall) * 1e6}}] $vddi]
+        lappend clauses "'$data' using 1:2 with lines title '$corner'"
+    }
+    set script "set xlabel 'Time after PD falls (us)'\nset ylabel 'VDDI (V)'\nset xrange \[-1:15\]\n"
+    append script "set key inside right bottom\n[plot_line $clauses]\n"
+    gnuplot [file join $out wake.png] $script
 }
 
 # RANGE switched to 10 MHz and back while running
@@ -272,9 +313,11 @@ proc plot_model_step {} {
 }
 
 plot_response
+plot_settings
 plot_noise
 plot_loop
 plot_startup
+plot_wake
 plot_range_switch
 plot_harmonics
 plot_overload
