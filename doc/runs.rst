@@ -135,7 +135,7 @@ Cutoff spread at tt
 -------------------
 
 ``signoff sim signoff/filter.toml ac --corner tt --at range40=0,1 --samples 30``
-gave the cutoff over 30 fixed-seed mismatch samples, on commit a96c5bf (123 s
+gave the cutoff over 30 fixed-seed mismatch samples, on commit cef1927 (116 s
 on 4 cores).
 
 .. list-table::
@@ -146,16 +146,19 @@ on 4 cores).
      - Cutoff error, range (%)
      - Sigma (%)
    * - 10 MHz
-     - +0.06
-     - -3.95 to +2.27
-     - 1.44
+     - +0.68
+     - -2.50 to +4.22
+     - 1.32
    * - 40 MHz
-     - +0.04
-     - -2.66 to +2.12
-     - 1.27
+     - +0.27
+     - -1.98 to +2.22
+     - 0.96
 
-Both meet the design target of 1.5%, the 10 MHz range with little to spare.
-With the six-unit replica (commit 6cf3813) the same run gave 1.38% and 1.29%,
+Both meet the design target of 1.5%. The same run on commit a96c5bf, before the
+20 MHz setting and the power-down, gave 1.44% and 1.27%. The power-down and
+trim devices change the order in which the samples draw their mismatch, so
+the two runs hold different samples. With the
+six-unit replica (commit 6cf3813) the run gave 1.38% and 1.29%,
 with the two-unit replica (commit b001064) 1.76% and 1.67%, and before the
 op-amp's offset was reduced 3.5% and 3.7%. What remains is mostly the mismatch
 of the units and capacitors in the sections.
