@@ -80,7 +80,7 @@ model-lint:
 # power bench runs each row at its own range instead. Every bench runs even
 # after one fails, and the target fails at the end. SIMFLAGS passes more
 # options to signoff sim (for example SIMFLAGS="-j 2 --samples 0").
-BENCHES := ac noise hd3 psrr loop startup cmstep function
+BENCHES := ac noise hd3 psrr loop startup cmstep function pd
 SIMFLAGS ?=
 sim-tt: netlists
 	@status=0; \

@@ -1,11 +1,13 @@
-gmc_filter: 10 MHz / 40 MHz gm-C anti-alias filter
-===================================================
+gmc_filter: 10, 20 and 40 MHz gm-C anti-alias filter
+====================================================
 
 gmc_filter is the anti-alias filter of an ultrasound receive channel on IHP
-SG13G2. It is a fourth-order Butterworth lowpass with a cutoff of 10 MHz or
-40 MHz, selected by the RANGE pin, between a 200 ohm differential source and
-an ADC whose sampling capacitance is 0.5 pF a side. The cutoff is not trimmed.
-An on-chip replica-gm loop holds it against process, supply and temperature.
+SG13G2. It is a fourth-order Butterworth lowpass with a cutoff of 10 MHz,
+20 MHz or 40 MHz, selected by the RANGE and MID pins, between a 200 ohm
+differential source and an ADC whose sampling capacitance is 0.5 pF a side.
+The cutoff is not trimmed. An on-chip replica-gm loop holds it against
+process, supply and temperature. The PD pin powers a channel down to below
+1 uA besides its reference current, and the filter is back within 7 us.
 
 How it works
 ------------
@@ -29,6 +31,20 @@ gated unit's rail switches are off, and two keepers hold its inner rails (the
 NMOS rail at VDDI, the PMOS rail at VCM), so it draws no current and leaves no
 node floating.
 
+MID selects 20 MHz without a block of its own, because the units and the
+capacitor banks switch apart. With RANGE low the A units run on the fixed
+capacitors (the 40 MHz range's capacitance at the 10 MHz range's power). With
+RANGE high both unit sets run on both capacitor parts (the 10 MHz range's
+capacitance and noise at the 40 MHz range's power). A gated unit loads its
+nodes with less gate capacitance than an enabled one, so each node side has a
+small trim capacitor that is switched in while the B units are gated. It keeps
+the node capacitance of each setting equal to that of the range it borrows.
+
+PD gates every unit, cuts the bias block's mirrors off the IREF diode and
+holds VDDI, VCM and the replica's outputs at VSS, with the pass device's gate
+at VDD. The op-amp and the pass device's driver run from VDD, so after PD
+falls the tuning loop brings the rail up as it does at power-up.
+
 .. code-block:: text
 
                  +-------------+      +-------------+
@@ -36,7 +52,8 @@ node floating.
                  | Q 0.541     |      | Q 1.307     |
                  +-------------+      +-------------+
                    gm_unit, cm_load and cap_bank in each, all on VDDI
-     RANGE ----> range_driver --> EN40, EN40B (B units), SEL10 (capacitor banks)
+     RANGE, MID, PD --> range_driver --> ENA, ENAB (A units, power-down),
+                                         EN40, EN40B (B units), SEL10 (capacitor banks)
      IREF, REFP/REFN --> tune_loop (replica, op-amp, pass device, bias) --> VDDI, VCM
 
 Ports
@@ -54,17 +71,28 @@ Ports
      - Differential input, common mode at VCM, from 200 ohm a side
    * - OUTP, OUTN
      - out
-     - Differential output, common mode near VCM, for a load of 0.5 pF a side
+     - Differential output, common mode near VCM, for a load of 0.5 pF a side.
+       High impedance near VSS in power-down
    * - VCM
      - out
      - Inverter trip point, the common mode that the driving stage must use,
-       no DC load
+       no DC load. Held at VSS in power-down
    * - RANGE
      - in
-     - 0 selects 10 MHz, 1 selects 40 MHz, VDD-level CMOS, static
+     - 0 selects 10 MHz, 1 selects 40 MHz (with MID low), VDD-level CMOS,
+       static, settles within 100 us of a change
+   * - MID
+     - in
+     - 1 selects 20 MHz: low power with RANGE low, low noise with RANGE high.
+       VDD-level CMOS, static, pull-down of under 1 uA
+   * - PD
+     - in
+     - 1 powers the filter down, 0 runs it. VDD-level CMOS, pull-down of
+       under 1 uA
    * - IREF
      - in
-     - 20 uA reference current into the pin
+     - 20 uA reference current into the pin. In power-down the pin still
+       sinks its 20 uA into the input diode, at about 0.9 V
    * - REFP, REFN
      - in
      - Tuning reference, V(REFP) - V(REFN) = 300 mV, centred within 30 mV of
@@ -72,6 +100,54 @@ Ports
    * - VDD, VSS
      - supply
      - 3.0 V to 3.6 V, ground
+
+Settings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 14 22 16 14 18
+
+   * - MID
+     - RANGE
+     - Cutoff
+     - Units and capacitors
+     - Noise, typical
+     - HD3, typical
+     - Power at tt
+   * - 0
+     - 0
+     - 10 MHz
+     - A units, fixed and switched
+     - 244 uV rms
+     - -51.7 dBc
+     - 2.66 mW
+   * - 1
+     - 0
+     - 20 MHz, low power
+     - A units, fixed
+     - 311 uV rms
+     - -52.3 dBc
+     - 2.66 mW
+   * - 1
+     - 1
+     - 20 MHz, low noise
+     - A and B units, fixed and switched
+     - 224 uV rms
+     - -51.4 dBc
+     - 4.03 mW
+   * - 0
+     - 1
+     - 40 MHz
+     - A and B units, fixed
+     - 297 uV rms
+     - -52.1 dBc
+     - 4.03 mW
+
+The figures are those of the characteristics table below, at tt, from the
+sign-off run named there. The noise is integrated from 10 kHz to twice the
+cutoff, and HD3 is at 300 mV pp differential output with the tone at a fifth
+of the cutoff.
 
 Operating conditions
 --------------------
@@ -125,8 +201,11 @@ Typical is the tt corner (3.3 V, 27 C, typical passives), the mean of its
 mismatch samples where a row has them. Minimum and maximum are over the five
 corners tt, ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C)
 and ff_cold (3.6 V, 0 C), with wcs passives at ss and bcs passives at ff, and
-over 10 fixed-seed mismatch samples for the cutoff and the supply rejection.
-The supply power is given at tt only. The noise is from ngspice's .noise
+over 10 fixed-seed mismatch samples for the cutoff and the supply rejection
+in the 10 and 40 MHz settings. The 20 MHz settings and the power-down figures
+have no mismatch samples. The supply power is given at tt only. The standby
+current counts the filter's VDD pin and the MID and PD pull-downs, and leaves
+out the 20 uA into IREF. The noise is from ngspice's .noise
 analysis. The filter's figures are simulated with the extracted high-Q biquad
 (Magic, capacitance only) and the schematic netlists of every other block.
 
@@ -146,6 +225,26 @@ Centring REFP and REFN
     G stayed within 0.7% of its centred value at every locked corner and within
     0.9% at sf and fs (``make refcentre-all`` on commit a3d00d6). On an earlier
     circuit a centre 0.1 V off moved G by up to 2.9% at sf and 85 C.
+
+Choosing a 20 MHz setting
+    Take the low-power setting (MID high, RANGE low) where power counts and
+    the low-noise setting (MID and RANGE high) where noise does. MID, like
+    RANGE, is static. No run switches MID while the filter runs, so allow the
+    100 us that the port table gives RANGE. The real-number model applies a
+    change of either after 100 us.
+
+Power-down timing
+    Raise PD to power a channel down. The rail is discharged within 0.1 us,
+    and from then on the channel draws less than 1 uA from VDD and
+    through its MID and PD pins at every corner, besides the 20 uA that IREF
+    still sinks. Switch the reference off at its source if that current
+    counts. After PD falls, VDDI is within 0.3% of its settled value (the
+    cutoff within 1%) in less than 7 us at every corner, against the 20 us
+    that the design allows. Hold off conversions for 20 us after PD falls.
+    The outputs and VCM sit near VSS while the channel is down, so a driving
+    stage that takes its common mode from VCM must be held off too. The
+    real-number model holds its outputs at 0 V in power-down and releases
+    them 20 us after PD falls.
 
 RANGE timing
     RANGE is static. After a change the rail and the output common mode settle
@@ -178,6 +277,11 @@ sign-off run named above the characteristics table and of the recorded runs.
    Response of the whole filter at the five corners, both ranges, from the
    model bench's ac runs of the same sign-off run.
 
+.. figure:: plots/settings.png
+
+   Response of the whole filter in the four settings at tt, from the model
+   bench's ac runs of the same sign-off run.
+
 .. figure:: plots/noise.png
 
    Differential output noise density at the five corners, from ``.noise``.
@@ -197,6 +301,14 @@ sign-off run named above the characteristics table and of the recorded runs.
 .. figure:: plots/startup.png
 
    VDDI after a 1 us supply ramp at the five corners, 10 MHz range.
+
+.. figure:: plots/wake.png
+
+   VDDI after PD falls at the five corners, 10 MHz range, from the ``pd``
+   testbench of the same sign-off run. While the enables switch, the rail is
+   pulled below VSS by their gate coupling (to -60 mV at tt in the 10 MHz
+   range, and to -125 mV at ff in the 40 MHz range, too little to turn on a
+   junction), then comes up as from a supply ramp.
 
 .. figure:: plots/range_switch.png
 
@@ -233,12 +345,18 @@ transistors do above the flicker corner.
    * - ``inp``, ``inn``, ``vcm``
      - input real
      - Differential input and the common-mode reference (VCM)
-   * - ``range40``
+   * - ``range40``, ``mid``
      - input logic
-     - The RANGE pin, applied after ``RANGE_SETTLE``
+     - The RANGE and MID pins, applied after ``RANGE_SETTLE``; a floating
+       pin reads low
+   * - ``pd``
+     - input logic
+     - The PD pin: high holds both outputs at 0 V, and a release takes effect
+       after ``WAKE``, with the sections starting from rest
    * - ``outp``, ``outn``
      - output real
-     - ``vcm`` plus and minus half the differential output
+     - ``vcm`` plus and minus half the differential output, 0 V in
+       power-down
    * - ``overload``
      - output logic
      - Asserted while the input is outside the linear range
@@ -247,8 +365,12 @@ transistors do above the flicker corner.
      - Integration step
    * - ``RANGE_SETTLE``
      - real, 100 us
-     - Delay before a RANGE change takes effect, the port table's settling
-       time
+     - Delay before a RANGE or MID change takes effect, the port table's
+       settling time
+   * - ``WAKE``
+     - real, 20 us
+     - Delay from PD falling to the outputs' release, the wake-up time that
+       the design allows
    * - ``VIN_DM_MAX``
      - real, 0.25 V
      - Largest differential input (500 mV pp)
@@ -259,18 +381,20 @@ transistors do above the flicker corner.
 The section parameters are read at time 0 from the file that the plusarg
 ``+gmc_params=FILE`` names. ``+gmc_seed=N`` sets the noise seed and
 ``+gmc_noise=0`` turns the noise off. The model bench (``benches/model.tcl``)
-writes such a file at every corner and range of the sign-off run, from ac and
-``.noise`` runs of the whole filter with its tuning loop and bias running. Each
-of its files holds the sections of its own range, and
-``model/example_tt.params`` holds both ranges at tt. Run ``make model`` to
-see the model work without the kit. A file may hold one range or
-both, and every key of a range it holds must be given exactly once. A missing,
-repeated or unknown key, a value that cannot be read, or a range that the file
-does not hold stops the simulation with an error.
+writes such a file at every corner and setting of the sign-off run, from ac
+and ``.noise`` runs of the whole filter with its tuning loop and bias running.
+Each of its files holds the sections of its own setting, under the keys
+``lq10_``, ``lq40_``, ``lq20l_`` (MID high, RANGE low) and ``lq20n_`` (MID and
+RANGE high), and ``hq`` likewise. ``model/example_tt.params`` holds all four
+settings at tt. Run ``make model`` to see the model work without the kit. A
+file may hold any of the settings, and every key of a setting it holds must
+be given exactly once. A missing, repeated or unknown key, a value that cannot
+be read, or a setting that the file does not hold stops the simulation with
+an error.
 
-The model's cutoff agrees with the transistors' within 0.17% at every
-corner and in both ranges (row model_fc of the sign-off run named above the
-characteristics table). From 1 MHz to twice the cutoff its output noise is
+The model's cutoff agrees with the transistors' within 0.21% at every
+corner and in every setting (rows model_fc and model_fc20 of the sign-off run
+named above the characteristics table). From 1 MHz to twice the cutoff its output noise is
 within 5% of the transistors' at tt. Below about 1 MHz it lacks the
 inverters' flicker noise. ``make model-records`` made the curves below at tt
 on commit a3d00d6.

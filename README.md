@@ -2,7 +2,9 @@
 
 sylinvgmcfilter is the anti-alias filter of an ultrasound receive channel. It is a
 fourth-order Butterworth gm-C lowpass with a 10 MHz and a 40 MHz cutoff, selected by
-the RANGE pin. Every transconductor is Nauta's pseudo-differential CMOS inverter
+the RANGE pin, and two 20 MHz settings (low power and low noise) selected by the MID
+pin. The PD pin powers a channel down to below 1 uA besides its 20 uA reference
+current, and the filter is back within 7 us after PD falls. Every transconductor is Nauta's pseudo-differential CMOS inverter
 pair with its own inverter common-mode network. A replica-gm loop sets the inverter
 rail VDDI through a PMOS pass device, so every cell's gm is tied to IREF over the
 reference voltage. Devices are sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh on a
@@ -14,7 +16,8 @@ reference voltage. Devices are sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh on
  (200 ohm)   | Q 0.541     |      | Q 1.307     |
              +-------------+      +-------------+
                gm_unit, cm_load, cap_bank in each, all on VDDI
- RANGE ----> [range_driver] --> EN40, EN40B (B units), SEL10 (capacitor banks)
+ RANGE, MID, PD --> [range_driver] --> ENA, ENAB (A units, power-down), EN40, EN40B (B units),
+                                      SEL10 (capacitor banks)
  IREF, REFP/REFN --> [tune_loop: replica, tune_opamp, rail_pass, bias] --> VDDI, VCM
 ```
 
@@ -51,21 +54,27 @@ The fc_error, noise, hd3, psrr, cm_step and function figures are simulated on th
 extracted high-Q biquad (Magic, capacitance only) and the schematic netlists of
 every other block. The power, loop and start-up figures use the same netlists.
 The model row compares the real-number model, fitted at each corner, with the
-whole filter's ac cutoff in the same run. The last three rows are the project's
-own. Two count the analyses whose operating point came from ngspice's transient
-fallback rather than Newton, and one holds HD2, which one-sided wiring or a P/N
-skew raises. Power at tt is 2.66 mW in the 10 MHz range and 4.03 mW in the
+whole filter's ac cutoff in the same run. The rows after the model row are the
+project's own. Two hold the power-down: the standby current from VDD and through
+the MID and PD pull-downs (the 20 uA into IREF is left out, because the pin keeps
+sinking it), and the time after PD falls until VDDI is within 0.3% of its settled
+value. Two count the analyses whose operating point came from ngspice's transient
+fallback rather than Newton, one holds HD2, which one-sided wiring or a P/N skew
+raises, and the last six hold the 20 MHz settings to the specification's limits of
+the ranges (cutoff, noise and HD3 at every corner, power at tt, the model's cutoff)
+without mismatch samples. Power at tt is 2.66 mW in the 10 MHz range and 4.03 mW in the
 40 MHz range, 34% and 42% below the limits. Every item not built or not met is listed in
 `signoff/pending`, which CI prints. `signoff run signoff/biquad_hq.toml` signs off
-the drawn biquad alone: DRC, LVS, extraction and its Q at every corner (SIGNOFF
-PASS).
+the drawn biquad alone: DRC, LVS, extraction and its Q at every corner in every
+setting (SIGNOFF PASS).
 
-The filter holds 30,981 um2 of cap_cmim, summed from its netlists by `make
-cap-area`: 15,033 um2 in the four capacitor banks, 14,283 um2 of rail decoupling
+The filter holds 30,919 um2 of cap_cmim, summed from its netlists by `make
+cap-area`: 14,971 um2 in the four capacitor banks (trim capacitors included), 14,283 um2 of rail decoupling
 (three 7.1 pF capacitors, sized by the 2f rail ripple) and 1,665 um2 for the
 op-amp's Miller capacitor. The first circuit had 56,000 um2, most of it in 50 pF
-of decoupling. The drawn high-Q biquad occupies 0.125 mm2 (242 x 515 um,
-`biquad_hq.area_um2` of the same CI run).
+of decoupling. The drawn high-Q biquad occupies 0.154 mm2 (270 x 571 um,
+`biquad_hq.area_um2` of the same CI run). It grew from 0.125 mm2 with the trim
+capacitors, their switches and the 64 um bank switches.
 
 ## Use
 
@@ -75,7 +84,8 @@ compile the model), Verilator, tclsh 8.6, GNU make, and `signoff`, the sign-off 
 project needs. Only the last line of `signoff run`, SIGNOFF PASS, is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Simulate the filter at typical, both ranges, and print its figures:
+Simulate the filter at typical, both ranges, and print its figures (the power-down
+testbench included):
 
     make sim-tt
 
@@ -91,7 +101,7 @@ Other targets:
 | `make cap-area` | sums the MIM capacitor area of the whole filter from its netlists |
 | `make signoff` | `signoff run signoff/filter.toml`, every row at every corner |
 | `make refcentre` | loop and startup benches at tt with the reference centre 30 mV below and above VCM, the edges of its tolerance |
-| `make model` | compiles the real-number model (`model/gmc_filter.sv`) in Icarus and runs its testbench at both ranges from `model/example_tt.params`, without the kit |
+| `make model` | compiles the real-number model (`model/gmc_filter.sv`) in Icarus and runs its testbench in the four settings and through a power-down from `model/example_tt.params`, without the kit |
 | `make model-lint` | lints the model and its testbench with Verilator |
 | `make datasheet` | the datasheet's curves (`doc/plots/`, gnuplot) and characteristics table (`doc/characteristics.rst`) from a whole sign-off run (`RUN`, default `build/signoff/filter/spec`) and the recorded runs in `build/records/` |
 | `make layout` | draws the high-Q biquad with Magic into `build/layout/biquad_hq.gds` and writes its LVS netlist |
@@ -135,7 +145,9 @@ at the low-Q biquad's output get three self-connected and five cross-coupled
 fingers, and the low-Q biquad's input transconductor gets 18 fingers in place
 of 9, which raises the passband gain (and the model's low-Q section gain) by
 about 6 dB. `function_tt` must catch both, so each fault reruns two function
-runs at tt. In `signoff/biquad_hq.toml` the gates of one P/N finger pair are
+runs at tt. The range driver passes MID where it should pass RANGE to the B-unit
+enables, so the 20 MHz low-power setting lands near 40 MHz, which `fc20` must
+catch in ten short ac runs. In `signoff/biquad_hq.toml` the gates of one P/N finger pair are
 swapped in every drawn gm_unit, which LVS must catch. With `--only faults` the
 check first runs the whole specification on a clean copy, which takes as long
 as the sign-off itself.
@@ -147,8 +159,10 @@ as the sign-off itself.
 | INP, INN | in | differential input, common mode at VCM, driven from 200 ohm a side |
 | OUTP, OUTN | out | differential output, each loaded by 0.5 pF |
 | VCM | out | inverter trip point, the common mode the driving stage must use, no DC load |
-| RANGE | in | 0 selects 10 MHz, 1 selects 40 MHz, VDD-level CMOS, static, settles within 100 us of a change |
-| IREF | in | 20 uA into the pin |
+| RANGE | in | 0 selects 10 MHz, 1 selects 40 MHz (MID low), VDD-level CMOS, static, settles within 100 us of a change |
+| MID | in | 1 selects 20 MHz: low power (A units, fixed capacitors) with RANGE 0, low noise (A and B units, both capacitor parts) with RANGE 1. VDD-level CMOS, static, pull-down |
+| PD | in | 1 powers the filter down: every unit gated, VDDI, VCM and the outputs near VSS, under 1 uA from VDD and the pins besides IREF. 0 runs it, with VDDI within 0.3% 7 us after PD falls. VDD-level CMOS, pull-down |
+| IREF | in | 20 uA into the pin, which keeps sinking it into its diode in power-down |
 | REFP, REFN | in | tuning reference, V(REFP) - V(REFN) = 300 mV, centred within 30 mV of VCM |
 | VDD, VSS | supply | 3.0 V to 3.6 V, ground |
 
