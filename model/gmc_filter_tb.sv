@@ -609,13 +609,18 @@ module gmc_filter_tb;
         if (failed > 0) $fatal(1, "gmc_filter_tb: %0d checks failed", failed);
     endtask
 
-    // Self-check: every setting, overload and power-down
-    task automatic run_check();
+    // Start a check from rest in the 10 MHz setting, noise off
+    task automatic start_check();
         passed = 0;
         failed = 0;
         apply_setting(0);
         dut.noise_on = 0;
         rest(settle_steps(0));
+    endtask
+
+    // Self-check: every setting, overload and power-down
+    task automatic run_check();
+        start_check();
         check_settings();
         check_overload();
         check_power_down();
@@ -624,11 +629,7 @@ module gmc_filter_tb;
 
     // Power-down checks alone, in the 10 MHz setting
     task automatic run_power_down();
-        passed = 0;
-        failed = 0;
-        apply_setting(0);
-        dut.noise_on = 0;
-        rest(settle_steps(0));
+        start_check();
         check_power_down();
         report();
     endtask
