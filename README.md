@@ -24,31 +24,39 @@ reference voltage. Devices are sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh on
 ## Results
 
 The table is `build/signoff/filter/spec/table.md` of `signoff run
-signoff/filter.toml` in the clean-clone run of `.ci/run` on commit c025317, at
-the five locked corners (tt, ss_cold, ss_hot, ff_hot, ff_cold), both ranges, with
-10 fixed-seed mismatch samples for fc_error, psrr and the two operating-point
-rows. The verdict was SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) and its
-characteristics table come from the same run.
+signoff/filter.toml` in the clean-clone run of `.ci/run` on commit 081fdc6, at
+the five locked corners (tt, ss_cold, ss_hot, ff_hot, ff_cold), both ranges and
+both 20 MHz settings, with 10 fixed-seed mismatch samples for fc_error, psrr and
+the two operating-point rows. The verdict was SIGNOFF PASS. The datasheet
+(`doc/datasheet.rst`) and its characteristics table come from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency against 10 MHz or 40 MHz, untrimmed, with the extracted high-Q biquad | at least -20, at most 20 | -12.223 | % | ss_hot range40=0 sample 7 | -12.223 | 11.995 | met |
-| integrated differential output noise, 10 kHz to twice the cutoff, from .noise | at most 450 | 332.14 | uV rms | ff_hot range40=1 | 230.84 | 332.14 | met |
-| integrated differential output noise, stretch | at most 350 | 332.14 | uV rms | ff_hot range40=1 | 230.84 | 332.14 | met (stretch) |
-| HD3 at 300 mV peak-to-peak differential output, tone at one fifth of the cutoff, transient | at most -40 | -49.948 | dBc | ss_cold range40=0 | -54.398 | -49.948 | met |
-| HD3 at 300 mV peak-to-peak differential output, stretch | at most -46 | -49.948 | dBc | ss_cold range40=0 | -54.398 | -49.948 | met (stretch) |
+| -3 dB frequency against 10 MHz or 40 MHz, untrimmed, with the extracted high-Q biquad | at least -20, at most 20 | 15.512 | % | ff_cold range40=0 sample 9 | -11.011 | 15.512 | met |
+| integrated differential output noise, 10 kHz to twice the cutoff, from .noise | at most 450 | 331.61 | uV rms | ff_hot range40=1 | 231.12 | 331.61 | met |
+| integrated differential output noise, stretch | at most 350 | 331.61 | uV rms | ff_hot range40=1 | 231.12 | 331.61 | met (stretch) |
+| HD3 at 300 mV peak-to-peak differential output, tone at one fifth of the cutoff, transient | at most -40 | -49.944 | dBc | ss_cold range40=0 | -54.412 | -49.944 | met |
+| HD3 at 300 mV peak-to-peak differential output, stretch | at most -46 | -49.944 | dBc | ss_cold range40=0 | -54.412 | -49.944 | met (stretch) |
 | supply power in the 40 MHz range, from a transient | at most 7 | 4.0339 | mW | tt range40=1 | 4.0339 | 4.0339 | met |
 | supply power in the 10 MHz range, from a transient | at most 4 | 2.6561 | mW | tt range40=0 | 2.6561 | 2.6561 | met |
-| differential supply rejection at 1 MHz, over fixed-seed mismatch samples | at least 30 | 59.717 | dB | ff_cold range40=0 sample 8 | 59.717 | 93.251 | met |
-| phase margin of the replica-gm tuning loop | at least 50 | 61.102 | deg | ff_cold range40=0 | 61.102 | 83.307 | met |
+| differential supply rejection at 1 MHz, over fixed-seed mismatch samples | at least 30 | 62.758 | dB | ff_cold range40=0 sample 8 | 62.758 | 93.377 | met |
+| phase margin of the replica-gm tuning loop | at least 50 | 61.078 | deg | ff_cold range40=0 | 61.078 | 83.293 | met |
 | 1 when the tuning loop brings the rail up from 0 V and settles on its target | at least 1 | 1 |  | tt range40=0 | 1 | 1 | met |
-| output common mode settled within 5 mV after a 100 mV input common-mode step | at most 1000 | 164.78 | ns | ss_cold range40=0 | 32.02 | 164.78 | met |
-| differential gain at one fifth of the cutoff, whole filter by transient | at least -1, at most 1 | 0.25781 | dB | tt range40=0 | 0.17288 | 0.25781 | met |
-| rejection at four times the nominal cutoff against the passband tone, whole filter by transient | at least 30 | 44.914 | dB | ff_cold range40=0 | 44.914 | 51.394 | met |
-| model cutoff against the transistors' cutoff at the same corner | at least -5, at most 5 | 0.16796 | % | ss_cold range40=0 | 0.001562 | 0.16796 | met |
+| output common mode settled within 5 mV after a 100 mV input common-mode step | at most 1000 | 164.42 | ns | ss_cold range40=0 | 31.687 | 164.42 | met |
+| differential gain at one fifth of the cutoff, whole filter by transient | at least -1, at most 1 | 0.25903 | dB | tt range40=0 | 0.17499 | 0.25903 | met |
+| rejection at four times the nominal cutoff against the passband tone, whole filter by transient | at least 30 | 44.907 | dB | ff_cold range40=0 | 44.907 | 51.35 | met |
+| model cutoff against the transistors' cutoff at the same corner | at least -5, at most 5 | 0.1657 | % | ss_hot range40=1 | 0.023027 | 0.1657 | met |
+| supply current in power-down besides the IREF path: the filter's VDD pin and the MID and PD pull-downs | at most 5 | 0.94891 | uA | ff_cold range40=0 | 0.37659 | 0.94891 | met |
+| VDDI within 0.3% of its settled value after PD falls | at most 20 | 6.842 | us | ss_hot range40=1 | 3.9804 | 6.842 | met |
 | analyses that fell back to a transient operating point, ac bench | at most 0 | 0 |  | tt range40=0 sample 1 | 0 | 0 | met |
 | analyses that fell back to a transient operating point, psrr bench | at most 0 | 0 |  | tt range40=0 sample 1 | 0 | 0 | met |
-| HD2 at 300 mV peak-to-peak differential output, tone at one fifth of the cutoff, transient, without mismatch | at most -80 | -85.501 | dBc | ss_cold range40=1 | -100.74 | -85.501 | met |
+| HD2 at 300 mV peak-to-peak differential output, tone at one fifth of the cutoff, transient, without mismatch | at most -80 | -85.279 | dBc | ss_cold range40=1 | -100.29 | -85.279 | met |
+| -3 dB frequency against 20 MHz in both 20 MHz settings, untrimmed | at least -20, at most 20 | 10.367 | % | ff_cold mid=1 range40=1 | -8.7429 | 10.367 | met |
+| integrated differential output noise, 10 kHz to 40 MHz, in both 20 MHz settings | at most 450 | 345.64 | uV rms | ff_hot mid=1 range40=0 | 209.76 | 345.64 | met |
+| HD3 at 300 mV peak-to-peak differential output, 4 MHz tone, in both 20 MHz settings | at most -40 | -49.669 | dBc | ss_cold mid=1 range40=1 | -54.538 | -49.669 | met |
+| supply power in the 20 MHz low-power setting (MID high, RANGE low), the 10 MHz range's limit | at most 4 | 2.6561 | mW | tt mid=1 range40=0 | 2.6561 | 2.6561 | met |
+| supply power in the 20 MHz low-noise setting (MID high, RANGE high), the 40 MHz range's limit | at most 7 | 4.0339 | mW | tt mid=1 range40=1 | 4.0339 | 4.0339 | met |
+| model cutoff against the transistors' cutoff at the same corner, 20 MHz settings | at least -5, at most 5 | 0.20288 | % | ss_cold mid=1 range40=0 | 0.024618 | 0.20288 | met |
 
 The fc_error, noise, hd3, psrr, cm_step and function figures are simulated on the
 extracted high-Q biquad (Magic, capacitance only) and the schematic netlists of
@@ -131,13 +139,13 @@ table of every figure by corner and leaves it in `build/records/`. `CORNERS`,
 
 CI (`.ci/run`) installs the Debian packages it uses, builds the netlists and the
 layout, runs `signoff run` on each configuration in `signoff/`, prints
-`signoff/pending` and runs `make test`. On a clean clone of commit c025317,
+`signoff/pending` and runs `make test`. On a clean clone of commit 081fdc6,
 with 8 cores and an empty HOME, it gave SIGNOFF PASS for both configurations and
-took 530 s in all: 509 s to the end of sign-off (439 s for the filter's
-specification, 55 s for its planted faults and about 20 s for the drawn biquad)
-and 21 s of tests. The same run on commit fd76c93, whose changes since c025317
-leave the netlists and the drawn biquad as they were, gave the same table in
-526 s.
+took 576 s in all: 539 s to the end of sign-off (459 s for the filter's
+specification, 59 s for its planted faults and about 30 s for the drawn biquad)
+and 37 s of tests. The specification took 826 s before the first guess of the
+operating point was extended to the decoder and the bias stack, because Newton
+then needed gmin stepping at every point (doc/failures.rst, "Operating point by gmin stepping").
 
 Each configuration also plants its faults, patches under `tests/faults/` that
 `signoff run` applies to a copy. In `signoff/filter.toml` the common-mode loads
