@@ -289,9 +289,11 @@ anything still open is listed in ``signoff/pending``.
      - medium
      - A trim capacitor per node side, switched in with EN40B and shorted by
        an EN40 switch otherwise, worth the gated units' difference at that
-       node (27 to 41 fF), and the switched capacitor reduced by as much. At
+       node, and the switched capacitor reduced by as much. On the drawn
+       high-Q biquad the trim part also makes up its own plate's wiring. At
        tt the node capacitances of the 20 MHz settings equal those of the
-       ranges within 0.05%.
+       ranges within 0.05% on the schematic and 0.4% on the extracted
+       high-Q biquad.
      - ``fc20`` row at every corner, both 20 MHz settings.
    * - R33
      - The bank switch was sized for 0.5 degrees at 10 MHz. In the 20 MHz
