@@ -16,7 +16,7 @@ T {switched part, ws x ls, doubles the node total in the 10 MHz range} 440 -360 
 C {lab_pin.sym} 400 -330 0 1 {name=l3 lab=P}
 C {lab_pin.sym} 400 -270 0 1 {name=l4 lab=PLP}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -140 0 0 {name=MS_P l=0.45u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {64 um: Ron x Cs stays under 0.5 degrees at 20 MHz at ss_hot, for the 20 MHz low-noise setting} 440 -170 0 0 0.2 0.2 {}
+T {64 um, twice the width that held 0.5 degrees at 10 MHz, for the 20 MHz low-noise setting, where the high-Q Q stays within 0.5% of the 10 MHz setting's at every corner} 440 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 -140 0 0 {name=l5 lab=SEL10}
 C {lab_pin.sym} 420 -170 0 1 {name=l6 lab=PLP}
 C {lab_pin.sym} 420 -110 0 1 {name=l7 lab=VSS}

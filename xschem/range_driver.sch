@@ -89,7 +89,7 @@ C {lab_pin.sym} 1380 -160 0 0 {name=l9061 lab=PDB}
 C {lab_pin.sym} 1420 -190 0 1 {name=l9062 lab=ENAB}
 C {lab_pin.sym} 1420 -160 0 1 {name=l9063 lab=VSS}
 C {lab_pin.sym} 1420 -130 0 1 {name=l9064 lab=VSS}
-T {A-unit enables, also the power-down of the bias, op-amp and rail; edges near 5 ns} 1200 -90 0 0 0.2 0.2 {}
+T {A-unit enables, also the power-down of the bias, op-amp and rail; sized as the EN40 driver} 1200 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MN9 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l9065 lab=PDB}
 C {lab_pin.sym} 20 170 0 1 {name=l9066 lab=RP}
