@@ -36,9 +36,4 @@ xcmb_b OUTP OUTN EN40 EN40B VCM VDDI VSS cm_load nc=4 nx=4
 xcapa AP AN SEL10 EN40 EN40B VDD VSS cap_bank wf=30.05u lf=30.05u ws=34.62u ls=34.62u wt=5.20u lt=5.20u
 xcapb OUTP OUTN SEL10 EN40 EN40B VDD VSS cap_bank wf=28.82u lf=28.82u ws=33.04u ls=33.04u wt=4.25u lt=4.25u
 
-* estimated wire loads
-xwap AP VSS cparasitic c=20f
-xwan AN VSS cparasitic c=20f
-xwoutp OUTP VSS cparasitic c=15f
-xwoutn OUTN VSS cparasitic c=15f
 .ends biquad_lq

@@ -1,8 +1,9 @@
-# High-Q biquad layout
+# Biquad layout
 
 units microns
 drc off
-set output build/layout/biquad_hq.gds
+set block $env(BLOCK)
+set output build/layout/$block.gds
 
 # Rail, stub and bus dimensions in um
 set rail_pitch 1.2
@@ -10,8 +11,14 @@ set channel_pitch 3.0
 set rail_half 0.15
 set finger_gap 0.4
 set margin 5.0
-set bus_pitch 3.0
-set bus_half 0.25
+set bus_width 0.4
+set wire_space 1.0
+
+# Supply straps: Metal3 and Metal4 sheet resistance (ohm), width (um) and the
+# peak supply current of a biquad (A)
+set sheet 0.088
+set strap_width 5.5
+set peak_current 0.5e-3
 
 proc snap {value} {
     expr {round($value / 0.005) * 0.005}
@@ -112,15 +119,15 @@ proc finger_cell {model w l} {
     return $geometry
 }
 
-# Order fingers round-robin over devices, so P and N alternate
-proc interleave {elements names} {
-    set order {}
+# Order fingers so that every device of a row shares its centroid (ABBA)
+proc centroid_order {elements names} {
     set most 0
     foreach name $names {
         set most [expr {max($most, [dict get $elements $name ng])}]
     }
+    set order {}
     for {set k 0} {$k < $most} {incr k} {
-        foreach name $names {
+        foreach name [expr {$k % 2 ? [lreverse $names] : $names}] {
             if {$k < [dict get $elements $name ng]} {
                 lappend order $name
             }
@@ -146,13 +153,13 @@ proc make_row {elements names {dummies 1}} {
     }
     set geometry [finger_cell $model $w $l]
     set fingers {}
-    foreach name [interleave $elements $names] {
+    foreach name [centroid_order $elements $names] {
         lassign [dict get $elements $name nets] drain gate source
-        lappend fingers [list $drain $gate $source 0]
+        lappend fingers [list $drain $gate $source 0 $name]
     }
     if {$dummies} {
         set source [lindex [dict get $first nets] 2]
-        set dummy [list $source $source $source 1]
+        set dummy [list $source $source $source 1 dummy]
         set fingers [list $dummy {*}$fingers $dummy]
     }
     dict create geometry $geometry fingers $fingers bulk $bulk names $names
@@ -364,7 +371,7 @@ proc draw_rows {rows y0 x0} {
         rect nwell [expr {$x0 - 2.8}] [expr {$ry + [dict get $row geometry bottom]}] \
             [expr {$xr + 0.8}] [expr {$ty + 0.27 + 0.7}]
     }
-    list $rails $y $xr
+    list $rails $y $xr $pitch
 }
 
 # Draw one row: fingers, dummy ties, chain joins and stubs to the rails
@@ -488,14 +495,14 @@ proc draw_caps {elements pattern y0 x0} {
     # List the units: column, row, geometry, top net, bottom net, dummy
     set placed {}
     for {set row 0} {$row < 2} {incr row} {
-        lappend placed [list 0 $row $largest $dummy_net $dummy_net 1]
+        lappend placed [list 0 $row $largest $dummy_net $dummy_net 1 dummy]
         set column 1
         foreach name [lindex $pattern $row] {
             lassign [dict get $elements $name nets] top bottom
-            lappend placed [list $column $row [dict get $unit $name] $top $bottom 0]
+            lappend placed [list $column $row [dict get $unit $name] $top $bottom 0 $name]
             incr column
         }
-        lappend placed [list $column $row $largest $dummy_net $dummy_net 1]
+        lappend placed [list $column $row $largest $dummy_net $dummy_net 1 dummy]
     }
     set columns [expr {[llength [lindex $pattern 0]] + 2}]
 
@@ -545,10 +552,12 @@ proc draw_caps {elements pattern y0 x0} {
     set height [expr {$y + 0.5}]
 
     # Place the units and run their plates to the rails
+    set where {}
     foreach item $placed {
-        lassign $item column row geometry top bottom dummy
+        lassign $item column row geometry top bottom dummy name
         set cx [lindex $centres $column]
         set cy [expr {$row ? $centre1 : $centre0}]
+        dict lappend where $name [list $cx $cy [expr {4 * [dict get $geometry hx] * [dict get $geometry hy]}] $top]
         set ux [dict get $geometry hx]
         set uy [dict get $geometry hy]
         box values $cx $cy $cx $cy
@@ -591,7 +600,74 @@ proc draw_caps {elements pattern y0 x0} {
             reach $ry $tx
         }
     }
-    list $rails $height $x
+    list $rails $height $x [cap_offsets $where]
+}
+
+# Area-weighted centre of a list of {x y area ...}
+proc centroid {units} {
+    set sx 0.0
+    set sy 0.0
+    set sa 0.0
+    foreach unit $units {
+        lassign $unit x y area
+        set sx [expr {$sx + $x * $area}]
+        set sy [expr {$sy + $y * $area}]
+        set sa [expr {$sa + $area}]
+    }
+    list [expr {$sx / $sa}] [expr {$sy / $sa}]
+}
+
+proc distance {a b} {
+    expr {hypot([lindex $a 0] - [lindex $b 0], [lindex $a 1] - [lindex $b 1])}
+}
+
+# Centroid offsets of a capacitor array: each capacitor's P and N units, all
+# units of the two nodes, and fixed against switched units on each side
+proc cap_offsets {where} {
+    set lines {}
+    set side {P {} N {}}
+    foreach name [lsort [dict keys $where]] {
+        if {[regexp {^(.*)_P$} $name -> stem] && [dict exists $where ${stem}_N]} {
+            lappend lines [format "%s_P/N %.3f" $stem [distance [centroid [dict get $where $name]] \
+                [centroid [dict get $where ${stem}_N]]]]
+        }
+        if {[regexp {_([PN])$} $name -> letter]} {
+            dict lappend side $letter {*}[dict get $where $name]
+        }
+    }
+    lappend lines [format "node P/N %.3f" [distance [centroid [dict get $side P]] [centroid [dict get $side N]]]]
+    foreach letter {P N} {
+        lappend lines [format "CF/CS_%s %.3f" $letter [distance [centroid [dict get $where CF_$letter]] \
+            [centroid [dict get $where CS_$letter]]]]
+    }
+    set columns [lsort -real -unique [lmap unit [dict get $where dummy] {lindex $unit 0}]]
+    set left 0
+    set right 0
+    foreach unit [dict get $where dummy] {
+        if {[lindex $unit 0] == [lindex $columns 0]} {incr left} else {incr right}
+    }
+    lappend lines "dummies $left left $right right"
+    return $lines
+}
+
+# Centroid offsets of the P and N fingers of each device pair of a row
+proc finger_offsets {rows pitch} {
+    set lines {}
+    foreach row $rows {
+        set places {}
+        set i 0
+        foreach finger [dict get $row fingers] {
+            dict lappend places [lindex $finger 4] [list [expr {$i * $pitch}] 0.0 1.0]
+            incr i
+        }
+        foreach name [dict keys $places] {
+            if {[regexp {^(.*)_P$} $name -> stem] && [dict exists $places ${stem}_N]} {
+                lappend lines [format "%s_P/N %.3f" $stem [distance [centroid [dict get $places $name]] \
+                    [centroid [dict get $places ${stem}_N]]]]
+            }
+        }
+    }
+    return $lines
 }
 
 # Plan the rows and capacitors of a leaf cell
@@ -655,11 +731,13 @@ proc draw_leaf {name cell subckt params} {
     cellname create $name
     load $name
     set x0 [expr {$margin + 2.0}]
-    lassign [draw_rows $rows 0.0 $x0] rails y xr
+    lassign [draw_rows $rows 0.0 $x0] rails y xr pitch
+    set matching [finger_offsets $rows $pitch]
     if {[llength $caps] > 0} {
-        lassign [draw_caps $elements $caps [expr {$y + 1.0}] $x0] more y xcaps
+        lassign [draw_caps $elements $caps [expr {$y + 1.0}] $x0] more y xcaps offsets
         set rails [concat $rails $more]
         set xr [expr {max($xr, $xcaps)}]
+        lappend matching {*}$offsets
     }
 
     # Join inner nets with straps
@@ -716,11 +794,11 @@ proc draw_leaf {name cell subckt params} {
         }
         rect m3 $start [expr {$ry - $rail_half}] [expr {[dict get $rail_reach [format %.3f $ry]] + 0.3}] [expr {$ry + $rail_half}]
     }
-    dict create ports $ports height $y width $xr
+    dict create ports $ports height $y width $xr matching $matching
 }
 
 # Read the schematic
-set top [read_subckt spice/biquad_hq.spice biquad_hq]
+set top [read_subckt spice/$block.spice $block]
 set leaves {}
 foreach cell {gm_unit cm_load cap_bank} {
     dict set leaves $cell [read_subckt build/netlist/$cell.spice $cell]
@@ -744,68 +822,312 @@ foreach card [dict get $top cards] {
     if {![info exists drawn($name)]} {
         set drawn($name) [draw_leaf $name $cell $subckt $params]
         puts "drew $name"
+        foreach line [dict get $drawn($name) matching] {
+            puts "centroid $name $line um"
+        }
+        set count 0
+        if {$cell ne "cap_bank"} {
+            dict for {element value} [size_elements $subckt $params] {
+                if {[dict get $value model] eq "sg13_hv_nmos" && [lindex [dict get $value nets] 2] ne "VSS"} {
+                    incr count [dict get $value ng]
+                }
+            }
+        }
+        dict set drawn($name) fingers $count
     }
-    lappend instances [list [lindex $card 0] $name $nets [dict get $subckt pins]]
+    set landings {}
+    dict for {pin ys} [dict get $drawn($name) ports] {
+        dict lappend landings [lindex $nets [lsearch -exact [dict get $subckt pins] $pin]] {*}$ys
+    }
+    set instance([lindex $card 0]) [dict create leaf $name landings $landings]
 }
 
-# Stack the leaf cells, inputs at the bottom and outputs at the top
-set order {xcapa xcma_a xcma_b xgq_a xgq_b xgin_a xgin_b xgba_a xgba_b xgab_a xgab_b xcmb_a xcmb_b xcapb}
-set stack {}
-foreach name $order {
-    set found [lsearch -index 0 -inline $instances $name]
-    if {$found ne ""} {lappend stack $found}
-}
-foreach instance $instances {
-    if {[lindex $instance 0] ni $order} {lappend stack $instance}
+# Floorplan: capa at the bottom, the cells in columns in signal order, capb
+# upside down at the top, so that both arrays face the cells
+set columns {{xcma_a xcma_b xgq_a xgq_b} {xgin_a xgin_b xgba_a xgba_b} {xgab_a xgab_b xcmb_a xcmb_b}}
+set names [concat xcapa xcapb {*}$columns]
+if {[lsort [array names instance]] ne [lsort $names]} {
+    error "the floorplan places [lsort $names], the schematic has [lsort [array names instance]]"
 }
 
-cellname create biquad_hq
-load biquad_hq
-set y 0.0
-set landings {}
-foreach instance $stack {
-    lassign $instance name leaf nets pins
-    box values 0 $y 0 $y
-    getcell $leaf child 0 0
-    dict for {pin ys} [dict get $drawn($leaf) ports] {
-        set net [lindex $nets [lsearch -exact $pins $pin]]
+# Order every bus field and channel with the supplies and lone nets first, then
+# the pairs mirrored about the middle of AP and AN, so that each P net has the
+# N net's neighbours and lies as far from the cells
+set order {VDDI VSS VDD VCM SEL10 ENA EN40 INP OUTP AP AN OUTN INN EN40B ENAB}
+set pairs {AP AN OUTP OUTN INP INN EN40 EN40B ENA ENAB}
+set width [dict create VDDI $strap_width VSS $strap_width]
+proc wide {net} {
+    global width bus_width
+    expr {[dict exists $width $net] ? [dict get $width $net] : $bus_width}
+}
+proc nets_of {names} {
+    global order instance
+    set nets {}
+    foreach name $names {
+        lappend nets {*}[dict keys [dict get $instance($name) landings]]
+    }
+    lmap net $order {expr {$net in $nets ? $net : [continue]}}
+}
+
+# Lay a bus field out from x: returns {net x ...} and the next free x
+proc field {nets x} {
+    global wire_space
+    set places {}
+    foreach net $nets {
+        set x [expr {$x + [wide $net] / 2.0}]
+        dict set places $net [snap $x]
+        set x [expr {$x + [wide $net] / 2.0 + $wire_space}]
+    }
+    list $places $x
+}
+
+# Channel 1 joins capb and the columns, channel 0 capa and the columns' other nets
+set seen {}
+foreach column $columns {
+    foreach net [nets_of $column] {
+        dict incr seen $net
+    }
+}
+set channel1 [nets_of xcapb]
+set channel0 [lmap net $order {expr {$net in [nets_of xcapa] || ($net ni $channel1 && [dict exists $seen $net]
+    && [dict get $seen $net] > 1) ? $net : [continue]}}]
+set spines [lmap net $channel1 {expr {$net in $channel0 && ![dict exists $seen $net] ? $net : [continue]}}]
+
+# Place the fields and columns from left to right
+lassign [field $spines 1.0] spine x
+lassign [field [nets_of xcapa] $x] strap(xcapa) xa
+lassign [field [nets_of xcapb] $x] strap(xcapb) xb
+set xs [snap [expr {max($xa, $xb) + 0.5}]]
+set x $xs
+foreach column $columns {
+    lassign [field [nets_of $column] $x] strap($column) x
+    set x [snap [expr {$x + 0.5}]]
+    set origin($column) $x
+    set most 0
+    foreach name $column {
+        set most [expr {max($most, [dict get $drawn([dict get $instance($name) leaf]) width])}]
+    }
+    set x [snap [expr {$x + $most + 2.0}]]
+}
+
+cellname create $block
+load $block
+
+# Place an instance with its origin at x y, upside down if asked; returns the
+# rails' y of each net and the instance's top
+proc place {name x y {flip 0}} {
+    global instance
+    box values $x $y $x $y
+    getcell [dict get $instance($name) leaf] {*}[expr {$flip ? "v" : ""}] child 0 0
+    lassign [box values] x1 y1 x2 y2
+    set rails {}
+    dict for {net ys} [dict get $instance($name) landings] {
+        dict set rails $net [lmap ry $ys {expr {$flip ? $y - $ry : $y + $ry}}]
+    }
+    list $rails $y2
+}
+
+# Run each rail to its bus on Metal3, with a via on the bus
+proc land {rails places xc} {
+    global rail_half
+    dict for {net ys} $rails {
+        set bx [dict get $places $net]
+        set half [expr {[wide $net] / 2.0}]
         foreach ry $ys {
-            dict lappend landings $net [expr {$y + $ry}]
+            rect m3 [expr {$bx - $half}] [expr {$ry - $rail_half}] $xc [expr {$ry + $rail_half}]
+            rect via3 [expr {$bx - $half + 0.1}] [expr {$ry - 0.1}] [expr {$bx + $half - 0.1}] [expr {$ry + 0.1}]
         }
     }
-    set y [snap [expr {$y + [dict get $drawn($leaf) height] + 2.0}]]
 }
 
-# Run a Metal4 bus for each net left of the stack. Supplies and controls
-# sit between the two sides of each signal pair.
-set i 0
-foreach net [concat {INP VSS INN VDD OUTP VDDI OUTN EN40 AP EN40B AN SEL10 ENA ENAB} [lsort [dict keys $landings]]] {
-    if {![dict exists $landings $net] || [info exists bus($net)]} continue
-    set bx [snap [expr {-2.0 - $i * $bus_pitch}]]
-    set ys [dict get $landings $net]
+# Place capa and channel 0
+lassign [place xcapa $xs 0.0] rails(xcapa) y
+land $rails(xcapa) $strap(xcapa) $xs
+set y [expr {$y + 1.5}]
+foreach net $channel0 {
+    set y [expr {$y + [wide $net] / 2.0}]
+    set track(0,$net) [snap $y]
+    set y [expr {$y + [wide $net] / 2.0 + $wire_space}]
+}
+
+# Stack each column's cells
+set ceiling [expr {$y + 1.0}]
+foreach column $columns {
+    set y [snap [expr {$y + 1.0}]]
+    set rails($column) {}
+    foreach name $column {
+        lassign [place $name $origin($column) $y] more
+        dict for {net ys} $more {
+            dict lappend rails($column) $net {*}$ys
+            dict lappend users($column) $net [list $name [lindex $ys 0]]
+        }
+        land $more $strap($column) $origin($column)
+        set y [snap [expr {$y + [dict get $drawn([dict get $instance($name) leaf]) height] + 2.0}]]
+    }
+    set ceiling [expr {max($ceiling, $y)}]
+    set y [expr {$track(0,[lindex $channel0 end]) + [wide [lindex $channel0 end]] / 2.0 + $wire_space}]
+}
+
+# Place channel 1 and capb
+set y [expr {$ceiling + 0.5}]
+foreach net $channel1 {
+    set y [expr {$y + [wide $net] / 2.0}]
+    set track(1,$net) [snap $y]
+    set y [expr {$y + [wide $net] / 2.0 + $wire_space}]
+}
+set y [snap [expr {$y + 1.5 + [dict get $drawn([dict get $instance(xcapb) leaf]) height]}]]
+lassign [place xcapb $xs $y 1] rails(xcapb)
+land $rails(xcapb) $strap(xcapb) $xs
+
+# Draw every vertical: cap straps, column buses and spines, each reaching its
+# net's tracks; remember each net's verticals for the tracks and labels
+proc vertical {net x ys} {
+    global verticals
     set low [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
     set high [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
-    set bus($net) [list $bx $low]
-    incr i
-    rect m4 [expr {$bx - $bus_half}] $low [expr {$bx + $bus_half}] $high
-    foreach ry $ys {
-        rect m3 [expr {$bx - $bus_half}] [expr {$ry - $rail_half}] 0 [expr {$ry + $rail_half}]
-        rect via3 [expr {$bx - 0.1}] [expr {$ry - 0.1}] [expr {$bx + 0.1}] [expr {$ry + 0.1}]
+    rect m4 [expr {$x - [wide $net] / 2.0}] $low [expr {$x + [wide $net] / 2.0}] $high
+    dict lappend verticals $net [list $x $low $high]
+}
+set verticals {}
+foreach {group channel} [list xcapa 0 xcapb 1 {*}[concat {*}[lmap column $columns {list $column both}]]] {
+    dict for {net ys} $rails($group) {
+        foreach k {0 1} {
+            if {($channel eq "both" || $channel == $k) && [info exists track($k,$net)]} {
+                lappend ys $track($k,$net)
+            }
+        }
+        vertical $net [dict get $strap($group) $net] $ys
+    }
+}
+dict for {net x} $spine {
+    vertical $net $x [list $track(0,$net) $track(1,$net)]
+}
+
+# Draw each track between the verticals that reach it, the two tracks of a
+# pair over the same span, with a via on each of its own
+set reach {}
+foreach name [array names track] {
+    lassign [split $name ,] k net
+    set ty $track($name)
+    dict for {other items} $verticals {
+        foreach item $items {
+            lassign $item vx low high
+            if {$low < $ty && $ty < $high && $other eq $net} {
+                dict lappend reach $net $vx
+                set inset [expr {max(0.1, [wide $net] / 2.0 - 0.1)}]
+                rect via3 [expr {$vx - $inset}] [expr {$ty - $inset}] [expr {$vx + $inset}] [expr {$ty + $inset}]
+            }
+        }
+    }
+}
+foreach name [array names track] {
+    lassign [split $name ,] k net
+    set span [dict get $reach $net]
+    set index [lsearch -exact $pairs $net]
+    if {$index >= 0} {
+        lappend span {*}[dict get $reach [lindex $pairs [expr {$index ^ 1}]]]
+    }
+    set half [expr {[wide $net] / 2.0}]
+    rect m3 [expr {[tcl::mathfunc::min {*}$span] - $half}] [expr {$track($name) - $half}] \
+        [expr {[tcl::mathfunc::max {*}$span] + $half}] [expr {$track($name) + $half}]
+}
+
+# Label the ports in the subcircuit's order, and the inner nodes, on a vertical
+foreach net [concat [dict get $top pins] AP AN] {
+    if {![dict exists $verticals $net]} {
+        error "$net of $block reaches no bus"
+    }
+    lassign [lindex [dict get $verticals $net] 0] vx low
+    box values [snap [expr {$vx - [wide $net] / 2.0}]] [snap $low] [snap [expr {$vx + [wide $net] / 2.0}]] [snap [expr {$low + 1.0}]]
+    label $net c m4
+    if {$net in [dict get $top pins]} {
+        port make
     }
 }
 
-# Label the ports in the subcircuit's order, on their buses' Metal4
-foreach pin [dict get $top pins] {
-    if {![info exists bus($pin)]} {
-        error "port $pin of biquad_hq reaches no leaf cell"
+# Sum the drop along a strap fed at one end, for points {position current}
+proc drop_along {points feed width} {
+    global sheet
+    set total 0.0
+    foreach point $points {
+        set total [expr {$total + [lindex $point 1]}]
     }
-    lassign $bus($pin) bx low
-    box values [snap [expr {$bx - $bus_half}]] [snap $low] [snap [expr {$bx + $bus_half}]] [snap [expr {$low + 1.0}]]
-    label $pin c m4
-    port make
+    set drops {}
+    set drop 0.0
+    set here $feed
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point position current
+        set drop [expr {$drop + $sheet * abs($position - $here) / $width * $total}]
+        lappend drops $drop
+        set total [expr {$total - $current}]
+        set here $position
+    }
+    return $drops
 }
 
+# Print the supply straps' IR drop at peak current, fed at channel 0's left end.
+# Cells draw in proportion to their signal fingers. Channel 1's VSS path is
+# left out, so the figure is an upper bound.
+set all 0
+foreach name [array names instance] {
+    incr all [dict get $drawn([dict get $instance($name) leaf]) fingers]
+}
+foreach net {VDDI VSS} {
+    set feeds {}
+    foreach column $columns {
+        set points {}
+        set current 0.0
+        foreach item [dict get $users($column) $net] {
+            lassign $item name ry
+            set share [expr {$peak_current * [dict get $drawn([dict get $instance($name) leaf]) fingers] / $all}]
+            lappend points [list $ry $share]
+            set current [expr {$current + $share}]
+        }
+        set up [tcl::mathfunc::max {*}[drop_along $points $track(0,$net) [wide $net]]]
+        lappend feeds [list [dict get $strap($column) $net] $current $up]
+    }
+    set feeds [lsort -real -index 0 $feeds]
+    set along [drop_along [lmap item $feeds {lrange $item 0 1}] [tcl::mathfunc::min {*}[dict get $reach $net]] [wide $net]]
+    set worst 0.0
+    foreach feed $feeds drop $along {
+        set worst [expr {max($worst, $drop + [lindex $feed 2])}]
+    }
+    puts [format "strap %s %.2f um wide, drop %.3f mV at %.2f mA" $net [wide $net] [expr {1e3 * $worst}] [expr {1e3 * $peak_current}]]
+}
+
+# Extract the wiring capacitance and print each node pair side by side
+set here [pwd]
+file mkdir build/layout/$block.ext
+cd build/layout/$block.ext
+flatten ${block}_flat
+load ${block}_flat
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice -o ${block}_flat.spice
+proc total {sums key} {
+    expr {[dict exists $sums $key] ? [dict get $sums $key] : 0.0}
+}
+set wiring {}
+foreach line [read_deck ${block}_flat.spice] {
+    if {[regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
+        foreach net [list $a $b] {
+            dict set wiring $net [expr {[total $wiring $net] + [spice_value $value {}]}]
+        }
+    }
+}
+cd $here
+load $block
+foreach {p n} {INP INN AP AN OUTP OUTN} {
+    puts [format "wiring %s %.1f fF, %s %.1f fF" $p [expr {1e15 * [total $wiring $p]}] $n [expr {1e15 * [total $wiring $n]}]]
+}
+# Write the layout and print its size
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "area %s %.1f x %.1f um, %.4f mm2" $block [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1) * 1e-6}]]
 file mkdir [file dirname $output]
 gds write $output
 puts "wrote $output"
 quit -noprompt
+

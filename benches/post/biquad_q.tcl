@@ -1,10 +1,16 @@
-# High-Q biquad Q and w0 from an ac sweep
+# Biquad Q and w0 from an ac sweep
 
 source [file join [file dirname [file normalize [info script]]] .. .. tools measure.tcl]
 
 measure::main {
+    # Name the figures after the sweep's file, hq.dat or lq.dat
     set dir [measure::folder hq.dat]
-    lassign [measure::table [file join $dir hq.dat] 2 5] freq mag phase
+    set found [lmap name {hq lq} {expr {[file exists [file join $dir $name.dat]] ? $name : [continue]}}]
+    if {[llength $found] != 1} {
+        measure::fail "$dir: expected one of hq.dat and lq.dat, found [llength $found]"
+    }
+    set prefix [lindex $found 0]
+    lassign [measure::table [file join $dir $prefix.dat] 2 5] freq mag phase
     set logf [measure::log10s $freq "frequency"]
     measure::log10s $mag "|H|"
     set h0 [lindex $mag 0]
@@ -14,7 +20,7 @@ measure::main {
     set turn [lmap value $phase {expr {$value - $dc}}]
 
     # Take w0 where the phase has turned by 90 degrees from DC
-    measure::figure hq_w0_mhz {
+    measure::figure ${prefix}_w0_mhz {
         set cross [lsearch -inline -index 1 [measure::crossings $logf $turn -90] down]
         if {$cross eq ""} {
             measure::fail "the phase does not turn by 90 degrees up to [lindex $freq end] Hz"
@@ -27,7 +33,7 @@ measure::main {
     }
 
     # Q is the gain at w0 over the gain at DC
-    measure::figure hq_q -needs hq_w0_mhz {
+    measure::figure ${prefix}_q -needs ${prefix}_w0_mhz {
         expr {[measure::interp $logf $mag [lindex $cross 0]] / $h0}
     }
 }
