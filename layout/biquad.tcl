@@ -14,11 +14,13 @@ set margin 5.0
 set bus_width 0.4
 set wire_space 1.0
 
-# Supply straps: Metal3 and Metal4 sheet resistance (ohm), width (um) and the
-# peak supply current of a biquad (A)
+# Supply straps: Metal3 and Metal4 sheet resistance (ohm) and width (um). The
+# peak current of one signal finger (A) is the high-Q biquad's 0.378 mA over its
+# 196 fingers at tt in the 40 MHz range, times 1.19 for the filter's supply
+# current at ff_hot.
 set sheet 0.088
 set strap_width 5.5
-set peak_current 0.5e-3
+set finger_current 2.3e-6
 
 proc snap {value} {
     expr {round($value / 0.005) * 0.005}
@@ -828,7 +830,8 @@ foreach card [dict get $top cards] {
         set count 0
         if {$cell ne "cap_bank"} {
             dict for {element value} [size_elements $subckt $params] {
-                if {[dict get $value model] eq "sg13_hv_nmos" && [lindex [dict get $value nets] 2] ne "VSS"} {
+                lassign [dict get $value nets] drain gate source
+                if {[dict get $value model] eq "sg13_hv_nmos" && $gate ni {EN ENB} && $source ne "VSS"} {
                     incr count [dict get $value ng]
                 }
             }
@@ -1066,12 +1069,12 @@ proc drop_along {points feed width} {
 }
 
 # Print the supply straps' IR drop at peak current, fed at channel 0's left end.
-# Cells draw in proportion to their signal fingers. Channel 1's VSS path is
-# left out, so the figure is an upper bound.
+# Channel 1's VSS path is left out, so the figure is an upper bound.
 set all 0
 foreach name [array names instance] {
     incr all [dict get $drawn([dict get $instance($name) leaf]) fingers]
 }
+set peak_current [expr {$finger_current * $all}]
 foreach net {VDDI VSS} {
     set feeds {}
     foreach column $columns {
@@ -1079,7 +1082,7 @@ foreach net {VDDI VSS} {
         set current 0.0
         foreach item [dict get $users($column) $net] {
             lassign $item name ry
-            set share [expr {$peak_current * [dict get $drawn([dict get $instance($name) leaf]) fingers] / $all}]
+            set share [expr {$finger_current * [dict get $drawn([dict get $instance($name) leaf]) fingers]}]
             lappend points [list $ry $share]
             set current [expr {$current + $share}]
         }

@@ -15,8 +15,8 @@ xgba_b OUTP OUTN AN AP EN40 EN40B VCM VDDI VSS gm_unit nf=8
 
 * damping at A
 * 5 fingers against 6.1 ideal, because output conductance at A and B adds about 0.06 G
-* of damping. The ratio of the node capacitances at A and B then sets Q (1.309 on the
-* extracted biquad at tt).
+* of damping. The ratio of the node capacitances at A and B then sets Q (1.310 on the
+* extracted biquad at tt, 10 MHz).
 xgq_a AP AN AP AN ENA ENAB VCM VDDI VSS gm_unit nf=5
 xgq_b AP AN AP AN EN40 EN40B VCM VDDI VSS gm_unit nf=5
 
@@ -27,14 +27,14 @@ xcmb_a OUTP OUTN ENA ENAB VCM VDDI VSS cm_load nc=5 nx=5
 xcmb_b OUTP OUTN EN40 EN40B VCM VDDI VSS cm_load nc=5 nx=5
 
 * integrating capacitors
-* Square sides in um, centred on the extracted layout at tt. Node totals with parasitics
-* are about 3.2 pF per side at 10 MHz and 1.6 pF at 40 MHz, so that w0 is 10 and 40 MHz
-* at G = 200 uS. The fixed part at B leaves out the 0.5 pF ADC load on OUTP and OUTN.
-* The trim part (wt) is in while the B units are gated. It is worth the input
-* capacitance that gating takes off the node plus the drawn trim plate's wiring, which
-* loads the node while the trim is shorted, so the 20 MHz settings keep the node totals
-* of the 40 MHz (MID with RANGE 0) and 10 MHz (MID with RANGE 1) ranges within 0.4%.
-xcapa AP AN SEL10 EN40 EN40B VDD VSS cap_bank wf=23.07u lf=23.07u ws=33.28u ls=33.28u wt=6.03u lt=6.03u
-xcapb OUTP OUTN SEL10 EN40 EN40B VDD VSS cap_bank wf=21.29u lf=21.29u ws=35.38u ls=35.38u wt=5.97u lt=5.97u
+* Square sides in um, fitted on the extracted layout at tt to w0 and Q in all four
+* settings (biquad_hq_q). Node totals with parasitics are about 3.2 pF per side at
+* 10 MHz and 1.6 pF at 40 MHz, so that w0 is 10 and 40 MHz at G = 200 uS. The fixed
+* part at B leaves out the 0.5 pF ADC load on OUTP and OUTN. The trim part (wt) is in
+* while the B units are gated and is worth the input capacitance that gating takes
+* off the node plus the trim plate's wiring, which loads the node while the trim is
+* shorted. It is larger at A, which also loses the B damping unit's input and output.
+xcapa AP AN SEL10 EN40 EN40B VDD VSS cap_bank wf=22.58u lf=22.58u ws=32.82u ls=32.82u wt=7.86u lt=7.86u
+xcapb OUTP OUTN SEL10 EN40 EN40B VDD VSS cap_bank wf=20.93u lf=20.93u ws=35.74u ls=35.74u wt=3.88u lt=3.88u
 
 .ends biquad_hq

@@ -17,7 +17,7 @@ xgba_b OUTP OUTN AN AP EN40 EN40B VCM VDDI VSS gm_unit nf=8
 
 * damping at A
 * 15 fingers against 14.8 ideal, with the output conductance's damping on top. The ratio
-* of the node capacitances at A and B then sets Q (0.544 at tt, biquad_ac).
+* of the node capacitances at A and B then sets Q (0.542 on the extracted biquad at tt, 10 MHz).
 xgq_a AP AN AP AN ENA ENAB VCM VDDI VSS gm_unit nf=15
 xgq_b AP AN AP AN EN40 EN40B VCM VDDI VSS gm_unit nf=15
 
@@ -28,12 +28,14 @@ xcmb_a OUTP OUTN ENA ENAB VCM VDDI VSS cm_load nc=4 nx=4
 xcmb_b OUTP OUTN EN40 EN40B VCM VDDI VSS cm_load nc=4 nx=4
 
 * integrating capacitors
-* The trim part (wt) is in while the B units are gated and is worth the input
-* capacitance that gating takes off the node, so the 20 MHz settings keep the node
-* totals of the 40 MHz (MID with RANGE 0) and 10 MHz (MID with RANGE 1) ranges.
-* Square sides in um. Node totals with parasitics are 3.29 pF per side at 10 MHz and 1.64 pF
-* at 40 MHz, set so that w0 is 10 and 40 MHz at G = 200 uS (tt).
-xcapa AP AN SEL10 EN40 EN40B VDD VSS cap_bank wf=30.05u lf=30.05u ws=34.62u ls=34.62u wt=5.20u lt=5.20u
-xcapb OUTP OUTN SEL10 EN40 EN40B VDD VSS cap_bank wf=28.82u lf=28.82u ws=33.04u ls=33.04u wt=4.25u lt=4.25u
+* Square sides in um, fitted on the extracted layout at tt to w0 and Q in all four
+* settings, in biquad_lq_q with the high-Q input as its load. The fixed part is
+* smaller at A than at B, because A carries 340 fF of wiring a side against 216 fF
+* at B, and the ratio of the node totals sets Q. The trim part (wt) is in while the
+* B units are gated and is worth the input capacitance that gating takes off the
+* node plus the trim plate's wiring. It is larger at A, which also loses the B
+* damping unit's input and output.
+xcapa AP AN SEL10 EN40 EN40B VDD VSS cap_bank wf=23.40u lf=23.40u ws=35.08u ls=35.08u wt=8.40u lt=8.40u
+xcapb OUTP OUTN SEL10 EN40 EN40B VDD VSS cap_bank wf=24.41u lf=24.41u ws=33.92u ls=33.92u wt=5.67u lt=5.67u
 
 .ends biquad_lq

@@ -28,10 +28,11 @@ Rn sn inn 200
 
 Xdut inp inn outp outn ena enab en40 en40b sel10 trip vdd vddi 0 biquad_lq
 
-* loaded as in the filter: the high-Q biquad's input, the wire between the
-* two and the ADC load at the far end
-Xwp outp 0 cparasitic c=20f
-Xwn outn 0 cparasitic c=20f
+* loaded as in the filter: the high-Q biquad's input on the schematic, its
+* drawn input wiring (41 fF a side) and the 20 fF between the two blocks, and
+* the ADC load at the far end
+Xwp outp 0 cparasitic c=61f
+Xwn outn 0 cparasitic c=61f
 Xload outp outn loadp loadn ena enab en40 en40b sel10 trip vdd vddi 0 biquad_hq
 Xlp loadp 0 cap_cmim w=18.2u l=18.2u
 Xln loadn 0 cap_cmim w=18.2u l=18.2u
