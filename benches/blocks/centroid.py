@@ -1,5 +1,7 @@
 """Capacitor array centroids of a drawn biquad, read from its GDS."""
 
+import os
+import re
 import sys
 
 import klayout.db as db
@@ -12,8 +14,26 @@ LAYERS = {
 STACK = ["m3", "via3", "m4", "via4", "m5", "topvia1", "tm1"]
 
 
+def netlist_areas(path):
+    """Sum the MIM area (um2) under each top plate's net in an extracted netlist."""
+    areas = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 4 and words[3] == "cap_cmim":
+                size = dict(re.findall(r"(\w+)=([0-9.eE+-]+)u", line))
+                if "w" not in size or "l" not in size:
+                    sys.exit(f"{path}: a cap_cmim without w and l: {line.strip()}")
+                net = words[1].upper()
+                areas[net] = areas.get(net, 0.0) + float(size["w"]) * float(size["l"])
+    return areas
+
+
 def main():
     gds, block = sys.argv[1], sys.argv[2]
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    if not netlist or not os.path.exists(netlist):
+        sys.exit("SIGNOFF_NETLIST names no extracted netlist")
     print(f"reading {gds}", flush=True)
     layout = db.Layout()
     layout.read(gds)
@@ -45,6 +65,14 @@ def main():
         units.append((top.expanded_name(), bottom.expanded_name(), area,
                       centre.x * layout.dbu, centre.y * layout.dbu))
     print(f"{len(units)} capacitor units", flush=True)
+
+    # Check that the GDS is the circuit that was extracted: the same MIM area on each node
+    extracted = netlist_areas(netlist)
+    for net in ("AP", "AN", "OUTP", "OUTN"):
+        drawn = sum(area for top, _, area, _, _ in units if top == net)
+        if abs(drawn - extracted.get(net, 0.0)) > 0.01 * drawn:
+            sys.exit(f"{net}: {drawn:.1f} um2 of MIM in {gds}, {extracted.get(net, 0.0):.1f} um2 in {netlist}")
+        print(f"{net}: {drawn:.1f} um2 of MIM, as extracted", flush=True)
 
     def centroid(chosen):
         total = sum(area for _, _, area, _, _ in chosen)
