@@ -232,10 +232,20 @@ anything still open is listed in ``signoff/pending``.
        1.309 to 1.248 at tt once wire resistance is extracted, and its P and
        N fingers alternate rather than share a centroid.
      - medium
-     - Open. Both biquads are to be drawn again in signal order, with
-       common-centroid fingers and straps sized for their IR drop.
-     - Open, with that drawing: the P and N node capacitance and the IR drop
-       printed by the layout script, and ``hq_q`` on the extracted netlist.
+     - Both biquads are drawn by one script (``layout/biquad.tcl``): the
+       capacitor array of node A at the bottom, the twelve cells in three
+       columns in signal order, the array of node B upside down at the top,
+       so that both arrays face the cells. Every row of fingers is in common-centroid order
+       (ABBA), and every bus field and channel has the pairs mirrored about
+       AP and AN. The VDDI and VSS straps are 5.5 um of Metal3 and Metal4.
+       The drawn blocks are 242 x 385 um (0.093 mm2, high-Q) and 254 x 386 um
+       (0.098 mm2, low-Q), not the 0.05 mm2 planned, because each capacitor
+       bank with its switch rows is 216 x 110 um.
+     - ``make layout`` prints the extracted capacitance of each node pair
+       side by side (high-Q: AP/AN 295.9/295.7 fF, OUTP/OUTN 222.3/219.1 fF)
+       and the straps' IR drop at peak current (at most 0.89 mV high-Q,
+       0.96 mV low-Q). ``hq_q`` and ``lq_q`` on the extracted netlists at
+       every corner in every setting. Areas in the README.
    * - R27
      - CI took 34 to 58 minutes. The planted replica injection fault reran
        all 100 ``fc_error`` runs, and the function, start-up and model
@@ -258,11 +268,17 @@ anything still open is listed in ``signoff/pending``.
        its P units on one side, or without dummies, passes DRC, LVS and every
        testbench.
      - medium
-     - Open. The layout script is to print the centroid offset of every
-       matched group and the dummies at each array end, held by a row of the
-       drawn block's own.
-     - Open, with that drawing: a planted layout fault in which one array
-       loses its common centroid.
+     - The layout script prints, for each drawn cell, the centroid offset
+       of the P and N fingers of every device pair, of the P and N units of
+       each capacitor and of the whole node, of the fixed against the
+       switched units of each side, and the dummies at each array end.
+       ``benches/blocks/centroid.py`` reads the built GDS, checks its MIM
+       area on each node against the extracted netlist, and prints the worst
+       capacitor centroid offset for the rows ``hq_centroid`` and
+       ``lq_centroid`` (at most 0.5 um, 0 um as drawn).
+     - Fault ``hq_one_sided_array`` in ``signoff/biquad_hq.toml``: the
+       node A array of the high-Q biquad (``xcapa``) drawn with its P units
+       in one half, 86.7 um off, caught by ``hq_centroid``.
    * - R30
      - No row held even-order distortion, which one-sided wiring or a P/N
        skew raises while every other row stays met.
