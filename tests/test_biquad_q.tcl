@@ -29,6 +29,7 @@ biquad $dir 0.7 40e6 0.5 180.0
 set result [post biquad_q $dir]
 near "biquad_q: Q 0.7 at gain 0.5, inverted" $result hq_q 0.7 0.005
 near "biquad_q: w0 40 MHz" $result hq_w0_mhz 40.0 0.08
+near "biquad_q: DC gain of 0.5" $result hq_gain_db -6.0206 0.001
 
 # Refuse a sweep that ends before w0
 set dir [folder hq-short]

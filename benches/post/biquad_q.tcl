@@ -36,4 +36,9 @@ measure::main {
     measure::figure ${prefix}_q -needs ${prefix}_w0_mhz {
         expr {[measure::interp $logf $mag [lindex $cross 0]] / $h0}
     }
+
+    # DC gain from the first point, a decade below w0
+    measure::figure ${prefix}_gain_db -needs ${prefix}_w0_mhz {
+        expr {20 * log10($h0)}
+    }
 }
