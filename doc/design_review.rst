@@ -252,10 +252,13 @@ anything still open is listed in ``signoff/pending``.
        testbenches simulated longer than their figures need.
      - medium
      - R23 first. The fault is now the low-Q input transconductor at twice
-       its fingers, which ``function_tt`` catches in two runs and which moves
-       the model's low-Q section gain. The function, start-up, common-mode
-       step and model testbenches were shortened, with the same figures at
-       tt and ss_cold before and after.
+       its fingers. ``function_tt`` caught it in two runs until the low-Q
+       biquad was drawn; it now sits in the low-Q block's configuration with
+       the redrawn layout, and ``lq_gain`` catches it. The function, start-up,
+       common-mode step and model testbenches were shortened, with the same
+       figures at tt and ss_cold before and after. With both biquads
+       extracted, the filter simulates their fingers merged into one device
+       each where they are identical (``tools/merge_fingers.tcl``).
      - CI time on a clean clone in the README.
    * - R28
      - The crossings, the HD2 records under mismatch and the reference-centre
