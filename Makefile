@@ -28,6 +28,32 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@! grep -q 'IS MISSING' $(NETLIST_DIR)/wrap/$*.spice || { echo "xschem could not resolve a symbol of $*"; rm -f $@.tmp; exit 1; }
 	@{ echo "* $* netlisted by xschem from xschem/$*.sch (generated, do not edit)"; cat $@.tmp; } > $@ && rm -f $@.tmp
 
+# Testbench of the filter symbol. Its deck includes the filter netlist and
+# the leaf netlists by paths from the project root, so ngspice runs it with
+# the root on its source path.
+TB_DIR := build/testbench
+TB_NETLIST := $(TB_DIR)/gmc_filter_tb.spice
+
+.PHONY: testbench testbench-sim
+testbench: $(TB_NETLIST)
+
+$(TB_NETLIST): xschem/gmc_filter_tb.sch xschem/gmc_filter.sym xschem/xschemrc spice/gmc_filter.spice
+	@mkdir -p $(TB_DIR) $(HOME)/.xschem
+	@echo "netlist gmc_filter_tb"
+	@rm -f $@
+	@$(XSCHEM) -o $(TB_DIR) -N gmc_filter_tb.spice xschem/gmc_filter_tb.sch > $(TB_DIR)/xschem.log 2>&1 || true
+	@grep -q '^\.end$$' $@ 2>/dev/null || { cat $(TB_DIR)/xschem.log; echo "no complete $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem could not resolve a symbol of gmc_filter_tb"; rm -f $@; exit 1; }
+
+# Run the testbench at tt and print its -3 dB frequency
+testbench-sim: $(TB_NETLIST) netlists
+	@sed "s|\$$ROOT|$(CURDIR)|; s|\$$PDK_ROOT|$(PDK_ROOT)|g" benches/spiceinit > $(TB_DIR)/.spiceinit
+	@echo "ngspice gmc_filter_tb"
+	@cd $(TB_DIR) && ngspice -b gmc_filter_tb.spice > run.log 2>&1; status=$$?; \
+	if [ $$status -ne 0 ] || grep -qi 'error' run.log || ! grep -Eq '^fc_hz += +[0-9]' run.log; then \
+		cat run.log; echo "ngspice gave no cutoff, see $(TB_DIR)/run.log"; exit 1; fi; \
+	grep '^fc_hz' run.log
+
 clean:
 	rm -rf build spec
 

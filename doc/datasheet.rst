@@ -101,6 +101,11 @@ Ports
      - supply
      - 3.0 V to 3.6 V, ground
 
+You can place the filter in an xschem schematic with the symbol
+``xschem/gmc_filter.sym``, which has these ports. Its testbench
+``xschem/gmc_filter_tb.sch`` drives them at the typical operating conditions,
+and ``make testbench-sim`` prints its cutoff.
+
 Settings
 --------
 

@@ -107,6 +107,8 @@ Other targets:
 |---|---|
 | `make netlists` | netlists every leaf schematic into `build/netlist/CELL.spice` |
 | `make cap-area` | sums the MIM capacitor area of the whole filter from its netlists |
+| `make testbench` | netlists the symbol's testbench (`xschem/gmc_filter_tb.sch`) into `build/testbench/` |
+| `make testbench-sim` | runs that testbench at tt with ngspice and prints its -3 dB frequency (`fc_hz`) |
 | `make signoff` | `signoff run signoff/filter.toml`, every row at every corner |
 | `make refcentre` | loop and startup benches at tt with the reference centre 30 mV below and above VCM, the edges of its tolerance |
 | `make model` | compiles the real-number model (`model/gmc_filter.sv`) in Icarus and runs its testbench in the four settings and through a power-down from `model/example_tt.params`, without the kit |
@@ -174,11 +176,17 @@ as the sign-off itself.
 | REFP, REFN | in | tuning reference, V(REFP) - V(REFN) = 300 mV, centred within 30 mV of VCM |
 | VDD, VSS | supply | 3.0 V to 3.6 V, ground |
 
+To place the filter in your own schematic, use `xschem/gmc_filter.sym`. It is
+netlisted as an instance of gmc_filter and a `.include spice/gmc_filter.spice`,
+so your deck must also include the leaf netlists of `make netlists` and must be
+run with the project root on ngspice's source path, as `xschem/gmc_filter_tb.sch`
+and `make testbench-sim` show.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: gm_unit, cm_load, cap_bank, range_driver, tune_opamp, rail_pass, bias |
+| `xschem/` | leaf cells: gm_unit, cm_load, cap_bank, range_driver, tune_opamp, rail_pass, bias, the whole filter's symbol (`gmc_filter.sym`) and its ac testbench (`gmc_filter_tb.sch`) |
 | `spice/` | levels above the leaves: biquad_lq, biquad_hq, tune_loop, gmc_filter (with gmc_core, the filter with the tuning loop open for the loop bench) |
 | `benches/` | whole-filter testbenches, their shared fixture, their measurement scripts (`benches/post/`) and the configuration of the recorded runs (`records.toml`) |
 | `benches/blocks/` | block testbenches: one unit's gm and flicker corner, each biquad's Q, w0 and CM loop gain, the op-amp's open loop, the tuning loop alone and under mismatch |
