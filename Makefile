@@ -142,7 +142,7 @@ PYTHON_EXE ?= python3
 LEAVES := $(NETLIST_DIR)/gm_unit.spice $(NETLIST_DIR)/cm_load.spice $(NETLIST_DIR)/cap_bank.spice
 BIQUADS := biquad_hq biquad_lq
 
-layout: $(BIQUADS:%=build/layout/%.gds) $(BIQUADS:%=build/layout/%.spice) $(BIQUADS:%=build/layout/%.extracted.spice)
+layout: $(BIQUADS:%=build/layout/%.gds) $(BIQUADS:%=build/layout/%.spice)
 
 # Magic keeps going after a script error, so the GDS is removed first, written
 # last, and its absence afterwards fails the target.
@@ -153,13 +153,6 @@ build/layout/%.gds: layout/biquad.tcl tools/spice.tcl spice/%.spice $(LEAVES)
 	@BLOCK=$* $(MAGIC) layout/biquad.tcl < /dev/null > build/layout/$*.log 2>&1 || true
 	@test -s $@ || { grep -i -A5 error build/layout/$*.log; echo "no $@"; exit 1; }
 	@grep -E "^(area|strap|wiring|centroid)" build/layout/$*.log
-
-# Extracted biquad for the whole filter's benches: Magic's netlist from the
-# block's own configuration (signoff extract), with identical parallel fingers
-# written once with m
-build/layout/%.extracted.spice: build/layout/%.gds build/layout/%.spice tools/merge_fingers.tcl
-	@signoff extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
-	@tclsh tools/merge_fingers.tcl build/extracted/$*.spice $@
 
 # Schematic for LVS: the biquad with its leaf cells in one file
 build/layout/%.spice: spice/%.spice $(LEAVES)

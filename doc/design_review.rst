@@ -256,9 +256,7 @@ anything still open is listed in ``signoff/pending``.
        biquad was drawn; it now sits in the low-Q block's configuration with
        the redrawn layout, and ``lq_gain`` catches it. The function, start-up,
        common-mode step and model testbenches were shortened, with the same
-       figures at tt and ss_cold before and after. With both biquads
-       extracted, the filter simulates their fingers merged into one device
-       each where they are identical (``tools/merge_fingers.tcl``).
+       figures at tt and ss_cold before and after.
      - CI time on a clean clone in the README.
    * - R28
      - The crossings, the HD2 records under mismatch and the reference-centre

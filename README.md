@@ -114,8 +114,8 @@ Other targets:
 | `make model` | compiles the real-number model (`model/gmc_filter.sv`) in Icarus and runs its testbench in the four settings and through a power-down from `model/example_tt.params`, without the kit |
 | `make model-lint` | lints the model and its testbench with Verilator |
 | `make datasheet` | the datasheet's curves (`doc/plots/`, gnuplot) and characteristics table (`doc/characteristics.rst`) from a whole sign-off run (`RUN`, default `build/signoff/filter/spec`) and the recorded runs in `build/records/` |
-| `make layout` | draws the high-Q biquad with Magic into `build/layout/biquad_hq.gds` and writes its LVS netlist |
-| `make layout-png` | renders `doc/biquad_hq_layout.png` from the built GDS with KLayout (`layout/render.py`) |
+| `make layout` | draws both biquads with one Magic script (`layout/biquad.tcl`) into `build/layout/biquad_hq.gds` and `biquad_lq.gds`, prints each block's area, the extracted capacitance of each node pair, the supply straps' IR drop and the centroid offsets of every matched group, and writes their LVS netlists |
+| `make layout-png` | renders `doc/biquad_hq_layout.png` and `doc/biquad_lq_layout.png` from the built GDS with KLayout (`layout/render.py`) |
 | `make railstep` | a 100 uA rail load step at tt, both ranges |
 | `make block BENCH=name` | one block bench of `benches/blocks/` at tt, in `build/run/name` |
 | `make crossings` | every block bench, ac and hd3 once at each crossing corner, both ranges where a bench has them |
@@ -189,10 +189,10 @@ and `make testbench-sim` show.
 | `xschem/` | leaf cells: gm_unit, cm_load, cap_bank, range_driver, tune_opamp, rail_pass, bias, the whole filter's symbol (`gmc_filter.sym`) and its ac testbench (`gmc_filter_tb.sch`) |
 | `spice/` | levels above the leaves: biquad_lq, biquad_hq, tune_loop, gmc_filter (with gmc_core, the filter with the tuning loop open for the loop bench) |
 | `benches/` | whole-filter testbenches, their shared fixture, their measurement scripts (`benches/post/`) and the configuration of the recorded runs (`records.toml`) |
-| `benches/blocks/` | block testbenches: one unit's gm and flicker corner, each biquad's Q, w0 and CM loop gain, the op-amp's open loop, the tuning loop alone and under mismatch |
+| `benches/blocks/` | block testbenches: one unit's gm and flicker corner, each biquad's Q, w0, DC gain and CM loop gain, the capacitor arrays' centroids read from the GDS (`centroid.py`), the op-amp's open loop, the tuning loop alone and under mismatch |
 | `tools/` | the measurement library used by `benches/post/`, and the scripts that run and tabulate the recorded runs |
 | `tests/` | tests of the measurement code, and the planted faults of sign-off (`tests/faults/`) |
-| `signoff/` | sign-off configurations (`filter.toml` for the whole filter, `biquad_hq.toml` for the drawn biquad), the locked limits and the pending list |
-| `layout/` | the Magic script that draws the high-Q biquad, and the script that renders its picture |
+| `signoff/` | sign-off configurations (`filter.toml` for the whole filter, `biquad_hq.toml` and `biquad_lq.toml` for the drawn biquads), the locked limits and the pending list |
+| `layout/` | the Magic script that draws both biquads, and the script that renders their pictures |
 | `model/` | the real-number SystemVerilog model, its testbench and example parameters |
-| `doc/` | the datasheet (`doc/datasheet.rst`, curves in `doc/plots/`), design review table, design failures, recorded runs (`doc/runs.rst`), crossings (`doc/crossings.rst`), layout picture |
+| `doc/` | the datasheet (`doc/datasheet.rst`, curves in `doc/plots/`), design review table, design failures, recorded runs (`doc/runs.rst`), crossings (`doc/crossings.rst`), layout pictures |
