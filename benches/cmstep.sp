@@ -34,7 +34,7 @@ wrdata opcheck.dat vddi oaob
 alter @vstep[pwl] = [ 0 0 0.1u 0 0.101u 0.1 ]
 save outp outn
 option reltol=1e-4
-tran 1n 2.6u 0 2n
+tran 2n 2.6u 0 4n
 let vcmout = (v(outp)+v(outn))/2
 wrdata cmstep.dat vcmout
 .endc
