@@ -5,10 +5,9 @@ drc off
 set block $env(BLOCK)
 set output build/layout/$block.gds
 
-# Rail, stub, bus and strap dimensions in um, Metal3 and Metal4 sheet
-# resistance in ohm. The peak current of one signal finger (A) is the high-Q
-# biquad's 0.378 mA over its 196 fingers at tt in the 40 MHz range, times 1.19
-# for the filter's supply current at ff_hot.
+# Dimensions in um, Metal3 and Metal4 sheet resistance in ohm. The peak current
+# of a signal finger (A) is the high-Q biquad's 0.378 mA over its 196 fingers at
+# tt in the 40 MHz range, times 1.19 for the filter's supply current at ff_hot.
 set rail_pitch 1.2
 set channel_pitch 3.0
 set rail_half 0.15
@@ -22,9 +21,7 @@ set finger_current 2.3e-6
 
 source tools/spice.tcl
 
-proc snap {value} {
-    expr {round($value / 0.005) * 0.005}
-}
+proc snap {value} {expr {round($value / 0.005) * 0.005}}
 
 proc rect {layer x1 y1 x2 y2} {
     box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
@@ -32,19 +29,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Paint a box of half sizes hx and hy about x y
-proc around {layer x y hx {hy ""}} {
-    if {$hy eq ""} {set hy $hx}
-    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
+# Paint a square of half side half about x y
+proc around {layer x y half} {rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]}
 
 proc lmin {values} {tcl::mathfunc::min {*}$values}
 proc lmax {values} {tcl::mathfunc::max {*}$values}
 
 # Keep the items of a list for which a condition on item holds
-proc pick {list condition} {
-    uplevel 1 [list lmap item $list "expr {($condition) ? \$item : \[continue\]}"]
-}
+proc pick {list condition} {uplevel 1 [list lmap item $list "expr {($condition) ? \$item : \[continue\]}"]}
 
 # Make a generated cell and return it with its bounding box
 proc generated {args} {
@@ -61,8 +53,7 @@ proc generated {args} {
 proc read_subckt {path name} {
     set inside 0
     foreach line [read_deck $path] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
+        set first [string tolower [lindex [set words [regexp -all -inline {\S+} $line]] 0]]
         if {$first eq ".subckt" && [lindex $words 1] eq $name} {
             lassign {1 {} {} {}} inside pins defaults cards
             foreach word [lrange $words 2 end] {
@@ -102,7 +93,6 @@ proc finger_cell {model w l} {
     global fingers
     set key [list $model $w $l]
     if {[info exists fingers($key)]} {return $fingers($key)}
-    if {![dict exists {sg13_hv_nmos 1 sg13_hv_pmos -1} $model]} {error "no finger drawing for $model"}
     set side [dict get {sg13_hv_nmos 1 sg13_hv_pmos -1} $model]
     lassign [generated sg13g2::$model w [format %.3f $w] l [format %.3f $l] nf 1 guard 0 conn_gates 1 viagate 0 \
         viasrc 100 viadrn 100 topc [expr {$side > 0}] botc [expr {$side < 0}]] cell x1 y1 x2 y2
@@ -133,9 +123,7 @@ proc centroid_order {elements names} {
 # Describe a row of single-finger devices, with a dummy at each end
 proc make_row {elements names {dummies 1}} {
     set first [dict get $elements [lindex $names 0]]
-    set model [dict get $first model]
-    set w [expr {[dict get $first w] / [dict get $first ng]}]
-    set l [dict get $first l]
+    lassign [list [dict get $first model] [expr {[dict get $first w] / [dict get $first ng]}] [dict get $first l]] model w l
     set bulk [lindex [dict get $first nets] 3]
     foreach name $names {
         set element [dict get $elements $name]
@@ -178,12 +166,9 @@ proc reach {ry x} {
 
 # Nets that only join a source to the next finger's drain
 proc local_nets {rows} {
-    set count {}
-    set local {}
-    foreach row $rows {
-        foreach finger [dict get $row fingers] {
-            if {![lindex $finger 3]} {foreach net [lrange $finger 0 2] {dict incr count $net}}
-        }
+    lassign {{} {}} count local
+    foreach finger [concat {*}[lmap row $rows {dict get $row fingers}]] {
+        if {![lindex $finger 3]} {foreach net [lrange $finger 0 2] {dict incr count $net}}
     }
     foreach row $rows {
         set fingers [dict get $row fingers]
@@ -224,9 +209,8 @@ proc draw_rows {rows y0 x0} {
     set local [local_nets $rows]
     set count [llength $rows]
 
-    # Collect each bank's nets and taps: substrate below the first row, n-well
-    # above each PMOS row, and substrate above an NMOS top row, because the
-    # 20 um of LU.b does not reach a tall stack of NMOS rows from the first
+    # Collect each bank's nets and taps: substrate below the first row and above
+    # an NMOS top row (LU.b, 20 um), n-well above each PMOS row
     set lower [lrepeat [expr {$count + 1}] {}]
     set upper $lower
     set tapnet [lreplace $lower 0 0 [dict get [lindex $rows 0] bulk]]
@@ -306,8 +290,7 @@ proc draw_row {row x0 ry pitch below above local} {
     set geometry [dict get $row geometry]
     set side [dict get $geometry side]
     lassign [concat [dict get $geometry D] [dict get $geometry S] [dict get $geometry G]] dx dy sx sy gx gy
-    set toward [expr {$side > 0 ? $above : $below}]
-    set away [expr {$side > 0 ? $below : $above}]
+    lassign [expr {$side > 0 ? [list $above $below] : [list $below $above]}] toward away
     set i 0
     foreach finger [dict get $row fingers] {
         lassign $finger drain gate source dummy
@@ -336,9 +319,8 @@ proc draw_row {row x0 ry pitch below above local} {
             rect m2 [expr {$x + $sx - 0.1}] [expr {$ry + $sy - 0.145}] [expr {$next + $dx + 0.1}] [expr {$ry + $sy + 0.145}]
         }
 
-        # Run stubs to the rails. The gate via lands off the poly contact row,
-        # on a pad that clears M1.a, shifted towards the source to keep it off
-        # the drain stub.
+        # Run stubs to the rails, the gate's via off the poly contacts on a pad
+        # that clears M1.a, shifted to the source side to keep off the drain stub
         if {!$dummy} {
             if {$drain ni $local} {stub [expr {$x + $dx}] [expr {$ry + $dy}] [dict get $toward $drain]}
             set vx [expr {$x + $gx + max(0.0, $sx - 0.39)}]
@@ -351,8 +333,7 @@ proc draw_row {row x0 ry pitch below above local} {
     }
 }
 
-# Metal2 stub from a terminal to its Metal3 rail, lengthened back over a
-# short terminal to meet M2.d
+# Metal2 stub from a terminal to its Metal3 rail, at least as long as M2.d asks
 proc stub {x y ry} {
     set sign [expr {$ry > $y ? 1 : -1}]
     set end [expr {$ry + $sign * 0.15}]
@@ -372,43 +353,34 @@ proc unit_cap {w l} {
     set units($key) [dict create cell $cell hx $x2 hy $y2]
 }
 
-# Draw the capacitors as a common-centroid array in two rows, four units of
-# half sides to each capacitor, in the plan's order with a dummy column at
-# each end. Each column is as wide as its widest unit. Bottom plates run to
-# rails below row 0 and above row 1, top plates to rails between the rows.
+# Draw the capacitors as a common-centroid array of two rows, four half-side units
+# a capacitor, dummy columns at the ends, each column as wide as its widest unit
 proc draw_caps {elements pattern y0 x0} {
     global channel_pitch
     set dummy_net [lindex [dict get $elements [lindex $pattern 0 0] nets] 1]
-    lassign {{} {} 0} unit largest hy
     foreach name [lsort -unique [concat {*}$pattern]] {
-        set geometry [unit_cap [expr {[dict get $elements $name w] / 2.0}] [expr {[dict get $elements $name l] / 2.0}]]
-        dict set unit $name $geometry
-        set hy [expr {max($hy, [dict get $geometry hy])}]
-        if {$largest eq "" || [dict get $geometry hx] * [dict get $geometry hy] > [dict get $largest hx] * [dict get $largest hy]} {
-            set largest $geometry
-        }
+        dict set unit $name [unit_cap [expr {[dict get $elements $name w] / 2.0}] [expr {[dict get $elements $name l] / 2.0}]]
     }
+    set hy [lmax [lmap geometry [dict values $unit] {dict get $geometry hy}]]
+    set largest [lindex [lsort -real -index 1 [lmap geometry [dict values $unit] {
+        list $geometry [expr {[dict get $geometry hx] * [dict get $geometry hy]}]
+    }]] end 0]
 
     # List the units: column, row, geometry, top net, bottom net, dummy, name
     set placed {}
     foreach row {0 1} {
         set column 0
         foreach name [list dummy {*}[lindex $pattern $row] dummy] {
-            if {$name eq "dummy"} {
-                lappend placed [list $column $row $largest $dummy_net $dummy_net 1 dummy]
-            } else {
-                lappend placed [list $column $row [dict get $unit $name] {*}[lrange [dict get $elements $name nets] 0 1] 0 $name]
-            }
+            set item [expr {$name eq "dummy" ? [list $largest $dummy_net $dummy_net 1]
+                : [list [dict get $unit $name] {*}[lrange [dict get $elements $name nets] 0 1] 0]}]
+            lappend placed [list $column $row {*}$item $name]
             incr column
         }
     }
 
     # Centre each column on its own pitch
     set widest [lrepeat $column 0]
-    foreach item $placed {
-        lassign $item column row geometry
-        lset widest $column [expr {max([lindex $widest $column], [dict get $geometry hx])}]
-    }
+    foreach item $placed {lset widest [lindex $item 0] [expr {max([lindex $widest [lindex $item 0]], [dict get [lindex $item 2] hx])}]}
     set centres {}
     set x $x0
     foreach hx $widest {
@@ -497,14 +469,8 @@ proc draw_caps {elements pattern y0 x0} {
 
 # Area-weighted centre of a list of {x y area}
 proc centroid {units} {
-    lassign {0.0 0.0 0.0} sx sy sa
-    foreach unit $units {
-        lassign $unit x y area
-        set sx [expr {$sx + $x * $area}]
-        set sy [expr {$sy + $y * $area}]
-        set sa [expr {$sa + $area}]
-    }
-    list [expr {$sx / $sa}] [expr {$sy / $sa}]
+    set area [tcl::mathop::+ {*}[lmap unit $units {lindex $unit 2}]]
+    lmap k {0 1} {expr {[tcl::mathop::+ {*}[lmap unit $units {expr {[lindex $unit $k] * [lindex $unit 2]}}]] / $area}}
 }
 
 proc offset {first second} {
@@ -542,16 +508,11 @@ proc cap_offsets {where} {
 # Plan the rows and capacitors of a leaf cell
 proc plan {cell elements} {
     set names [dict keys $elements]
+    set caps {}
     switch $cell {
-        gm_unit {
-            set rows [list [make_row $elements {MSW_N MK_P}] [make_row $elements {MN_P MN_N}] \
-                [make_row $elements {MP_P MP_N}] [make_row $elements {MSW_P MK_N}]]
-            set caps {}
-        }
-        cm_load {
-            set rows [list [make_row $elements {MSW_N MK_P}] [make_row $elements {MNS_P MNS_N MNX_P MNX_N}] \
-                [make_row $elements {MPS_P MPS_N MPX_P MPX_N}] [make_row $elements {MSW_P MK_N}]]
-            set caps {}
+        gm_unit - cm_load {
+            set middle [expr {$cell eq "gm_unit" ? {{MN_P MN_N} {MP_P MP_N}} : {{MNS_P MNS_N MNX_P MNX_N} {MPS_P MPS_N MPX_P MPX_N}}}]
+            set rows [lmap row [list {MSW_N MK_P} {*}$middle {MSW_P MK_N}] {make_row $elements $row}]
         }
         cap_bank {
             # The MTO row has no dummies, because they would tie to P alone
@@ -590,14 +551,12 @@ proc draw_leaf {name cell subckt params} {
     load $name
     set x0 [expr {$margin + 2.0}]
     lassign [draw_rows $rows 0.0 $x0] rails y xr pitch
-    set places {}
+    set matching {}
     foreach row $rows {
-        set i 0
-        foreach finger [dict get $row fingers] {
-            dict lappend places [lindex $finger 4] [list [expr {[incr i] * $pitch}] 0.0 1.0]
-        }
+        lassign {{} 0} places i
+        foreach finger [dict get $row fingers] {dict lappend places [lindex $finger 4] [list [expr {[incr i] * $pitch}] 0.0 1.0]}
+        lappend matching {*}[pair_offsets $places]
     }
-    set matching [pair_offsets $places]
     if {[llength $caps] > 0} {
         lassign [draw_caps $elements $caps [expr {$y + 1.0}] $x0] more y xcaps offsets
         lappend rails {*}$more
@@ -605,15 +564,10 @@ proc draw_leaf {name cell subckt params} {
         lappend matching {*}$offsets
     }
 
-    # Join inner nets with straps, the P side's mirrored about the N side's,
-    # so that only the innermost pair runs beside a strap of the other side. A
-    # bottom plate follows its node while its switch is open (or MTO is on), so
-    # such a pair bridges P and N.
+    # Join inner nets with straps, the P side's mirrored about the N side's, so
+    # that only the innermost pair runs beside a strap of the other side
     set strap {}
-    foreach rail $rails {
-        lassign $rail net ry
-        if {$net ni $pins} {dict lappend strap $net $ry}
-    }
+    foreach rail [pick $rails {[lindex $item 0] ni $pins}] {dict lappend strap {*}$rail}
     set sorted [side_sort [pick [dict keys $strap] {[llength [dict get $strap $item]] > 1}]]
     set order [concat [lreverse [pick $sorted {[string index $item end] eq "P"}]] [pick $sorted {[string index $item end] ne "P"}]]
     set sx 0.5
@@ -630,14 +584,8 @@ proc draw_leaf {name cell subckt params} {
     set ports {}
     foreach rail $rails {
         lassign $rail net ry
-        if {$net in $pins} {
-            set start 0.0
-            dict lappend ports $net $ry
-        } elseif {$net in $order} {
-            set start [expr {[dict get $strap $net] - 0.3}]
-        } else {
-            set start [expr {$x0 - 1.8}]
-        }
+        if {$net in $pins} {dict lappend ports $net $ry}
+        set start [expr {$net in $pins ? 0.0 : $net in $order ? [dict get $strap $net] - 0.3 : $x0 - 1.8}]
         rect m3 $start [expr {$ry - $rail_half}] [expr {[dict get $rail_reach [format %.3f $ry]] + 0.3}] [expr {$ry + $rail_half}]
     }
     set signal [lmap {element value} $elements {
@@ -656,9 +604,7 @@ foreach card [dict get $top cards] {
     lassign [parse_card $card] nets cell params
     if {![dict exists $leaves $cell]} {error "no layout for the subcircuit $cell of [lindex $card 0]"}
     set pins [dict get $leaves $cell pins]
-    if {[llength $nets] != [llength $pins]} {
-        error "[lindex $card 0]: [llength $nets] nets for [llength $pins] pins of $cell"
-    }
+    if {[llength $nets] != [llength $pins]} {error "[lindex $card 0]: [llength $nets] nets for [llength $pins] pins"}
     set name $cell
     dict for {key value} $params {append name _$key[regsub -all {[^A-Za-z0-9]} [string map {. p} $value] {}]}
     if {![info exists drawn($name)]} {
@@ -667,36 +613,25 @@ foreach card [dict get $top cards] {
         foreach line [dict get $drawn($name) matching] {puts "centroid $name $line um"}
     }
     set landings {}
-    dict for {pin ys} [dict get $drawn($name) ports] {
-        dict lappend landings [lindex $nets [lsearch -exact $pins $pin]] {*}$ys
-    }
+    dict for {pin ys} [dict get $drawn($name) ports] {dict lappend landings [lindex $nets [lsearch -exact $pins $pin]] {*}$ys}
     set instance([lindex $card 0]) [dict create leaf $name landings $landings]
 }
 
-# Floorplan: capa at the bottom, the cells in columns in signal order, capb
-# upside down at the top, so that both arrays face the cells
+# Floorplan: capa below the cells' columns in signal order, capb upside down above
 set columns {{xcma_a xcma_b xgq_a xgq_b} {xgin_a xgin_b xgba_a xgba_b} {xgab_a xgab_b xcmb_a xcmb_b}}
 if {[lsort [array names instance]] ne [lsort [concat xcapa xcapb {*}$columns]]} {
     error "the floorplan places [lsort [concat xcapa xcapb {*}$columns]], the schematic has [lsort [array names instance]]"
 }
-proc leaf {name} {
-    global drawn instance
-    return $drawn([dict get $instance($name) leaf])
-}
+proc leaf {name} {return $::drawn([dict get $::instance($name) leaf])}
 
-# Order every bus field and channel with the supplies and lone nets first, then
-# the pairs mirrored about the middle of AP and AN, so that each P net has the
-# N net's neighbours and lies as far from the cells
+# Order bus fields and channels with the supplies first, then the pairs mirrored
+# about AP and AN, so that a P net has its N net's neighbours and distance
 set order {VDDI VSS VDD VCM SEL10 ENA EN40 INP OUTP AP AN OUTN INN EN40B ENAB}
 set pairs {AP AN OUTP OUTN INP INN EN40 EN40B ENA ENAB}
-proc wide {net} {
-    global bus_width strap_width
-    expr {$net in {VDDI VSS} ? $strap_width : $bus_width}
-}
+proc wide {net} {expr {$net in {VDDI VSS} ? $::strap_width : $::bus_width}}
 proc nets_of {names} {
-    global order instance
-    set nets [concat {*}[lmap name $names {dict keys [dict get $instance($name) landings]}]]
-    pick $order {$item in $nets}
+    set nets [concat {*}[lmap name $names {dict keys [dict get $::instance($name) landings]}]]
+    pick $::order {$item in $nets}
 }
 
 # Lay out a bus field or channel from x or y: returns {net centre ...} and the next free place
@@ -732,9 +667,8 @@ foreach column $columns {
 cellname create $block
 load $block
 
-# Place an instance with its origin at x y, upside down if asked, and run each
-# of its rails to its bus on Metal3 with a via on the bus; returns the rails'
-# y of each net and the instance's top
+# Place an instance at x y, upside down if asked, and run its rails to their
+# buses on Metal3; returns the rails' y of each net and the instance's top
 proc place {name x y places {flip 0}} {
     global instance rail_half
     box values $x $y $x $y
@@ -743,8 +677,7 @@ proc place {name x y places {flip 0}} {
     set rails {}
     dict for {net ys} [dict get $instance($name) landings] {
         dict set rails $net [lmap ry $ys {expr {$flip ? $y - $ry : $y + $ry}}]
-        set bx [dict get $places $net]
-        set half [expr {[wide $net] / 2.0}]
+        lassign [list [dict get $places $net] [expr {[wide $net] / 2.0}]] bx half
         foreach ry [dict get $rails $net] {
             rect m3 [expr {$bx - $half}] [expr {$ry - $rail_half}] $x [expr {$ry + $rail_half}]
             rect via3 [expr {$bx - $half + 0.1}] [expr {$ry - 0.1}] [expr {$bx + $half - 0.1}] [expr {$ry + 0.1}]
@@ -773,14 +706,11 @@ foreach column $columns {
 lassign [field $channel1 [expr {$ceiling + 0.5}]] tracks(1) y
 lassign [place xcapb $xs [snap [expr {$y + 1.5 + [dict get [leaf xcapb] height]}]] $strap(xcapb) 1] rails(xcapb)
 
-# Draw every vertical: cap straps, column buses and spines, each reaching its
-# net's tracks; remember each net's verticals for the tracks and labels
+# Draw the cap straps, column buses and spines, each reaching its net's tracks
 proc vertical {net x ys} {
-    global verticals
-    set low [expr {[lmin $ys] - 0.5}]
-    set high [expr {[lmax $ys] + 0.5}]
+    lassign [list [expr {[lmin $ys] - 0.5}] [expr {[lmax $ys] + 0.5}]] low high
     rect m4 [expr {$x - [wide $net] / 2.0}] $low [expr {$x + [wide $net] / 2.0}] $high
-    dict lappend verticals $net [list $x $low $high]
+    dict lappend ::verticals $net [list $x $low $high]
 }
 set verticals {}
 foreach {group channels} [list xcapa 0 xcapb 1 {*}[concat {*}[lmap column $columns {list $column {0 1}}]]] {
@@ -791,17 +721,13 @@ foreach {group channels} [list xcapa 0 xcapb 1 {*}[concat {*}[lmap column $colum
 }
 dict for {net x} $spine {vertical $net $x [list [dict get $tracks(0) $net] [dict get $tracks(1) $net]]}
 
-# Draw each track between the verticals that reach it, the two tracks of a
-# pair over the same span, with a via on each of its own
+# Draw each track over its pair's verticals, with a via on each of its own
 set reach {}
 foreach k {0 1} {
     dict for {net ty} $tracks($k) {
-        foreach item [dict get $verticals $net] {
-            lassign $item vx low high
-            if {$low < $ty && $ty < $high} {
-                dict lappend reach $net $vx
-                around via3 $vx $ty [expr {max(0.1, [wide $net] / 2.0 - 0.1)}]
-            }
+        foreach item [pick [dict get $verticals $net] {[lindex $item 1] < $ty && $ty < [lindex $item 2]}] {
+            dict lappend reach $net [lindex $item 0]
+            around via3 [lindex $item 0] $ty [expr {max(0.1, [wide $net] / 2.0 - 0.1)}]
         }
     }
 }
@@ -826,20 +752,19 @@ foreach net [concat [dict get $top pins] AP AN] {
 
 # Sum the drops along a strap fed at one end, for points {position current}
 proc drop_along {points feed width} {
-    global sheet
     set total [tcl::mathop::+ 0.0 {*}[lmap point $points {lindex $point 1}]]
     set drop 0.0
     lmap point [lsort -real -index 0 $points] {
         lassign $point position current
-        set drop [expr {$drop + $sheet * abs($position - $feed) / $width * $total}]
+        set drop [expr {$drop + $::sheet * abs($position - $feed) / $width * $total}]
         set total [expr {$total - $current}]
         set feed $position
         set drop
     }
 }
 
-# Print the supply straps' IR drop at peak current, fed at channel 0's left end.
-# Channel 1's VSS path is left out, so the figure is an upper bound.
+# Print the straps' IR drop at peak current from channel 0's left end, an upper
+# bound that leaves out channel 1's VSS path
 set peak_current [expr {$finger_current * [tcl::mathop::+ {*}[lmap name [array names instance] {dict get [leaf $name] fingers}]]}]
 foreach net {VDDI VSS} {
     set feeds [lsort -real -index 0 [lmap column $columns {
@@ -862,12 +787,9 @@ cd build/layout/$block.ext
 flatten ${block}_flat
 load ${block}_flat
 extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice cthresh 0
-ext2spice -o ${block}_flat.spice
+foreach option {lvs {hierarchy off} {cthresh 0} {-o flat.spice}} {ext2spice {*}$option}
 set wiring {INP 0 INN 0 AP 0 AN 0 OUTP 0 OUTN 0}
-foreach line [read_deck ${block}_flat.spice] {
+foreach line [read_deck flat.spice] {
     if {[regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
         foreach net [list $a $b] {dict incr wiring $net [expr {round(1e21 * [spice_value $value {}])}]}
     }
@@ -882,7 +804,6 @@ foreach {p n} {INP INN AP AN OUTP OUTN} {
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "area %s %.1f x %.1f um, %.4f mm2" $block [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1) * 1e-6}]]
-file mkdir [file dirname $output]
 gds write $output
 puts "wrote $output"
 quit -noprompt
