@@ -59,7 +59,7 @@ the two operating-point rows. The verdict was SIGNOFF PASS. The datasheet
 | model cutoff against the transistors' cutoff at the same corner, 20 MHz settings | at least -5, at most 5 | 0.20288 | % | ss_cold mid=1 range40=0 | 0.024618 | 0.20288 | met |
 
 The fc_error, noise, hd3, psrr, cm_step and function figures are simulated on the
-extracted high-Q biquad (Magic, capacitance only) and the schematic netlists of
+two extracted biquads (Magic, capacitance only) and the schematic netlists of
 every other block. The power, loop and start-up figures use the same netlists.
 The model row compares the real-number model, fitted at each corner, with the
 whole filter's ac cutoff in the same run. The rows after the model row are the
@@ -72,17 +72,34 @@ raises, and the last six hold the 20 MHz settings to the specification's limits 
 the ranges (cutoff, noise and HD3 at every corner, power at tt, the model's cutoff)
 without mismatch samples. Power at tt is 2.66 mW in the 10 MHz range and 4.03 mW in the
 40 MHz range, 34% and 42% below the limits. Every item not built or not met is listed in
-`signoff/pending`, which CI prints. `signoff run signoff/biquad_hq.toml` signs off
-the drawn biquad alone: DRC, LVS, extraction and its Q at every corner in every
-setting (SIGNOFF PASS).
+`signoff/pending`, which CI prints, and the list is empty.
+`signoff run signoff/biquad_hq.toml` and `signoff run signoff/biquad_lq.toml` sign
+off each drawn biquad alone: DRC, LVS, capacitance extraction, its Q on the
+extracted netlist at every corner in every setting (1.284 to 1.320 high-Q, 0.537 to
+0.546 low-Q, both SIGNOFF PASS), the low-Q section's DC gain, and the worst
+centroid offset of its capacitor arrays, read from the built GDS (0 um as drawn,
+at most 0.5 um).
 
-The filter holds 30,919 um2 of cap_cmim, summed from its netlists by `make
-cap-area`: 14,971 um2 in the four capacitor banks (trim capacitors included), 14,283 um2 of rail decoupling
-(three 7.1 pF capacitors, sized by the 2f rail ripple) and 1,665 um2 for the
-op-amp's Miller capacitor. The first circuit had 56,000 um2, most of it in 50 pF
-of decoupling. The drawn high-Q biquad occupies 0.154 mm2 (270 x 571 um,
-`biquad_hq.area_um2` of the same CI run). It grew from 0.125 mm2 with the trim
-capacitors, their switches and the 64 um bank switches.
+The filter holds 29,961 um2 of cap_cmim, summed from its netlists by `make
+cap-area`: 14,013 um2 in the four capacitor banks (trim capacitors included),
+14,283 um2 of rail decoupling (three 7.1 pF capacitors, sized by the 2f rail
+ripple) and 1,665 um2 for the op-amp's Miller capacitor. The first circuit had
+56,000 um2, most of it in 50 pF of decoupling.
+
+Both biquads are drawn by one Magic script (`layout/biquad.tcl`, `make layout`):
+the capacitor array of node A at the bottom, the twelve gm and common-mode cells
+in three columns in signal order, and the array of node B upside down at the top.
+Every row of fingers is in common-centroid order, the P and N buses are mirror
+images of each other, and the VDDI and VSS straps are 5.5 um wide. The drawn
+high-Q biquad occupies 0.093 mm2 (242 x 385 um) and the low-Q biquad 0.098 mm2
+(254 x 386 um), `biquad_hq.area_um2` and `biquad_lq.area_um2` of the same CI run;
+the high-Q biquad was a 270 x 571 um column (0.154 mm2) before. The capacitor
+banks with their switch rows take 216 x 110 um each, so the blocks are about twice
+the 0.05 mm2 planned for them. `make layout` prints the extracted wiring of each
+node pair (high-Q: AP/AN 295.9/295.7 fF, OUTP/OUTN 222.3/219.1 fF; low-Q: AP/AN
+339.3/339.2 fF, OUTP/OUTN 215.9/212.5 fF), the straps' IR drop at peak current
+(at most 0.89 mV high-Q and 0.96 mV low-Q) and the centroid offset of every matched
+group of fingers and capacitor units.
 
 ## Use
 
@@ -150,17 +167,18 @@ operating point was extended to the decoder and the bias stack, because Newton
 then needed gmin stepping at every point (doc/failures.rst, "Operating point by gmin stepping").
 
 Each configuration also plants its faults, patches under `tests/faults/` that
-`signoff run` applies to a copy. In `signoff/filter.toml` the common-mode loads
-at the low-Q biquad's output get three self-connected and five cross-coupled
-fingers, and the low-Q biquad's input transconductor gets 18 fingers in place
-of 9, which raises the passband gain (and the model's low-Q section gain) by
-about 6 dB. `function_tt` must catch both, so each fault reruns two function
-runs at tt. The range driver passes MID where it should pass RANGE to the B-unit
-enables, so the 20 MHz low-power setting lands near 40 MHz, which `fc20` must
-catch in ten short ac runs. In `signoff/biquad_hq.toml` the gates of one P/N finger pair are
-swapped in every drawn gm_unit, which LVS must catch. With `--only faults` the
-check first runs the whole specification on a clean copy, which takes as long
-as the sign-off itself.
+`signoff run` applies to a copy, rebuilding what the patch touches. In
+`signoff/filter.toml` the range driver passes MID where it should pass RANGE to
+the B-unit enables, so the 20 MHz low-power setting lands near 40 MHz, which
+`fc20` must catch in ten short ac runs. In `signoff/biquad_hq.toml` the gates of
+one P/N finger pair are swapped in every drawn gm_unit, which LVS must catch, and
+the capacitor array of node A is drawn with its P units in one half (86.7 um
+off), which `hq_centroid` must catch. In `signoff/biquad_lq.toml` the low-Q
+biquad's output common-mode loads get three self-connected and five
+cross-coupled fingers, and its input transconductor 18 fingers in place of 9;
+with the layout redrawn, `lq_gain` must catch both (5.7 dB to 6.5 dB against
+0.4 dB to 0.5 dB). With `--only faults` the check first runs the whole
+specification on a clean copy, which takes as long as the sign-off itself.
 
 ## Ports of gmc_filter
 
