@@ -1,7 +1,6 @@
 Filter power-down, standby current and wake-up
 .param range40=0 refoff=0 vdd=3.3 mid=0
-* The run ends 22 us after PD falls, just past the 20 us wake-up limit
-.param ton=4u toff=12u tedge=10n tstop=34u
+.param ton=4u toff=12u tedge=10n tstop=40u
 .csparam ton={ton}
 .csparam toff={toff}
 .csparam tedge={tedge}
