@@ -211,8 +211,10 @@ in the 10 and 40 MHz settings. The 20 MHz settings and the power-down figures
 have no mismatch samples. The supply power is given at tt only. The standby
 current counts the filter's VDD pin and the MID and PD pull-downs, and leaves
 out the 20 uA into IREF. The noise is from ngspice's .noise
-analysis. The filter's figures are simulated with the extracted high-Q biquad
-(Magic, capacitance only) and the schematic netlists of every other block.
+analysis. The filter's figures are simulated with both biquads extracted from
+their layout (Magic, capacitance only, finger by finger) and the schematic
+netlists of every other block; the Source column says so for each row, and
+marks the model's row as the model against that filter.
 
 Application notes
 -----------------
@@ -327,7 +329,14 @@ sign-off run named above the characteristics table and of the recorded runs.
 
 .. figure:: biquad_hq_layout.png
 
-   Layout of the high-Q biquad (``make layout``, ``make layout-png``).
+   Layout of the high-Q biquad, 242 x 385 um (0.093 mm2): the capacitor bank
+   of node A below, the gm and common-mode cells in three columns in signal
+   order, the bank of node B above (``make layout``, ``make layout-png``).
+
+.. figure:: biquad_lq_layout.png
+
+   Layout of the low-Q biquad, 254 x 386 um (0.098 mm2), drawn by the same
+   script.
 
 Real-number model
 -----------------

@@ -86,6 +86,16 @@ with the old and new testbench run side by side under the same load.
      - Every section, noise and cutoff figure the same
      - 32 to 17, 21 to 11
 
+The ``cmstep`` testbench was later run with a time step of 2 ns in place of
+1 ns, and compared in two clean-clone CI runs of the whole specification on
+the same circuit: commit d2c5eaa before and commit a2c76a6 after. The settling
+at tt and ss_cold, 10 / 40 MHz, went from 144.79 / 35.09 / 162.24 / 37.78 ns to
+144.47 / 33.83 / 161.91 / 36.58 ns, within the 2 ns step of the 5 mV crossing
+and far inside the 1000 ns limit, with half the time points (29 s to 36 s a
+run under the load of the CI of commit a2c76a6). The pd testbench was also shortened in the same
+commit, from 40 us to 34 us, and put back (``doc/failures.rst``, "Power-down
+run cut short of the wake-up allowance").
+
 The hd3 testbench keeps its length, because with 10 periods of settling and
 10 measured its HD2 at tt moved from -100.7 dBc to -84.4 dBc. The ac, noise,
 psrr and loop testbenches run no transient beyond the 10 us check at rest that

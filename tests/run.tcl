@@ -97,6 +97,15 @@ set helpers {
         return $result
     }
 
+    # Real and imaginary part of a lowpass biquad's response at f
+    proc lowpass {f f0 q gain} {
+        set x [expr {$f / $f0}]
+        set a [expr {1 - $x * $x}]
+        set b [expr {$x / $q}]
+        set power [expr {$a * $a + $b * $b}]
+        list [expr {$gain * $a / $power}] [expr {-$gain * $b / $power}]
+    }
+
     # Uneven time steps, as a simulator takes them
     proc timesweep {stop step} {
         set result {0.0}

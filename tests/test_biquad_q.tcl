@@ -6,11 +6,9 @@ proc biquad {dir q f0 {gain 1.0} {offset 0.0} {start 1e5} {stop 1e9} {name hq}} 
     set mag {}
     set phase {}
     foreach f $freq {
-        set x [expr {$f / $f0}]
-        set re [expr {1 - $x * $x}]
-        set im [expr {$x / $q}]
-        lappend mag [expr {$gain / hypot($re, $im)}]
-        lappend phase [expr {$offset - 180 / acos(-1) * atan2($im, $re)}]
+        lassign [lowpass $f $f0 $q 1.0] re im
+        lappend mag [expr {$gain * hypot($re, $im)}]
+        lappend phase [expr {$offset + 180 / acos(-1) * atan2($im, $re)}]
     }
     write_table [file join $dir $name.dat] $freq [list $mag $phase]
     return $name.dat

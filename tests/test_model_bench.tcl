@@ -10,12 +10,9 @@ proc biquad {f0 q gain} {
     set re {}
     set im {}
     foreach f $freq {
-        set x [expr {$f / $f0}]
-        set a [expr {1 - $x * $x}]
-        set b [expr {$x / $q}]
-        set power [expr {$a * $a + $b * $b}]
-        lappend re [expr {$gain * $a / $power}]
-        lappend im [expr {-$gain * $b / $power}]
+        lassign [lowpass $f $f0 $q $gain] a b
+        lappend re $a
+        lappend im $b
     }
     list $freq $re $im
 }

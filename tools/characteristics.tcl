@@ -38,7 +38,7 @@ set rows {
 }
 set settings {0 "10 MHz" 1 "40 MHz" 2 "20 MHz, low power" 3 "20 MHz, low noise"}
 set sources {
-    E "extracted high-Q biquad, schematic elsewhere"
+    E "extracted biquads, other blocks schematic"
     M "model against the extracted filter"
 }
 
