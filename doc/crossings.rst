@@ -4,10 +4,9 @@ Crossings
 Each block's shortest testbench and the whole filter's ac and hd3 testbenches
 were run once at the crossings that the specification's ranges allow, with
 ``make crossings`` (configuration ``benches/records.toml``, no mismatch) on
-commit a3d00d6, which holds the circuit of commit 305faa2. The block testbenches
-took 368 s, and the testbenches swept over both ranges (the tuning loop's
-start-up and mismatch testbenches and the whole filter) took 186 s, each on
-4 cores. The block testbenches ``biquad_ac`` and ``biquad_cm`` hold VDDI at
+commit 1aee83a, with both biquads extracted from their layout. The target
+took 1483 s on 4 cores, beside other recorded runs on the other four. The
+block testbenches ``biquad_ac`` and ``biquad_cm`` hold VDDI at
 1.8367 V, close to the tuned rail of tt (1.839 V), and ``gm_unit_gm`` holds it
 at 1.9391 V. Their G is therefore untuned at a crossing, and only ratios (Q, CM
 loop gain) compare with tt. The tuning loop testbenches and the whole filter run
@@ -36,21 +35,21 @@ converge directly from their first guess of the loop's operating point.
      - 3.3
      - 3.0
    * - Filter cutoff error, 10 MHz (%)
-     - +10.67
-     - -8.07
-     - +0.66
-     - -0.49
-     - +0.52
-     - -0.71
-     - +8.97
+     - +10.18
+     - -7.58
+     - +0.75
+     - -0.32
+     - +0.59
+     - -0.56
+     - +8.58
    * - Filter cutoff error, 40 MHz (%)
-     - +9.27
-     - -7.51
-     - +0.50
-     - -0.08
-     - +0.25
-     - -0.38
-     - +7.52
+     - +7.16
+     - -6.27
+     - +0.23
+     - -0.51
+     - +0.00
+     - -0.79
+     - +5.61
    * - HD3, 10 MHz (dBc)
      - -51.0
      - -49.4
@@ -60,29 +59,29 @@ converge directly from their first guess of the loop's operating point.
      - -54.0
      - -53.9
    * - HD3, 40 MHz (dBc)
-     - -51.4
-     - -50.0
+     - -51.3
+     - -50.1
      - -50.8
-     - -54.4
+     - -54.3
      - -50.6
      - -54.1
-     - -53.9
+     - -53.8
    * - HD2, 10 MHz / 40 MHz (dBc)
-     - -98.1 / -88.6
-     - -97.7 / -83.2
-     - -97.5 / -84.7
-     - -99.4 / -89.7
-     - -97.6 / -85.8
-     - -100.5 / -91.0
-     - -99.1 / -90.2
+     - -99.2 / -85.8
+     - -99.7 / -81.8
+     - -98.4 / -83.0
+     - -99.2 / -87.5
+     - -100.9 / -83.8
+     - -101.2 / -88.2
+     - -99.5 / -87.5
    * - 2f rail ripple, 10 MHz / 40 MHz (% of VDDI)
      - 0.145 / 0.133
-     - 0.169 / 0.153
+     - 0.169 / 0.154
      - 0.156 / 0.143
      - 0.100 / 0.093
      - 0.157 / 0.143
      - 0.100 / 0.093
-     - 0.119 / 0.112
+     - 0.119 / 0.111
    * - Operating points by transient fallback, ac and hd3
      - 0
      - 0
@@ -92,21 +91,21 @@ converge directly from their first guess of the loop's operating point.
      - 0
      - 0
    * - Q of the low-Q section, 10 / 40 MHz
+     - 0.544 / 0.542
+     - 0.539 / 0.537
      - 0.542 / 0.540
-     - 0.539 / 0.540
-     - 0.541 / 0.541
-     - 0.540 / 0.541
+     - 0.540 / 0.540
      - 0.541 / 0.539
-     - 0.539 / 0.539
-     - 0.538 / 0.541
+     - 0.540 / 0.538
+     - 0.540 / 0.542
    * - Q of the high-Q section, 10 / 40 MHz
-     - 1.327 / 1.326
-     - 1.292 / 1.290
-     - 1.313 / 1.314
-     - 1.300 / 1.306
-     - 1.306 / 1.303
-     - 1.293 / 1.295
-     - 1.285 / 1.301
+     - 1.327 / 1.323
+     - 1.293 / 1.286
+     - 1.313 / 1.310
+     - 1.302 / 1.302
+     - 1.306 / 1.299
+     - 1.294 / 1.291
+     - 1.288 / 1.297
    * - CM loop gain, low-Q / high-Q
      - 0.338 / 0.414
      - 0.336 / 0.412
@@ -130,7 +129,7 @@ converge directly from their first guess of the loop's operating point.
      - 74.4 / 80.7
      - 70.4 / 78.4
      - 74.9 / 80.9
-     - 68.2 / 76.7
+     - 68.1 / 76.7
    * - Tuned VDDI (V)
      - 1.9500
      - 1.6854
@@ -156,13 +155,13 @@ converge directly from their first guess of the loop's operating point.
      - 1 / 1
      - 1 / 1
    * - Start-up settling, 10 / 40 MHz (us)
-     - 3.0 / 3.1
+     - 3.0 / 3.2
      - 3.1 / 3.4
      - 3.0 / 3.3
      - 3.7 / 4.2
      - 3.0 / 3.3
-     - 3.7 / 4.2
-     - 3.5 / 3.7
+     - 3.8 / 4.3
+     - 3.5 / 3.8
    * - Flicker corner of one unit (kHz)
      - 1132
      - 1512
@@ -172,30 +171,32 @@ converge directly from their first guess of the loop's operating point.
      - 1115
      - 1254
 
-Every block works at every crossing. The cutoff stays within 10.7% of nominal,
-against the 20% of the fc_error row. It moves most at the three crossings whose
+Every block works at every crossing. The cutoff stays within 10.2% of nominal,
+against the 20% of the fc_error row (10.7% with only the high-Q biquad
+extracted, commit a3d00d6). It moves most at the three crossings whose
 passives sit at their bcs or wcs corner, because the loop tunes G but not the
 capacitors. With the two-unit replica of commit b001064 it stayed within 8.7%.
-HD3 stays below -49 dBc, against the -40 dBc of the hd3 row, HD2 below -83 dBc,
+HD3 stays below -49 dBc, against the -40 dBc of the hd3 row, HD2 below -81 dBc,
 and the 2f rail ripple below its 0.2% budget (0.169% at ff 0 C wcs in the 10 MHz
 range). The tuning loop's phase margin is lowest at ss 0 C bcs in the 10 MHz
 range (65.4 degrees). It comes from ``tune_loop_pm``, the loop alone with a
 gm_unit load in place of the filter, so it differs from the margins of the whole
 filter's loop testbench in ``doc/runs.rst``. When the loop starts up in the
-10 MHz range, VDDI overshoots its final value by up to 169 mV (2.119 V against
-1.950 V at ss 0 C bcs). In the 40 MHz range the peak stays within 1 mV of the
-final value.
+10 MHz range, VDDI overshoots its final value by up to 197 mV (2.147 V against
+1.950 V at ss 0 C bcs) and by 162 mV at ff, 3.0 V and 85 C. In the 40 MHz range
+it overshoots by 21 mV at ss 0 C bcs and not at all elsewhere.
 
 Supply rejection at ff, 3.0 V and 85 C needs mismatch samples, because the
 nominal circuit is symmetric. ``make psrr-crossing`` ran the psrr testbench with
-10 fixed-seed samples there on commit 0ccb94b. The worst sample gave 61.9 dB in
-the 10 MHz range and 70.2 dB in the 40 MHz range, against the 30 dB of the
+10 fixed-seed samples there on commit 1aee83a. The worst sample gave 58.9 dB in
+the 10 MHz range and 71.8 dB in the 40 MHz range, against the 30 dB of the
 specification, and every sample found its operating point by Newton. On commit
-764989e (six-unit replica) the same run gave 66.4 dB and 72.9 dB.
+0ccb94b, with only the high-Q biquad extracted, the same run gave 61.9 dB and
+70.2 dB, and on commit 764989e (six-unit replica) 66.4 dB and 72.9 dB.
 
 ``tune_loop_op`` runs the tuning loop alone with its bias block and a probe A
 unit. It ran at every crossing in ``make crossings`` and at every locked corner,
-with sf and fs, in ``make refcentre-all``, both on commit a3d00d6. G is the
+with sf and fs, in ``make refcentre-all``, both on commit 1aee83a. G is the
 probe's against 200 uS with the 10 MHz rail load, and the 40 MHz load gives the
 same figures.
 
@@ -219,7 +220,7 @@ same figures.
      - -0.25
      - 0.45
    * - ff_hot
-     - +1.35
+     - +1.34
      - +0.55
      - 1.29
    * - ff_cold, ff 0 C wcs
@@ -241,5 +242,5 @@ same figures.
 
 Every case meets the rows of the project's own in ``benches/records.toml``
 (balance within 1%, margin above 0 V). G sits 1.06% to 1.72% above 200 uS at
-every corner without mismatch, close to the mean of +1.51% that ``make
+every corner without mismatch, close to the mean of +1.52% that ``make
 tune-mc`` finds at tt under mismatch (``doc/runs.rst``).

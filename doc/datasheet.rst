@@ -230,7 +230,7 @@ Centring REFP and REFN
     The tuning loop sets G from the large-signal current of the replica at
     150 mV a side. Keep the centre of REFP and REFN within 30 mV of VCM, where
     G stayed within 0.7% of its centred value at every locked corner and within
-    0.9% at sf and fs (``make refcentre-all`` on commit a3d00d6). On an earlier
+    0.9% at sf and fs (``make refcentre-all`` on commit 1aee83a). On an earlier
     circuit a centre 0.1 V off moved G by up to 2.9% at sf and 85 C.
 
 Choosing a 20 MHz setting
@@ -256,7 +256,7 @@ Power-down timing
 RANGE timing
     RANGE is static. After a change the rail and the output common mode settle
     within 6 us at the corners recorded (``make range-switch`` on commit
-    a96c5bf), against the 100 us of the port table. Hold off conversions for 100 us after a change.
+    1aee83a), against the 100 us of the port table. Hold off conversions for 100 us after a change.
     The real-number model applies a change after 100 us.
 
 Start-up
@@ -271,7 +271,7 @@ Linear range and overload
     500 mV pp leaves the linear range, and the model flags it on its
     ``overload`` output. After a 1.5 V pp burst the tone is back within 1%
     in less than one period, and the rail within 1 mV after 1.6 us to 4.4 us
-    (``make overload`` at tt and ss_cold on commit 0ccb94b).
+    (``make overload`` at tt and ss_cold on commit 1aee83a).
 
 Curves
 ------
@@ -298,7 +298,7 @@ sign-off run named above the characteristics table and of the recorded runs.
 
    HD3 and HD2 against the differential output swing, tone at fc/5
    (``make hd-sweep`` on commit 0ccb94b, no mismatch). With mismatch HD2
-   reached -52.5 dBc at 300 mV pp (``make hd3-mc`` on commit 0ccb94b).
+   reached -50.4 dBc at 300 mV pp (``make hd3-mc`` on commit 1aee83a).
 
 .. figure:: plots/loop.png
 
@@ -320,12 +320,12 @@ sign-off run named above the characteristics table and of the recorded runs.
 .. figure:: plots/range_switch.png
 
    VDDI and the output common mode when RANGE is switched to 10 MHz at 151 us
-   and back at 301 us (``make range-switch`` on commit a96c5bf).
+   and back at 301 us (``make range-switch`` on commit 1aee83a).
 
 .. figure:: plots/overload.png
 
    Output and rail during and after a 1.5 V pp input burst (``make
-   overload`` on commit 0ccb94b).
+   overload`` on commit 1aee83a).
 
 .. figure:: biquad_hq_layout.png
 

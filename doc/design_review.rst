@@ -276,7 +276,12 @@ anything still open is listed in ``signoff/pending``.
        ``benches/blocks/centroid.py`` reads the built GDS, checks its MIM
        area on each node against the extracted netlist, and prints the worst
        capacitor centroid offset for the rows ``hq_centroid`` and
-       ``lq_centroid`` (at most 0.5 um, 0 um as drawn).
+       ``lq_centroid`` (at most 0.5 um, 0 um as drawn). Two groups of
+       fingers are printed off centre as drawn: the P and N fingers of the
+       five-finger gm and cm cells by 0.376 um, because an odd count cannot
+       be split ABBA, and the bank's trim switches MTI and MTO, one device a
+       side, by 11.08 um (``make layout`` on commit 1aee83a). No row judges
+       the fingers.
      - Fault ``hq_one_sided_array`` in ``signoff/biquad_hq.toml``: the
        node A array of the high-Q biquad (``xcapa``) drawn with its P units
        in one half, 86.7 um off, caught by ``hq_centroid``.

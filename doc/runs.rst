@@ -2,52 +2,44 @@ Recorded runs
 =============
 
 These runs sit outside the locked rows. Each was made once with the make target
-named, on the schematic netlists of the leaf cells and the extracted high-Q
-biquad, and every one except the extracted capacitance below ran on the circuit
-of commit 305faa2. That circuit has keepers on the gated rails, a replica of
-four A units with 6 IREF of injection and three 7.1 pF capacitors of rail
-decoupling. Each section names the commit that was checked out (0ccb94b,
-a96c5bf or a3d00d6). These commits changed only the datasheet and the
-testbenches, not the circuit. The configuration is ``benches/records.toml``,
-except where ``signoff/filter.toml`` is named, and each target leaves its tables
-in ``build/records/``. Wherever a testbench reports ``op_fallbacks``, the whole
+named, on the extracted netlists of both biquads (Magic, capacitance only,
+finger by finger) and the schematic netlists of the other blocks. Unless a
+section says otherwise it ran on commit 1aee83a, whose circuit is that of
+commit d2c5eaa: the commits between them changed the layout script's code but
+not the GDS it draws (compared by XOR), the testbenches and the documents.
+The configuration is ``benches/records.toml``, except where
+``signoff/filter.toml`` is named, and each target leaves its tables in
+``build/records/``. Wherever a testbench reports ``op_fallbacks``, the whole
 filter's operating point was found by Newton (0 in every run).
 
-Extracted capacitance of the high-Q biquad
-------------------------------------------
+Extracted wiring of the drawn biquads
+-------------------------------------
 
-The wiring capacitance of the drawn high-Q biquad was read from its extracted
-netlist (``build/signoff/filter/spec/ac/*/cells.spice`` of the full sign-off
-run of commit 44fce07). The layout has since gained the keepers, one PMOS and
-one NMOS finger in each gm_unit and cm_load, and was not measured again. The
-differential capacitance of a side counts the capacitance between P and N
-twice.
+``make layout`` extracts each drawn biquad flat with Magic and prints the
+wiring capacitance of each node pair to all other nets, per side. On commit
+1aee83a:
 
 .. list-table::
    :header-rows: 1
 
    * - Node pair
-     - Wiring to all other nets, per side (fF)
-     - Between P and N (fF)
-     - Differential, per side (fF)
-     - Schematic estimate, per side (fF)
+     - High-Q biquad, P / N (fF)
+     - Low-Q biquad, P / N (fF)
+   * - INP / INN
+     - 40.9 / 41.4
+     - 45.1 / 46.0
    * - AP / AN
-     - 256 / 263
-     - 51
-     - 307 / 313
-     - 20
+     - 295.9 / 295.7
+     - 339.3 / 339.2
    * - OUTP / OUTN
-     - 181 / 183
-     - 33
-     - 214 / 216
-     - 15
+     - 222.3 / 219.1
+     - 215.9 / 212.5
 
-Both capacitor banks were re-centred on that extracted netlist at tt (see
-``doc/failures.rst``). On that earlier layout ``signoff sim
-signoff/biquad_hq.toml hq --corner tt --at range40=0,1`` gave w0 of 10.00 MHz
-and 39.97 MHz and Q of 1.308 and 1.309, and ``biquad_ac`` through
-``benches/records.toml`` at tt a cascade within 0.2% of nominal at the fixed tt
-rail.
+The P and N sides of each node differ by at most 3.4 fF (1.6%, OUTP against
+OUTN of the low-Q biquad). The capacitor banks of both biquads were re-centred
+on the extracted netlists at tt in all four settings (``doc/failures.rst``,
+"Low-Q section on its extracted layout"); ``signoff/biquad_hq.toml`` and
+``signoff/biquad_lq.toml`` give the Q that results at every corner.
 
 Testbench lengths
 -----------------
@@ -106,7 +98,7 @@ Tuning loop under mismatch
 
 ``make tune-mc`` runs the tuning loop alone, with its bias block, a
 self-biased rail load and a probe A unit, over 100 fixed-seed mismatch samples
-at tt in both rail loads. It ran on commit a3d00d6 in 32 s on 4 cores. The two
+at tt in both rail loads. It took 62 s on 4 cores. The two
 rail loads give the same figures, and the table shows the 10 MHz load.
 
 .. list-table::
@@ -117,28 +109,32 @@ rail loads give the same figures, and the table shows the 10 MHz load.
      - Sigma
      - Range
    * - G of the probe unit against 200 uS (%)
-     - +1.51
-     - 0.95
-     - -0.78 to +3.90
+     - +1.52
+     - 1.18
+     - -1.15 to +4.34
    * - V(OA) - V(OB) (mV)
-     - -0.22
+     - +0.77
      - 2.02
-     - -5.12 to +4.40
+     - -4.03 to +7.12
    * - VDDI (V)
-     - 1.840
+     - 1.839
      - 0.0054
-     - 1.824 to 1.854
+     - 1.825 to 1.852
 
 The sigma of G meets the design target of 1.5% (row g_sigma). It includes the
 mismatch of the single probe unit, which a filter section does not see in full
-because its cutoff depends on several units. The mean of +1.51% misses the
+because its cutoff depends on several units. The same run on commit a3d00d6
+gave 0.95%, before the power-down devices were added to the bias, the
+op-amp and the pass device. They draw mismatch too, so the two runs hold
+different samples, but the rise of 24% is more than three times the scatter
+of a sigma estimated from 100 samples (about 7%), so part of it is mismatch
+that the new devices add. Which devices add it was not measured. The mean of +1.52% misses the
 printed-only g_mean row (within 1%). It is the loop's systematic error, not a
 product of mismatch, because ``tune_loop_op`` without mismatch gives +1.46% at
 tt and +1.06% to +1.72% at every locked corner and crossing (``make
-refcentre-all`` and ``make crossings`` on commit a3d00d6, see
-``doc/crossings.rst``). With the six-unit replica of commit 6cf3813 the same
-run gave a sigma of 1.13% (mean +1.06%), and with the two-unit replica of
-commit b001064 1.60% (mean +1.25%). ``doc/failures.rst`` gives the split of the
+refcentre-all`` and ``make crossings``, see ``doc/crossings.rst``). With the
+six-unit replica of commit 6cf3813 the same run gave a sigma of 1.13% (mean
++1.06%), and with the two-unit replica of commit b001064 1.60% (mean +1.25%). ``doc/failures.rst`` gives the split of the
 variance between the blocks, measured on the two-unit replica.
 
 Cutoff spread at tt
@@ -178,7 +174,7 @@ Harmonics under mismatch
 
 ``make hd3-mc`` runs the hd3 testbench with 10 mismatch samples at ss_cold and
 ff_cold in both ranges, and prints HD2 beside HD3, because harmonic imaging
-reads the second harmonic. It ran on commit 0ccb94b in 387 s on 4 cores.
+reads the second harmonic. It took 1030 s on 4 cores.
 
 .. list-table::
    :header-rows: 1
@@ -188,26 +184,29 @@ reads the second harmonic. It ran on commit 0ccb94b in 387 s on 4 cores.
      - HD2, 10 samples (dBc)
      - 2f rail ripple (% of VDDI)
    * - ss_cold, 10 MHz
-     - -50.3 to -49.4
-     - -78.5 to -52.5
+     - -50.5 to -49.6
+     - -84.6 to -50.7
      - 0.127 to 0.137
    * - ss_cold, 40 MHz
-     - -50.8 to -50.2
-     - -72.8 to -57.4
-     - 0.118 to 0.123
+     - -51.1 to -50.4
+     - -79.7 to -54.0
+     - 0.117 to 0.122
    * - ff_cold, 10 MHz
-     - -50.8 to -49.6
-     - -76.0 to -52.5
-     - 0.179 to 0.196
+     - -50.9 to -49.9
+     - -78.2 to -50.4
+     - 0.179 to 0.195
    * - ff_cold, 40 MHz
-     - -51.0 to -50.3
-     - -73.6 to -57.7
-     - 0.169 to 0.179
+     - -51.2 to -50.3
+     - -80.3 to -53.7
+     - 0.166 to 0.175
 
 Every sample meets the -40 dBc of the hd3_mismatch row. Mismatch raises HD2
-from -85.5 dBc or below without mismatch (``make hd-sweep`` at 0.3 V, below) to
--52.5 dBc at worst, while HD3 moves by less than 1 dB. The 2f ripple comes
-close to its 0.2% budget at ff_cold in the 10 MHz range (0.196% in the worst
+from -81.8 dBc or below without mismatch (``make crossings`` and ``make
+hd-sweep`` at 0.3 V) to -50.4 dBc at worst, while HD3 moves by less than
+1 dB. With only the high-Q biquad extracted (commit 0ccb94b) the worst HD2 was
+-52.5 dBc; the low-Q biquad's drawn wiring, whose P and N sides differ by up
+to 3.4 fF, adds to the imbalance that mismatch leaves. The 2f ripple comes
+close to its 0.2% budget at ff_cold in the 10 MHz range (0.195% in the worst
 sample), with three 7.1 pF decoupling capacitors on the rail.
 
 Reference centre at the edges of its tolerance
@@ -216,7 +215,7 @@ Reference centre at the edges of its tolerance
 ``make refcentre-all`` runs the loop and startup testbenches of
 ``signoff/filter.toml`` with the centre of REFP and REFN 30 mV below and above
 VCM at every locked corner, both ranges, and ``tune_loop_op`` there and at sf
-and fs. It ran on commit a3d00d6. G is given against its value with the
+and fs. G is given against its value with the
 reference centred, and the phase margin is the lower of the two offsets.
 
 .. list-table::
@@ -240,7 +239,7 @@ reference centred, and the phase margin is the lower of the two offsets.
      - 1
    * - ff_hot
      - -0.44 / +0.68
-     - 67.2 / 76.3
+     - 67.1 / 76.3
      - 1
    * - ff_cold
      - +0.15 / +0.05
@@ -267,8 +266,8 @@ RANGE switching
 ``make range-switch`` powers the filter up in the 40 MHz range, switches RANGE
 to 10 MHz at 151 us (the first switch after power-up) and back at 301 us,
 through the fixture's 1 kohm driver. Settling is to 1 mV on VDDI and 5 mV on the
-output common mode. It ran on commit a96c5bf, whose testbench starts the
-transient from a 5 ns step (``doc/failures.rst``).
+output common mode. The testbench starts the transient from a 5 ns step
+(``doc/failures.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -279,32 +278,35 @@ transient from a 5 ns step (``doc/failures.rst``).
      - VDDI step and settling, to 40 MHz
      - CM step and settling, to 40 MHz
    * - ss_cold
-     - +179 mV, 2.6 us
-     - +98 mV, 1.8 us
+     - +179 mV, 2.7 us
+     - +103 mV, 1.8 us
      - -155 mV, 3.4 us
      - -73 mV, 1.7 us
    * - ss_hot
      - +265 mV, 4.4 us
-     - +138 mV, 3.0 us
+     - +142 mV, 3.0 us
      - -215 mV, 5.7 us
-     - -105 mV, 3.1 us
+     - -106 mV, 3.1 us
    * - ff_cold
      - +162 mV, 1.3 us
-     - +92 mV, 0.8 us
-     - -145 mV, 1.0 us
-     - -68 mV, 0.5 us
+     - +95 mV, 0.8 us
+     - -146 mV, 0.9 us
+     - -112 mV, 0.5 us
 
 Every switch settles within 6 us, against the 100 us of the port table. The
-steps are larger and the settling shorter than with the six-unit replica of
-commit 764989e (up to +204 mV and 13.7 us), which fits the lighter load on the
-rail.
+rail's steps and settling are those of the circuit with only the high-Q
+biquad extracted (commit a96c5bf) to within 0.1 us. The output common mode
+steps 3 mV to 5 mV further, and at ff_cold on the way back to 40 MHz 112 mV
+against 68 mV, and settles as fast. Against the six-unit replica of commit
+764989e (up to +204 mV and 13.7 us) the steps are larger and the settling
+shorter, which fits the lighter load on the rail.
 
 Start-up from a 1 ms supply ramp
 --------------------------------
 
 ``make startup-1ms`` ramps VDD, IREF and RANGE over 1 ms at every locked corner,
-both ranges, on commit 0ccb94b. The rail follows the ramp and is within 1% of
-its final value when the ramp ends in every case, with no overshoot (peak VDDI
+both ranges. The rail follows the ramp and is within 1% of its final value
+when the ramp ends in every case (settling 0 us), with no overshoot (peak VDDI
 equals the final value, 1.685 V at ff_cold to 2.037 V at ss_hot). The peak
 supply current is 0.70 mA to 1.53 mA.
 
@@ -312,7 +314,7 @@ Rail load step
 --------------
 
 ``make railstep-all`` adds 100 uA of load to VDDI with a 10 ns edge at every
-locked corner (``signoff/filter.toml``), on commit 0ccb94b. The overshoot is the
+locked corner (``signoff/filter.toml``). The overshoot is the
 swing back past the final value, as a share of the excursion.
 
 .. list-table::
@@ -323,30 +325,30 @@ swing back past the final value, as a share of the excursion.
      - Settling to 1 mV, 10 / 40 MHz (us)
      - Overshoot, 10 / 40 MHz (%)
    * - tt
-     - 60.0 / 34.3
+     - 60.0 / 34.4
      - 1.07 / 2.04
-     - 0.009 / <0.001
+     - 0.011 / <0.001
    * - ss_cold
-     - 60.6 / 34.6
+     - 60.8 / 34.6
      - 1.61 / 2.74
      - <0.001 / <0.001
    * - ss_hot
-     - 59.2 / 34.6
-     - 2.68 / 4.16
+     - 59.1 / 34.5
+     - 2.67 / 4.16
      - <0.001 / <0.001
    * - ff_hot
-     - 58.7 / 34.0
+     - 59.0 / 34.1
      - 0.73 / 1.63
-     - 0.75 / 0.001
+     - 0.75 / <0.001
    * - ff_cold
      - 61.2 / 34.4
      - 0.89 / 0.97
-     - 10.8 / 0.008
+     - 10.9 / 0.008
 
 The rail settles to 1 mV within 4.2 us. In the 10 MHz range at ff_cold it
-overshoots by 10.8%, and at ff_hot by 0.75%, which are the corners where the
+overshoots by 10.9%, and at ff_hot by 0.75%, which are the corners where the
 loop has the least phase margin in that range (see Reference centre at the
-edges of its tolerance). Everywhere else the overshoot stays below 0.01%.
+edges of its tolerance). Everywhere else the overshoot stays at 0.011% or below.
 Against the six-unit replica of commit 764989e, which recovered without
 ringing, the excursion rose from about 43 mV to 60 mV in the 10 MHz range, and
 the settling became two to four times shorter.
@@ -490,8 +492,8 @@ burst, and its recovery time is when these fits last enter 1% of the amplitude
 before the burst. VDDI is judged the same way by its mean over each period,
 which removes the 2f ripple, against 1 mV. The excursions are the largest
 departures of VDDI and of the output common mode from their levels before the
-burst, taken while the burst lasts. The run was made on commit 0ccb94b, on
-2 cores in 320 s, and all four runs passed.
+burst, taken while the burst lasts. The run took 769 s on 2 cores, and all
+four runs passed.
 
 .. list-table::
    :header-rows: 1
@@ -503,38 +505,39 @@ burst, taken while the burst lasts. The run was made on commit 0ccb94b, on
      - Output CM excursion (mV)
      - VDDI within 1 mV (us)
    * - tt, 10 MHz
-     - 1342
+     - 1339
      - 0.37
-     - -175.2
-     - -64.3
+     - -170.9
+     - -64.2
      - 1.64
    * - tt, 40 MHz
-     - 1402
+     - 1403
      - 0.09
-     - -148.1
-     - -59.5
+     - -148.5
+     - -58.9
      - 3.12
    * - ss_cold, 10 MHz
-     - 1399
-     - 0.39
-     - -170.9
-     - -68.4
+     - 1397
+     - 0.38
+     - -169.1
+     - -68.6
      - 2.26
    * - ss_cold, 40 MHz
-     - 1440
+     - 1442
      - 0.10
-     - -162.6
-     - -69.0
-     - 4.40
+     - -163.2
+     - -68.8
+     - 4.38
 
 The burst compresses the output by 4% to 11% against the 1.5 V that the
-filter's unity passband gain would give, and pulls VDDI down by 148 mV to
-175 mV. The tone is back within 1% less than one period after the burst ends,
+filter's unity passband gain would give, and pulls VDDI down by 149 mV to
+171 mV. The tone is back within 1% less than one period after the burst ends,
 which is close to the quarter-period resolution of the fits. It recovers this
 early because the passband gain at one fifth of the cutoff hardly depends on
 the rail, so the tone does not wait for the tuning loop. The rail itself
 settles to 1 mV within 4.4 us, slower in the 40 MHz range as in the rail load
-step. On commit 0543515 (six-unit replica) the rail dipped less, by 100 mV to
+step. With only the high-Q biquad extracted (commit 0ccb94b) the figures were
+within 5 mV and 0.02 us of these. On commit 0543515 (six-unit replica) the rail dipped less, by 100 mV to
 130 mV, and took 4.4 us to 9.7 us to settle. Every case found its operating
 point by Newton, and the check transient drifted by less than 2 nV.
 
