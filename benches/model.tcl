@@ -43,8 +43,20 @@ proc spiceinit {dir} {
     close $channel
 }
 
-# Copy the top level without its includes, because the netlist holds the
-# extracted high-Q biquad
+# Stop unless the netlist defines both biquads, which the deck takes from it
+# alone: a biquad missing from the bench's cells would otherwise leave the
+# deck without it, or with a copy included from elsewhere
+proc extracted {netlist} {
+    set text [measure::slurp $netlist]
+    foreach cell {biquad_lq biquad_hq} {
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
+            measure::fail "$netlist: no subcircuit $cell, list it among the model bench's cells"
+        }
+    }
+}
+
+# Copy the top level without its includes, because the netlist holds both
+# extracted biquads
 proc top_level {dir} {
     global root
     set lines {}
@@ -71,7 +83,7 @@ proc deck {dir tag range40 mid top} {
     set params [list ".param range40=$range40 refoff=0 mid=$mid" \
         ".csparam fnom={10e6+30e6*range40+mid*(10e6-30e6*range40)}" \
         ".csparam range_seen={range40}" ".csparam mid_seen={mid}"]
-    foreach path [list [file join $root spice biquad_lq.spice] [file join $root spice tune_loop.spice] $top \
+    foreach path [list [file join $root spice tune_loop.spice] $top \
             [file join $root benches fixture.spice] [file join $root benches guess.spice]] {
         lappend params ".include \"$path\""
     }
@@ -227,7 +239,7 @@ proc bench {} {
     set corner [setting SIGNOFF_CORNER]
     set vdd [measure::number [setting SIGNOFF_VDD] SIGNOFF_VDD]
     setting SIGNOFF_HEADER
-    setting SIGNOFF_NETLIST
+    extracted [setting SIGNOFF_NETLIST]
     set range40 [level SIGNOFF_RANGE40]
     set mid [level SIGNOFF_MID 0]
 

@@ -207,6 +207,16 @@ record [expr {$header >= 0 && $params eq [list [expr {$header + 2}]] && [regexp 
     "model: deck sets range40 and mid once, after the header" "header line $header, parameter lines $params: $line"
 unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
 
+# The bench takes both biquads from the extracted netlist alone
+set dir [folder model-netlist]
+set path [file join $dir cells.spice]
+write_file $path ".subckt biquad_lq INP INN\n.ends biquad_lq\n.subckt biquad_hq INP INN\n.ends biquad_hq\n"
+record [expr {![catch {extracted $path} message]}] "model: netlist with both biquads" [expr {[info exists message] ? $message : ""}]
+write_file $path ".subckt biquad_hq INP INN\n.ends biquad_hq\n"
+fails "model: netlist without the low-Q biquad" {extracted $path}
+write_file $path ".subckt biquad_lq INP INN\n.ends biquad_lq\n.subckt biquad_hq_x INP INN\n.ends biquad_hq_x\n"
+fails "model: netlist with a longer name in place of the high-Q biquad" {extracted $path}
+
 # Check the setting that ngspice echoes back
 foreach {name range40 mid fnom seen_range seen_mid en40 sel10 good} {
     "10 MHz setting as asked" 0 0 1E+07 0 0 0 3.3 1
