@@ -267,7 +267,7 @@ Start-up
 Linear range and overload
     HD3 stays below -40 dBc up to 500 mV pp differential at the output at tt,
     ss_cold and ff_cold, and reaches -38.1 dBc at 600 mV pp (``make hd-sweep``
-    on commit 0ccb94b). An input beyond
+    on commit 1aee83a). An input beyond
     500 mV pp leaves the linear range, and the model flags it on its
     ``overload`` output. After a 1.5 V pp burst the tone is back within 1%
     in less than one period, and the rail within 1 mV after 1.6 us to 4.4 us
@@ -297,7 +297,7 @@ sign-off run named above the characteristics table and of the recorded runs.
 .. figure:: plots/harmonics.png
 
    HD3 and HD2 against the differential output swing, tone at fc/5
-   (``make hd-sweep`` on commit 0ccb94b, no mismatch). With mismatch HD2
+   (``make hd-sweep`` on commit 1aee83a, no mismatch). With mismatch HD2
    reached -50.4 dBc at 300 mV pp (``make hd3-mc`` on commit 1aee83a).
 
 .. figure:: plots/loop.png

@@ -358,9 +358,8 @@ Harmonics against output swing
 
 ``make hd-sweep`` runs the hd3 testbench at tt, ss_cold and ff_cold, both
 ranges, with the differential output swing set by ``--at vout_pp`` from 0.1 V to
-0.6 V peak-to-peak (the locked hd3 row uses the default of 0.3 V). It ran on
-commit 0ccb94b without mismatch, on 3 cores in 462 s, and every one of the 36
-runs passed. The target prints one table for each figure, and
+0.6 V peak-to-peak (the locked hd3 row uses the default of 0.3 V). It ran
+without mismatch, on 3 cores in 1160 s, and every one of the 36 runs passed. The target prints one table for each figure, and
 ``build/records/hd_sweep.md`` keeps them.
 
 .. list-table:: HD3 (dBc)
@@ -383,37 +382,37 @@ runs passed. The target prints one table for each figure, and
    * - tt, 40 MHz
      - -71.1
      - -59.1
-     - -52.1
+     - -52.0
      - -47.1
      - -43.2
      - -40.1
    * - ss_cold, 10 MHz
      - -69.0
      - -57.0
-     - -49.9
+     - -50.0
      - -45.0
      - -41.2
      - -38.1
    * - ss_cold, 40 MHz
      - -69.7
-     - -57.6
-     - -50.6
-     - -45.6
+     - -57.7
+     - -50.7
+     - -45.7
      - -41.8
      - -38.7
    * - ff_cold, 10 MHz
      - -69.4
-     - -57.4
-     - -50.4
+     - -57.3
+     - -50.3
      - -45.4
      - -41.6
      - -38.5
    * - ff_cold, 40 MHz
-     - -69.8
-     - -57.8
-     - -50.8
-     - -45.8
-     - -42.0
+     - -69.7
+     - -57.7
+     - -50.7
+     - -45.7
+     - -41.9
      - -38.9
 
 .. list-table:: HD2 (dBc)
@@ -427,55 +426,58 @@ runs passed. The target prints one table for each figure, and
      - 0.5 V
      - 0.6 V
    * - tt, 10 MHz
-     - -106.7
-     - -101.7
-     - -98.5
-     - -96.1
-     - -94.2
-     - -92.7
+     - -109.4
+     - -103.2
+     - -99.5
+     - -96.9
+     - -94.9
+     - -93.3
    * - tt, 40 MHz
-     - -103.3
-     - -94.1
-     - -86.9
-     - -81.6
-     - -77.5
-     - -74.2
+     - -98.7
+     - -90.8
+     - -84.9
+     - -80.3
+     - -76.5
+     - -73.4
    * - ss_cold, 10 MHz
-     - -106.8
-     - -102.1
-     - -99.0
-     - -96.8
-     - -95.0
-     - -93.4
+     - -110.6
+     - -103.7
+     - -99.5
+     - -96.5
+     - -94.2
+     - -92.3
    * - ss_cold, 40 MHz
-     - -102.6
-     - -92.8
-     - -85.5
-     - -80.2
-     - -76.0
-     - -72.7
+     - -98.2
+     - -89.9
+     - -83.8
+     - -79.0
+     - -75.2
+     - -72.0
    * - ff_cold, 10 MHz
-     - -105.4
-     - -100.5
-     - -97.4
-     - -95.0
-     - -93.2
-     - -91.6
+     - -108.8
+     - -102.6
+     - -98.9
+     - -96.3
+     - -94.3
+     - -92.8
    * - ff_cold, 40 MHz
-     - -103.0
-     - -95.8
-     - -88.1
-     - -82.6
-     - -78.5
-     - -75.4
+     - -98.1
+     - -90.9
+     - -85.2
+     - -80.6
+     - -77.0
+     - -74.1
 
 HD3 grows by 2 dB for each dB of swing, as a third-order term should, and the
 three corners lie within about 2 dB of each other. The -40 dBc limit of the hd3
 row holds up to 0.5 V at every corner. At 0.6 V it holds only at tt in the
 40 MHz range (-40.1 dBc). The -46 dBc stretch holds at 0.4 V at tt and is
-missed there at ss_cold and ff_cold, by 0.2 dB to 1.0 dB. HD2 stays below
--72 dBc without mismatch. Under mismatch it rises to -52.5 dBc at 0.3 V (see
-Harmonics under mismatch). The 2f rail ripple grows with the square of the
+missed there at ss_cold and ff_cold, by 0.3 dB to 1.0 dB. HD2 stays at
+-72.0 dBc or below without mismatch. Under mismatch it rises to -50.4 dBc at
+0.3 V (see Harmonics under mismatch). Against the run with only the high-Q
+biquad extracted (commit 0ccb94b) HD3 moved by 0.1 dB at most. HD2 moved by
+-3.8 dB to +1.1 dB in the 10 MHz range and rose by 0.7 dB to 4.9 dB in the
+40 MHz range, most at the smallest swings. The 2f rail ripple grows with the square of the
 swing, from 0.013% to 0.021% at 0.1 V to 0.47% to 0.73% at 0.6 V, the largest
 at ff_cold. It meets its 0.2% budget up to 0.3 V and exceeds it at 0.4 V at
 every corner (0.21% to 0.33%).
