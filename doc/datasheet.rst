@@ -411,7 +411,7 @@ corner and in every setting (rows model_fc and model_fc20 of the sign-off run
 named above the characteristics table). From 1 MHz to twice the cutoff its output noise is
 within 5% of the transistors' at tt. Below about 1 MHz it lacks the
 inverters' flicker noise. ``make model-records`` made the curves below at tt
-on commit a3d00d6.
+on commit dc2e672.
 
 .. figure:: plots/model_noise.png
 
@@ -421,6 +421,6 @@ on commit a3d00d6.
 .. figure:: plots/model_step.png
 
    Step response of the model to 100 mV differential, and the group delay of
-   its sections. The group delay is 41.5 ns (10 MHz range) and 10.4 ns
-   (40 MHz range) at low frequency and peaks at 62.0 ns and 15.5 ns near the
+   its sections. The group delay is 41.4 ns (10 MHz range) and 10.4 ns
+   (40 MHz range) at low frequency and peaks at 62.0 ns and 15.4 ns near the
    cutoff.

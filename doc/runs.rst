@@ -551,7 +551,9 @@ Model records at tt
 then runs the real-number model from the parameter files that the model bench
 wrote in the same run, one for each range, merged into one file. The model and
 the transistors then come from the same corner and commit. The figures below
-are from commit a3d00d6. The model part
+are from commit dc2e672, the first whose model bench simulates both extracted
+biquads (``doc/failures.rst``, "Model bench on the schematic low-Q biquad").
+The model part
 needs only Icarus and can be repeated on a finished run folder with
 ``tclsh tools/model_records.tcl build/model/gmc_filter_tb.vvp build/records/model_tt``.
 
@@ -575,40 +577,40 @@ below the cutoff is the same.
      - Transistors
      - Model against transistors (dB)
    * - 0.1
-     - 55.0
-     - 54.5
-     - 147.7
-     - -8.58
+     - 54.2
+     - 53.7
+     - 147.4
+     - -8.69
    * - 0.21
-     - 60.6
-     - 62.5
-     - 127.3
-     - -6.45
+     - 59.6
+     - 61.6
+     - 126.9
+     - -6.56
    * - 0.45
-     - 66.5
-     - 62.6
-     - 93.6
-     - -2.97
+     - 65.5
+     - 61.6
+     - 93.0
+     - -3.05
    * - 0.97
-     - 63.6
-     - 62.7
-     - 73.5
-     - -1.26
+     - 62.6
+     - 61.7
+     - 72.7
+     - -1.29
    * - 2.1
-     - 63.1
-     - 63.1
-     - 62.6
-     - +0.06
+     - 62.2
+     - 62.2
+     - 61.7
+     - +0.07
    * - 4.4
-     - 68.6
-     - 65.3
-     - 59.7
-     - +1.20
+     - 67.7
+     - 64.4
+     - 58.7
+     - +1.24
    * - 9.4
-     - 61.9
-     - 62.6
-     - 59.0
-     - +0.42
+     - 61.4
+     - 62.0
+     - 58.2
+     - +0.47
    * - 20
      - 11.2
      - 11.4
@@ -624,45 +626,45 @@ below the cutoff is the same.
      - Transistors
      - Model against transistors (dB)
    * - 0.1
-     - 33.1
-     - 32.7
-     - 104.2
-     - -9.97
+     - 32.4
+     - 32.1
+     - 104.0
+     - -10.12
    * - 0.26
-     - 35.5
-     - 37.6
-     - 81.9
-     - -7.26
+     - 34.8
+     - 36.8
+     - 81.6
+     - -7.40
    * - 0.68
-     - 34.9
-     - 37.6
-     - 57.3
-     - -4.31
+     - 34.2
+     - 36.8
+     - 56.8
+     - -4.41
    * - 1.8
-     - 35.6
-     - 37.6
-     - 44.7
-     - -1.98
+     - 34.9
+     - 36.8
+     - 44.1
+     - -2.03
    * - 4.6
-     - 37.8
-     - 37.7
-     - 39.3
-     - -0.33
+     - 37.1
+     - 36.9
+     - 38.5
+     - -0.34
    * - 12
-     - 38.2
-     - 38.3
-     - 37.7
+     - 37.5
+     - 37.5
+     - 36.9
      - +0.12
    * - 31
-     - 41.0
+     - 40.2
+     - 40.4
      - 41.1
-     - 42.0
-     - -0.22
+     - -0.19
    * - 80
-     - 6.9
-     - 6.9
-     - 10.2
-     - -3.39
+     - 6.8
+     - 6.8
+     - 10.1
+     - -3.40
 
 Below about 1 MHz the transistors add flicker noise, which the white model
 lacks, so the model reads low there. The integrated noise is taken from 1 MHz
@@ -679,29 +681,31 @@ to twice the nominal cutoff. The noise bench column is that bench's own
      - Noise bench
      - Model against transistors (%)
    * - 10 MHz
-     - 219.0
-     - 218.4
-     - 209.5
-     - 209.4
-     - +4.5
+     - 216.6
+     - 216.0
+     - 206.5
+     - 206.4
+     - +4.9
    * - 40 MHz
-     - 270.4
-     - 270.2
-     - 283.7
-     - 283.6
-     - -4.7
+     - 265.6
+     - 265.4
+     - 278.3
+     - 278.2
+     - -4.6
 
 From 1 MHz to twice the cutoff the model is within 5% of the transistors in
 both ranges. The first model bench took each section's noise at a twentieth
 of the cutoff, where flicker noise still adds to the white floor, and the
 same record then gave a model 51% (10 MHz range) and 11% (40 MHz range) too
-noisy (commit ad5422f).
+noisy (commit ad5422f). On commit 1aee83a, whose model bench still took the
+low-Q section from its schematic, the record gave +8.0% and +2.3%, and a
+step overshoot of 15.0% in the 40 MHz range.
 
 The step is 100 mV differential with the model's noise off. The group delay
 from the step is the area between the normalized response and its final
 value. ``group_delay_10.dat`` and ``group_delay_40.dat`` hold the analytic
 cascade of the model's sections beside the ideal Butterworth. Read from them,
-the group delay peaks at 62.0 ns at 8.9 MHz and at 15.5 ns at 35.8 MHz.
+the group delay peaks at 62.0 ns at 8.9 MHz and at 15.4 ns at 35.8 MHz.
 
 .. list-table:: Step response and group delay of the model
    :header-rows: 1
@@ -712,15 +716,15 @@ the group delay peaks at 62.0 ns at 8.9 MHz and at 15.5 ns at 35.8 MHz.
      - Group delay from the step (ns)
      - Group delay at DC, analytic (ns)
    * - 10 MHz
-     - 38.61
-     - 10.80
-     - 41.47
-     - 41.47
+     - 38.56
+     - 10.85
+     - 41.41
+     - 41.41
    * - 40 MHz
-     - 9.65
-     - 10.71
-     - 10.36
-     - 10.36
+     - 9.68
+     - 10.55
+     - 10.39
+     - 10.39
 
 The target leaves these data files in ``build/records/model_tt/`` for the
 datasheet plots, with the printed tables in ``build/records/model_tt.md``.
