@@ -124,28 +124,28 @@ Settings
      - 0
      - 10 MHz
      - A units, fixed and switched
-     - 244 uV rms
+     - 241 uV rms
      - -51.7 dBc
      - 2.66 mW
    * - 1
      - 0
      - 20 MHz, low power
      - A units, fixed
-     - 311 uV rms
-     - -52.3 dBc
+     - 309 uV rms
+     - -52.2 dBc
      - 2.66 mW
    * - 1
      - 1
      - 20 MHz, low noise
      - A and B units, fixed and switched
-     - 224 uV rms
+     - 219 uV rms
      - -51.4 dBc
      - 4.03 mW
    * - 0
      - 1
      - 40 MHz
      - A and B units, fixed
-     - 297 uV rms
+     - 292 uV rms
      - -52.1 dBc
      - 4.03 mW
 
@@ -313,8 +313,8 @@ sign-off run named above the characteristics table and of the recorded runs.
 
    VDDI after PD falls at the five corners, 10 MHz range, from the ``pd``
    testbench of the same sign-off run. While the enables switch, the rail is
-   pulled below VSS by their gate coupling (to -60 mV at tt in the 10 MHz
-   range, and to -125 mV at ff in the 40 MHz range, too little to turn on a
+   pulled below VSS by their gate coupling (to -55 mV at tt in the 10 MHz
+   range, and to -115 mV at ff in the 40 MHz range, too little to turn on a
    junction), then comes up as from a supply ramp.
 
 .. figure:: plots/range_switch.png
@@ -406,7 +406,7 @@ be given exactly once. A missing, repeated or unknown key, a value that cannot
 be read, or a setting that the file does not hold stops the simulation with
 an error.
 
-The model's cutoff agrees with the transistors' within 0.21% at every
+The model's cutoff agrees with the transistors' within 0.18% at every
 corner and in every setting (rows model_fc and model_fc20 of the sign-off run
 named above the characteristics table). From 1 MHz to twice the cutoff its output noise is
 within 5% of the transistors' at tt. Below about 1 MHz it lacks the

@@ -382,7 +382,7 @@ without mismatch, on 3 cores in 1160 s, and every one of the 36 runs passed. The
    * - tt, 40 MHz
      - -71.1
      - -59.1
-     - -52.0
+     - -52.1
      - -47.1
      - -43.2
      - -40.1

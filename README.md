@@ -24,7 +24,7 @@ reference voltage. Devices are sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh on
 ## Results
 
 The table is `build/signoff/filter/spec/table.md` of `signoff run
-signoff/filter.toml` in the clean-clone run of `.ci/run` on commit 081fdc6, at
+signoff/filter.toml` in the clean-clone run of `.ci/run` on commit 3db5e13, at
 the five locked corners (tt, ss_cold, ss_hot, ff_hot, ff_cold), both ranges and
 both 20 MHz settings, with 10 fixed-seed mismatch samples for fc_error, psrr and
 the two operating-point rows. The verdict was SIGNOFF PASS. The datasheet
@@ -32,35 +32,36 @@ the two operating-point rows. The verdict was SIGNOFF PASS. The datasheet
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency against 10 MHz or 40 MHz, untrimmed, with the extracted high-Q biquad | at least -20, at most 20 | 15.512 | % | ff_cold range40=0 sample 9 | -11.011 | 15.512 | met |
-| integrated differential output noise, 10 kHz to twice the cutoff, from .noise | at most 450 | 331.61 | uV rms | ff_hot range40=1 | 231.12 | 331.61 | met |
-| integrated differential output noise, stretch | at most 350 | 331.61 | uV rms | ff_hot range40=1 | 231.12 | 331.61 | met (stretch) |
-| HD3 at 300 mV peak-to-peak differential output, tone at one fifth of the cutoff, transient | at most -40 | -49.944 | dBc | ss_cold range40=0 | -54.412 | -49.944 | met |
-| HD3 at 300 mV peak-to-peak differential output, stretch | at most -46 | -49.944 | dBc | ss_cold range40=0 | -54.412 | -49.944 | met (stretch) |
+| -3 dB frequency against 10 MHz or 40 MHz, untrimmed, with the extracted high-Q biquad | at least -20, at most 20 | 13.209 | % | ff_cold range40=0 sample 4 | -9.9306 | 13.209 | met |
+| integrated differential output noise, 10 kHz to twice the cutoff, from .noise | at most 450 | 324.49 | uV rms | ff_hot range40=1 | 228.57 | 324.49 | met |
+| integrated differential output noise, stretch | at most 350 | 324.49 | uV rms | ff_hot range40=1 | 228.57 | 324.49 | met (stretch) |
+| HD3 at 300 mV peak-to-peak differential output, tone at one fifth of the cutoff, transient | at most -40 | -49.963 | dBc | ss_cold range40=0 | -54.427 | -49.963 | met |
+| HD3 at 300 mV peak-to-peak differential output, stretch | at most -46 | -49.963 | dBc | ss_cold range40=0 | -54.427 | -49.963 | met (stretch) |
 | supply power in the 40 MHz range, from a transient | at most 7 | 4.0339 | mW | tt range40=1 | 4.0339 | 4.0339 | met |
 | supply power in the 10 MHz range, from a transient | at most 4 | 2.6561 | mW | tt range40=0 | 2.6561 | 2.6561 | met |
-| differential supply rejection at 1 MHz, over fixed-seed mismatch samples | at least 30 | 62.758 | dB | ff_cold range40=0 sample 8 | 62.758 | 93.377 | met |
-| phase margin of the replica-gm tuning loop | at least 50 | 61.078 | deg | ff_cold range40=0 | 61.078 | 83.293 | met |
+| differential supply rejection at 1 MHz, over fixed-seed mismatch samples | at least 30 | 55.833 | dB | ff_cold range40=0 sample 5 | 55.833 | 82.009 | met |
+| phase margin of the replica-gm tuning loop | at least 50 | 61.059 | deg | ff_cold range40=0 | 61.059 | 83.299 | met |
 | 1 when the tuning loop brings the rail up from 0 V and settles on its target | at least 1 | 1 |  | tt range40=0 | 1 | 1 | met |
-| output common mode settled within 5 mV after a 100 mV input common-mode step | at most 1000 | 164.42 | ns | ss_cold range40=0 | 31.687 | 164.42 | met |
-| differential gain at one fifth of the cutoff, whole filter by transient | at least -1, at most 1 | 0.25903 | dB | tt range40=0 | 0.17499 | 0.25903 | met |
-| rejection at four times the nominal cutoff against the passband tone, whole filter by transient | at least 30 | 44.907 | dB | ff_cold range40=0 | 44.907 | 51.35 | met |
-| model cutoff against the transistors' cutoff at the same corner | at least -5, at most 5 | 0.1657 | % | ss_hot range40=1 | 0.023027 | 0.1657 | met |
-| supply current in power-down besides the IREF path: the filter's VDD pin and the MID and PD pull-downs | at most 5 | 0.94891 | uA | ff_cold range40=0 | 0.37659 | 0.94891 | met |
-| VDDI within 0.3% of its settled value after PD falls | at most 20 | 6.842 | us | ss_hot range40=1 | 3.9804 | 6.842 | met |
+| output common mode settled within 5 mV after a 100 mV input common-mode step | at most 1000 | 161.91 | ns | ss_cold range40=0 | 29.64 | 161.91 | met |
+| differential gain at one fifth of the cutoff, whole filter by transient | at least -1, at most 1 | 0.25693 | dB | tt range40=0 | 0.1763 | 0.25693 | met |
+| rejection at four times the nominal cutoff against the passband tone, whole filter by transient | at least 30 | 44.963 | dB | ff_cold range40=0 | 44.963 | 51.091 | met |
+| model cutoff against the transistors' cutoff at the same corner | at least -5, at most 5 | 0.16948 | % | ff_hot range40=0 | 0.011702 | 0.16948 | met |
+| supply current in power-down besides the IREF path: the filter's VDD pin and the MID and PD pull-downs | at most 5 | 0.9492 | uA | ff_cold range40=0 | 0.37694 | 0.9492 | met |
+| VDDI within 0.3% of its settled value after PD falls | at most 20 | 6.8422 | us | ss_hot range40=1 | 3.9798 | 6.8422 | met |
 | analyses that fell back to a transient operating point, ac bench | at most 0 | 0 |  | tt range40=0 sample 1 | 0 | 0 | met |
 | analyses that fell back to a transient operating point, psrr bench | at most 0 | 0 |  | tt range40=0 sample 1 | 0 | 0 | met |
-| HD2 at 300 mV peak-to-peak differential output, tone at one fifth of the cutoff, transient, without mismatch | at most -80 | -85.279 | dBc | ss_cold range40=1 | -100.29 | -85.279 | met |
-| -3 dB frequency against 20 MHz in both 20 MHz settings, untrimmed | at least -20, at most 20 | 10.367 | % | ff_cold mid=1 range40=1 | -8.7429 | 10.367 | met |
-| integrated differential output noise, 10 kHz to 40 MHz, in both 20 MHz settings | at most 450 | 345.64 | uV rms | ff_hot mid=1 range40=0 | 209.76 | 345.64 | met |
-| HD3 at 300 mV peak-to-peak differential output, 4 MHz tone, in both 20 MHz settings | at most -40 | -49.669 | dBc | ss_cold mid=1 range40=1 | -54.538 | -49.669 | met |
+| HD2 at 300 mV peak-to-peak differential output, tone at one fifth of the cutoff, transient, without mismatch | at most -80 | -83.754 | dBc | ss_cold range40=1 | -99.794 | -83.754 | met |
+| -3 dB frequency against 20 MHz in both 20 MHz settings, untrimmed | at least -20, at most 20 | 9.0682 | % | ff_cold mid=1 range40=1 | -8.9886 | 9.0682 | met |
+| integrated differential output noise, 10 kHz to 40 MHz, in both 20 MHz settings | at most 450 | 342.17 | uV rms | ff_hot mid=1 range40=0 | 205.87 | 342.17 | met |
+| HD3 at 300 mV peak-to-peak differential output, 4 MHz tone, in both 20 MHz settings | at most -40 | -49.722 | dBc | ss_cold mid=1 range40=1 | -54.511 | -49.722 | met |
 | supply power in the 20 MHz low-power setting (MID high, RANGE low), the 10 MHz range's limit | at most 4 | 2.6561 | mW | tt mid=1 range40=0 | 2.6561 | 2.6561 | met |
 | supply power in the 20 MHz low-noise setting (MID high, RANGE high), the 40 MHz range's limit | at most 7 | 4.0339 | mW | tt mid=1 range40=1 | 4.0339 | 4.0339 | met |
-| model cutoff against the transistors' cutoff at the same corner, 20 MHz settings | at least -5, at most 5 | 0.20288 | % | ss_cold mid=1 range40=0 | 0.024618 | 0.20288 | met |
+| model cutoff against the transistors' cutoff at the same corner, 20 MHz settings | at least -5, at most 5 | 0.17134 | % | ss_cold mid=1 range40=1 | 0.049962 | 0.17134 | met |
 
 The fc_error, noise, hd3, psrr, cm_step and function figures are simulated on the
 two extracted biquads (Magic, capacitance only) and the schematic netlists of
-every other block. The power, loop and start-up figures use the same netlists.
+every other block. The first row's words "with the extracted high-Q biquad" are
+the specification's; both biquads are extracted. The power, loop and start-up figures use the same netlists.
 The model row compares the real-number model, fitted at each corner, with the
 whole filter's ac cutoff in the same run. The rows after the model row are the
 project's own. Two hold the power-down: the standby current from VDD and through
@@ -157,14 +158,23 @@ table of every figure by corner and leaves it in `build/records/`. `CORNERS`,
 `make range-switch CORNERS=tt`.
 
 CI (`.ci/run`) installs the Debian packages it uses, builds the netlists and the
-layout, runs `signoff run` on each configuration in `signoff/`, prints
-`signoff/pending` and runs `make test`. On a clean clone of commit 081fdc6,
-with 8 cores and an empty HOME, it gave SIGNOFF PASS for both configurations and
-took 576 s in all: 539 s to the end of sign-off (459 s for the filter's
-specification, 59 s for its planted faults and about 30 s for the drawn biquad)
-and 37 s of tests. The specification took 826 s before the first guess of the
-operating point was extended to the decoder and the bias stack, because Newton
-then needed gmin stepping at every point (doc/failures.rst, "Operating point by gmin stepping").
+layout, runs `signoff run` on each configuration in `signoff/` side by side with
+`make test`, prints their logs and `signoff/pending`. On a clean clone of commit
+3db5e13, with 8 cores, an empty HOME and nothing else running, it gave SIGNOFF
+PASS for all three configurations and 526 passed tests, and took 1088 s in all:
+1043 s for the filter's specification, 38 s for its planted fault, and, beside
+them, 53 s and 76 s for the two biquads' own rows with their DRC, LVS and
+faults, and the tests. That is over the 15 minutes that CI should take. The
+specification took 459 s on commit 081fdc6, with only the high-Q biquad
+extracted: with both cores extracted finger by finger the filter holds 1,676
+transistors, and ngspice spends about 5 s of a 9 s ac run reading the kit's
+models and expanding their subcircuits, for each of the specification's 324
+runs. Three ways to cut it were tried and not kept (doc/failures.rst, "Two
+extracted cores doubled the simulation time"): the KLU solver, four times
+slower; parallel fingers merged with `m`, which the kit's mismatch model draws
+once per merged device; and shorter function and hd3 runs, whose figures
+moved. The common-mode step run was kept at half its time points
+(doc/runs.rst, "Testbench lengths").
 
 Each configuration also plants its faults, patches under `tests/faults/` that
 `signoff run` applies to a copy, rebuilding what the patch touches. In
