@@ -190,7 +190,7 @@ $(error RECORD_JOBS is $(RECORD_JOBS), the recorded runs may use at most 4 cores
 endif
 
 .PHONY: crossings range-switch startup-1ms tune-mc hd3-mc refcentre-all railstep-all psrr-crossing \
-	hd-sweep overload model-records
+	hd-sweep overload model-records rc-q
 
 # Run signoff sim into build/records/$(1) with the configuration, benches and
 # options $(2), then print its figure table, corners in the order of CORNERS
@@ -286,6 +286,16 @@ railstep-all: netlists
 # Supply rejection with 10 mismatch samples at ff, 3.0 V and 85 C
 psrr-crossing: netlists
 	$(call record_rows,psrr_crossing,$(RECORDS) psrr_mc --corner ff_hot_3v0 --at range40=0$(comma)1 --samples 10)
+
+# Q of each drawn biquad at tt with wire resistance extracted as well, from
+# a copy of its sign-off configuration with parasitics = "rc"
+rc-q: layout
+	@for b in hq lq; do \
+		sed 's/^parasitics = "c"$$/parasitics = "rc"/' signoff/biquad_$$b.toml > build/biquad_$${b}_rc.toml; \
+		grep -q '^parasitics = "rc"$$' build/biquad_$${b}_rc.toml || { echo "no parasitics key in signoff/biquad_$$b.toml"; exit 1; }; \
+		tools/record.sh $(RECORD_DIR)/$${b}_rc build/biquad_$${b}_rc.toml $$b --corner tt --at range40=0,1 \
+			-j $(RECORD_JOBS) || exit 1; \
+	done
 
 # Model bench and noise bench at tt, then long model records from that run's
 # parameters: noise spectrum against the transistors', step response and

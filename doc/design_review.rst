@@ -240,7 +240,12 @@ anything still open is listed in ``signoff/pending``.
        AP and AN. The VDDI and VSS straps are 5.5 um of Metal3 and Metal4.
        The drawn blocks are 242 x 385 um (0.093 mm2, high-Q) and 254 x 386 um
        (0.098 mm2, low-Q), not the 0.05 mm2 planned, because each capacitor
-       bank with its switch rows is 216 x 110 um.
+       bank with its switch rows is 216 x 110 um. The node wiring did not
+       fall: AP carries 296 fF a side against 256 fF to 263 fF on the
+       column, and OUTP 222 fF against 181 fF (``doc/failures.rst``,
+       "Tracks across the whole channel"). Wire
+       resistance was not extracted on this layout, so its effect on Q is
+       not known; Q is signed off on capacitance extraction only.
      - ``make layout`` prints the extracted capacitance of each node pair
        side by side (high-Q: AP/AN 295.9/295.7 fF, OUTP/OUTN 222.3/219.1 fF)
        and the straps' IR drop at peak current (at most 0.89 mV high-Q,
