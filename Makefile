@@ -288,14 +288,15 @@ psrr-crossing: netlists
 	$(call record_rows,psrr_crossing,$(RECORDS) psrr_mc --corner ff_hot_3v0 --at range40=0$(comma)1 --samples 10)
 
 # Q of each drawn biquad at tt with wire resistance extracted as well, from
-# a copy of its sign-off configuration with parasitics = "rc"
+# a copy of its sign-off configuration with parasitics = "rc"; a row missed
+# by either fails the target after both have run
 rc-q: layout
-	@for b in hq lq; do \
+	@status=0; for b in hq lq; do \
 		sed 's/^parasitics = "c"$$/parasitics = "rc"/' signoff/biquad_$$b.toml > build/biquad_$${b}_rc.toml; \
 		grep -q '^parasitics = "rc"$$' build/biquad_$${b}_rc.toml || { echo "no parasitics key in signoff/biquad_$$b.toml"; exit 1; }; \
 		tools/record.sh $(RECORD_DIR)/$${b}_rc build/biquad_$${b}_rc.toml $$b --corner tt --at range40=0,1 \
-			-j $(RECORD_JOBS) || exit 1; \
-	done
+			-j $(RECORD_JOBS) || status=1; \
+	done; exit $$status
 
 # Model bench and noise bench at tt, then long model records from that run's
 # parameters: noise spectrum against the transistors', step response and
