@@ -243,9 +243,12 @@ anything still open is listed in ``signoff/pending``.
        bank with its switch rows is 216 x 110 um. The node wiring did not
        fall: AP carries 296 fF a side against 256 fF to 263 fF on the
        column, and OUTP 222 fF against 181 fF (``doc/failures.rst``,
-       "Tracks across the whole channel"). Wire
-       resistance was not extracted on this layout, so its effect on Q is
-       not known; Q is signed off on capacitance extraction only.
+       "Tracks across the whole channel"). Nor did the Q lost to wire
+       resistance: with it extracted as well, the high-Q biquad's Q at tt is
+       1.249 to 1.267, and 1.193 in the 20 MHz low-noise setting, against
+       1.300 to 1.310 with capacitance alone (``make rc-q``). Q is signed off
+       on capacitance extraction only, and the resistive loss stays on the
+       pending list.
      - ``make layout`` prints the extracted capacitance of each node pair
        side by side (high-Q: AP/AN 295.9/295.7 fF, OUTP/OUTN 222.3/219.1 fF)
        and the straps' IR drop at peak current (at most 0.89 mV high-Q,

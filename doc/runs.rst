@@ -41,6 +41,53 @@ on the extracted netlists at tt in all four settings (``doc/failures.rst``,
 "Low-Q section on its extracted layout"); ``signoff/biquad_hq.toml`` and
 ``signoff/biquad_lq.toml`` give the Q that results at every corner.
 
+Q with wire resistance
+----------------------
+
+``make rc-q`` copies ``signoff/biquad_hq.toml`` and ``signoff/biquad_lq.toml``
+with ``parasitics = "rc"``, so that Magic extracts the wire resistance beside
+the capacitance, and runs each biquad's Q testbench at tt in all four
+settings. It ran on commit 438a8d1 in 47 s and 85 s on 4 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - High-Q, w0 (MHz) and Q, capacitance only
+     - High-Q, w0 (MHz) and Q, with resistance
+     - Low-Q, w0 (MHz) and Q, capacitance only
+     - Low-Q, w0 (MHz) and Q, with resistance
+   * - 10 MHz
+     - 10.007, 1.310
+     - 10.028, 1.251
+     - 10.014, 0.542
+     - 10.154, 0.530
+   * - 40 MHz
+     - 40.03, 1.308
+     - 40.05, 1.249
+     - 40.05, 0.542
+     - 40.81, 0.533
+   * - 20 MHz, low power
+     - 19.914, 1.300
+     - 19.898, 1.267
+     - 19.99, 0.540
+     - 20.17, 0.534
+   * - 20 MHz, low noise
+     - 19.972, 1.302
+     - 20.124, 1.193
+     - 19.99, 0.540
+     - 20.61, 0.517
+
+The capacitance-only figures are from ``signoff sim`` of the sign-off's
+``hq`` and ``lq`` testbenches at tt on the same circuit. The wire resistance
+takes 0.03 to 0.11 off the high-Q
+section's Q, most in the 20 MHz low-noise setting, where both capacitor parts
+and both unit groups are switched in, and there it falls below the 1.2 of
+``hq_q``. The low-Q section loses 0.006 to 0.023 and runs up to 3% fast. The
+column drawn before lost 0.061 at tt in the 10 MHz range (1.309 to 1.248), so
+the compact drawing has not cured the loss. Which wires carry it was not
+measured. The whole filter was not simulated with resistance.
+
 Testbench lengths
 -----------------
 

@@ -145,9 +145,10 @@ Other targets:
 | `make psrr-crossing` | supply rejection with 10 mismatch samples at ff, 3.0 V and 85 C |
 | `make hd-sweep` | HD3 and HD2 at output swings of 100 mV to 600 mV peak-to-peak differential, at tt, ss_cold and ff_cold, both ranges |
 | `make model-records` | the model bench and .noise at tt, then the model's noise spectrum against the transistors', its step response and group delay |
+| `make rc-q` | Q of each drawn biquad at tt in the four settings with wire resistance extracted as well, from copies of their sign-off configurations |
 | `make overload` | a 1.5 V peak-to-peak input burst and the recovery after it, at tt and ss_cold, both ranges |
 
-The last eleven targets make recorded runs outside sign-off, whose results are in
+The last twelve targets make recorded runs outside sign-off, whose results are in
 `doc/runs.rst` and `doc/crossings.rst`. `make refcentre-all` and
 `make railstep-all` use `signoff/filter.toml`. The others use `benches/records.toml`,
 which adds the crossing corners (ss and ff devices against the other passives, sf,
