@@ -73,7 +73,10 @@ raises, and the last six hold the 20 MHz settings to the specification's limits 
 the ranges (cutoff, noise and HD3 at every corner, power at tt, the model's cutoff)
 without mismatch samples. Power at tt is 2.66 mW in the 10 MHz range and 4.03 mW in the
 40 MHz range, 34% and 42% below the limits. Every item not built or not met is listed in
-`signoff/pending`, which CI prints, and the list is empty.
+`signoff/pending`, which CI prints. It holds one row, which no sign-off
+configuration runs: the high-Q biquad's Q with wire resistance extracted as
+well, 1.193 in the 20 MHz low-noise setting at tt against the 1.2 of `hq_q`
+(`make rc-q`, doc/runs.rst, "Q with wire resistance").
 `signoff run signoff/biquad_hq.toml` and `signoff run signoff/biquad_lq.toml` sign
 off each drawn biquad alone: DRC, LVS, capacitance extraction, its Q on the
 extracted netlist at every corner in every setting (1.284 to 1.320 high-Q, 0.537 to
