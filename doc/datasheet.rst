@@ -214,7 +214,11 @@ out the 20 uA into IREF. The noise is from ngspice's .noise
 analysis. The filter's figures are simulated with both biquads extracted from
 their layout (Magic, capacitance only, finger by finger) and the schematic
 netlists of every other block; the Source column says so for each row, and
-marks the model's row as the model against that filter.
+marks the model's row as the model against that filter. With wire resistance
+extracted as well, the high-Q section's Q at tt falls from 1.300 to 1.310 to
+1.193 to 1.267, least in the 20 MHz low-noise setting (``make rc-q`` on
+commit 438a8d1), which flattens the passband edge; the whole filter was not
+simulated with resistance.
 
 Application notes
 -----------------
