@@ -85,8 +85,13 @@ section's Q, most in the 20 MHz low-noise setting, where both capacitor parts
 and both unit groups are switched in, and there it falls below the 1.2 of
 ``hq_q``. The low-Q section loses 0.006 to 0.023 and runs up to 3% fast. The
 column drawn before lost 0.061 at tt in the 10 MHz range (1.309 to 1.248), so
-the compact drawing has not cured the loss. Which wires carry it was not
-measured. The whole filter was not simulated with resistance.
+the compact drawing has not cured the loss. The figure is not yet trusted:
+in the extracted netlist of this run, 113 gate and 88 source or drain
+terminals on AP, AN, OUTP and OUTN sit behind more than 1 kohm (up to
+116 kohm) from the node wiring, which metal at 0.1 ohm a square cannot give,
+and the kit's Magic extraction rules give no sheet resistance for gate poly or
+plain diffusion. Which layer Magic charges for these was not found. The whole
+filter was not simulated with resistance.
 
 Testbench lengths
 -----------------
