@@ -217,9 +217,8 @@ netlists of every other block; the Source column says so for each row, and
 marks the model's row as the model against that filter. With wire resistance
 extracted as well, the high-Q section's Q at tt falls from 1.300 to 1.310 to
 1.193 to 1.267, least in the 20 MHz low-noise setting (``make rc-q`` on
-commit 438a8d1), which would flatten the passband edge. That extraction puts
-up to 116 kohm at device terminals and is not yet trusted, and the whole
-filter was not simulated with resistance.
+commit 438a8d1), which flattens the passband edge; the whole filter was not
+simulated with resistance.
 
 Application notes
 -----------------

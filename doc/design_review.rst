@@ -248,8 +248,8 @@ anything still open is listed in ``signoff/pending``.
        1.249 to 1.267, and 1.193 in the 20 MHz low-noise setting, against
        1.300 to 1.310 with capacitance alone (``make rc-q``). Q is signed off
        on capacitance extraction only, and the resistive loss stays on the
-       pending list, with a doubt on the extraction: it puts up to 116 kohm
-       at device terminals.
+       pending list. The extraction puts about 200 ohm between each node's
+       capacitor units and its transistors.
      - ``make layout`` prints the extracted capacitance of each node pair
        side by side (high-Q: AP/AN 295.9/295.7 fF, OUTP/OUTN 222.3/219.1 fF)
        and the straps' IR drop at peak current (at most 0.89 mV high-Q,

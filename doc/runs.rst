@@ -85,12 +85,15 @@ section's Q, most in the 20 MHz low-noise setting, where both capacitor parts
 and both unit groups are switched in, and there it falls below the 1.2 of
 ``hq_q``. The low-Q section loses 0.006 to 0.023 and runs up to 3% fast. The
 column drawn before lost 0.061 at tt in the 10 MHz range (1.309 to 1.248), so
-the compact drawing has not cured the loss. The figure is not yet trusted:
-in the extracted netlist of this run, 113 gate and 88 source or drain
-terminals on AP, AN, OUTP and OUTN sit behind more than 1 kohm (up to
-116 kohm) from the node wiring, which metal at 0.1 ohm a square cannot give,
-and the kit's Magic extraction rules give no sheet resistance for gate poly or
-plain diffusion. Which layer Magic charges for these was not found. The whole
+the compact drawing has not cured the loss. The netlist that signoff
+simulates holds the resistance as a reduced network, whose single resistors
+reach 116 kohm but lie in parallel with smaller ones. Its effective
+resistance, solved from the conductance matrix of each node's network in this
+run (10 MHz setting) from one capacitor unit of the node, is at most 88 ohm
+to the node's other capacitor units and 177 to 226 ohm to the gate, source and
+drain terminals of its transistors on AP, AN, OUTP and OUTN (medians 177 to
+205 ohm); on INP it is at most 58 ohm to the gates. Which layers and vias make up those 200 ohm, and
+why the loss is as large at 10 MHz as at 40 MHz, was not analysed. The whole
 filter was not simulated with resistance.
 
 Testbench lengths

@@ -76,8 +76,8 @@ without mismatch samples. Power at tt is 2.66 mW in the 10 MHz range and 4.03 mW
 `signoff/pending`, which CI prints. It holds one row, which no sign-off
 configuration runs: the high-Q biquad's Q with wire resistance extracted as
 well, 1.193 in the 20 MHz low-noise setting at tt against the 1.2 of `hq_q`
-(`make rc-q`, doc/runs.rst, "Q with wire resistance"), from an extraction
-that puts up to 116 kohm at device terminals and is not yet trusted.
+(`make rc-q`, doc/runs.rst, "Q with wire resistance"); the extraction puts
+about 200 ohm between each node's capacitor units and its transistors.
 `signoff run signoff/biquad_hq.toml` and `signoff run signoff/biquad_lq.toml` sign
 off each drawn biquad alone: DRC, LVS, capacitance extraction, its Q on the
 extracted netlist at every corner in every setting (1.284 to 1.320 high-Q, 0.537 to
