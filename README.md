@@ -165,13 +165,14 @@ table of every figure by corner and leaves it in `build/records/`. `CORNERS`,
 CI (`.ci/run`) installs the Debian packages it uses, builds the netlists and the
 layout, runs `signoff run` on each configuration in `signoff/` side by side with
 `make test`, prints their logs and `signoff/pending`. On a clean clone of commit
-6d72813, with 8 cores, an empty HOME and nothing else running, it gave SIGNOFF
+9c4f2f8, with 8 cores, an empty HOME and nothing else running, it gave SIGNOFF
 PASS for all three configurations, the same specification table as the run
-of 3db5e13 above, and 526 passed tests, and took 1048 s in all: 1009 s for the
-filter's specification, 35 s for its planted fault, and, beside them, 46 s and
-69 s for the two biquads' own rows with their DRC, LVS and faults, and the
-tests (the run of 3db5e13 took 1088 s). That is over the 15 minutes that CI
-should take. The
+of 3db5e13 above, and 526 passed tests, and took 952 s in all: 911 s for the
+filter's specification, 37 s for its planted fault, and, beside them, 54 s and
+73 s for the two biquads' own rows with their DRC, LVS and faults, and the
+tests. The same CI took 1088 s on 3db5e13 and 1048 s on 6d72813, with the same
+circuit and testbenches, so its time scatters by about 15%. That is over the
+15 minutes that CI should take. The
 specification took 459 s on commit 081fdc6, with only the high-Q biquad
 extracted: with both cores extracted finger by finger the filter holds 1,676
 transistors, and ngspice spends about 5 s of a 9 s ac run reading the kit's
