@@ -211,7 +211,8 @@ unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
 set dir [folder model-netlist]
 set path [file join $dir cells.spice]
 write_file $path ".subckt biquad_lq INP INN\n.ends biquad_lq\n.subckt biquad_hq INP INN\n.ends biquad_hq\n"
-record [expr {![catch {extracted $path} message]}] "model: netlist with both biquads" [expr {[info exists message] ? $message : ""}]
+set failed [catch {extracted $path} message]
+record [expr {!$failed}] "model: netlist with both biquads" $message
 write_file $path ".subckt biquad_hq INP INN\n.ends biquad_hq\n"
 fails "model: netlist without the low-Q biquad" {extracted $path}
 write_file $path ".subckt biquad_lq INP INN\n.ends biquad_lq\n.subckt biquad_hq_x INP INN\n.ends biquad_hq_x\n"
