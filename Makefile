@@ -85,10 +85,11 @@ $(MODEL_IMAGE): $(MODEL_SOURCES)
 	@if [ -s $(MODEL_DIR)/iverilog.log ]; then \
 		cat $(MODEL_DIR)/iverilog.log; rm -f $@; echo "iverilog warned, no $@"; exit 1; fi
 
-# Cutoff in every setting and the self-check, from MODEL_PARAMS
+# Cutoff in every setting, the self-check and pin edges on the step grid,
+# from MODEL_PARAMS
 model: $(MODEL_IMAGE)
 	@status=0; \
-	for task in "fc +range40=0 +mid=0" "fc +range40=1 +mid=0" "fc +range40=0 +mid=1" "fc +range40=1 +mid=1" check; do \
+	for task in "fc +range40=0 +mid=0" "fc +range40=1 +mid=0" "fc +range40=0 +mid=1" "fc +range40=1 +mid=1" check edges; do \
 		log=$(MODEL_DIR)/$$(echo $$task | tr -c 'a-z0-9\n' _).log; \
 		echo "== model $$task"; \
 		vvp -n $(MODEL_IMAGE) +task=$$task +gmc_params=$(MODEL_PARAMS) > $$log 2>&1; code=$$?; \

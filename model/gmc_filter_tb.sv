@@ -12,8 +12,8 @@ module gmc_filter_tb;
     localparam int NOISE_DECIMATION = 5;
 
     // The setting check waits out RANGE_SETTLE four times, so it is shortened
-    // from the port table's 100 us to 2 us here.
-    localparam real RANGE_SETTLE = 2e-6;
+    // from the port table's 100 us to 2 us by default.
+    parameter real RANGE_SETTLE = 2e-6;
 
     // The power-down check expects the model's own default wake-up time
     parameter real WAKE = 20e-6;
@@ -33,6 +33,7 @@ module gmc_filter_tb;
     real phase;
     int passed;
     int failed;
+    int setting_switches;
 
     gmc_filter #(
         .STEP(STEP),
@@ -600,6 +601,70 @@ module gmc_filter_tb;
         drive = 0.0;
     endtask
 
+    // Count every change of the setting in effect
+    initial setting_switches = 0;
+    always @(dut.setting_active) setting_switches++;
+
+    // Drive RANGE, PD and MID on the model's step grid
+    //
+    // A testbench with a 1 ns or 0.1 ns time unit puts every edge on the
+    // grid, in the same time slot as the model step that reads the pin. Icarus
+    // wakes the processes of one time slot in the order their delays were set,
+    // so every edge here follows a wait of more than one step and the
+    // testbench runs before the model step, as a testbench clock would. The
+    // check starts half a step after the grid, in the 40 MHz setting.
+    task automatic check_grid_edges();
+        int setting_edge;
+        int setting_due;
+        int setting_late;
+        int switches;
+        bit down_early;
+        bit down_due;
+        bit up_after;
+
+        // Lower RANGE after more than RANGE_SETTLE at rest
+        #(1.1 * RANGE_SETTLE + 0.5 * STEP);
+        range40 = 1'b0;
+        #(0.5 * STEP);
+        setting_edge = dut.setting_active;
+        #(RANGE_SETTLE - STEP);
+        setting_due = dut.setting_active;
+        #(STEP);
+        setting_late = dut.setting_active;
+        verdict(setting_edge == 1 && setting_due == 1 && setting_late == 0,
+                $sformatf("RANGE edge on the step grid in effect after %.1f us", RANGE_SETTLE * 1e6),
+                $sformatf("setting %0d after the edge, %0d half a step before %.1f us, %0d half a step after",
+                          setting_edge, setting_due, RANGE_SETTLE * 1e6, setting_late));
+
+        // Hold PD high for three times WAKE, then release it
+        #(10.5 * STEP);
+        pd = 1'b1;
+        #(3.0 * WAKE);
+        pd = 1'b0;
+        #(0.5 * STEP);
+        down_early = !dut.powered;
+        #(WAKE - STEP);
+        down_due = !dut.powered;
+        #(STEP);
+        up_after = dut.powered;
+        verdict(down_early && down_due && up_after,
+                $sformatf("PD release on the step grid wakes after %.1f us", WAKE * 1e6),
+                $sformatf("down after the edge %b, half a step before %.1f us %b, up half a step after %b",
+                          down_early, WAKE * 1e6, down_due, up_after));
+
+        // Pulse MID for a fifth of RANGE_SETTLE
+        switches = setting_switches;
+        #(10.5 * STEP);
+        mid = 1'b1;
+        #(0.2 * RANGE_SETTLE);
+        mid = 1'b0;
+        #(10.5 * STEP);
+        switches = setting_switches - switches;
+        verdict(switches == 0 && dut.setting_active == 0,
+                $sformatf("MID pulse of %.1f us on the step grid never applied", 0.2 * RANGE_SETTLE * 1e6),
+                $sformatf("%0d setting changes, setting %0d after the pulse", switches, dut.setting_active));
+    endtask
+
     task automatic hold_input(input int steps);
         for (int k = 0; k < steps; k++) tick();
     endtask
@@ -634,6 +699,16 @@ module gmc_filter_tb;
         report();
     endtask
 
+    // Pin edges on the step grid, from the 40 MHz setting
+    task automatic run_edges();
+        passed = 0;
+        failed = 0;
+        dut.noise_on = 0;
+        apply_setting(1);
+        check_grid_edges();
+        report();
+    endtask
+
     initial begin
         string name;
         vcm = VCM_LEVEL;
@@ -648,12 +723,13 @@ module gmc_filter_tb;
         #(0.5 * STEP);
 
         if (!$value$plusargs("task=%s", name))
-            $fatal(1, "gmc_filter_tb: give +task=fc, noise, step, check or pd");
+            $fatal(1, "gmc_filter_tb: give +task=fc, noise, step, check, pd or edges");
         if (name == "fc") run_fc();
         else if (name == "noise") run_noise();
         else if (name == "step") run_step();
         else if (name == "check") run_check();
         else if (name == "pd") run_power_down();
+        else if (name == "edges") run_edges();
         else $fatal(1, "gmc_filter_tb: unknown task %s", name);
         $finish(0);
     end

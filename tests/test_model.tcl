@@ -172,6 +172,23 @@ if {$ready} {
         stops "model: $label" [run vvp -n $image +task=fc +range40=0 {*}$argument] $pattern
     }
 
+    # Drive the pins on the model's step grid, with the port table's
+    # RANGE_SETTLE of 100 us
+    puts "  pin edges on the step grid"
+    flush stdout
+    set settled [file join $build settle_100us.vvp]
+    set result [run iverilog -g2012 -Wall -Pgmc_filter_tb.RANGE_SETTLE=100e-6 -o $settled \
+        [file join $root model gmc_filter.sv] [file join $root model gmc_filter_tb.sv]]
+    if {[dict get $result status] != 0 || ![file exists $settled]} {
+        record 0 "model: pin edges on the step grid" "iverilog: [dict get $result err]"
+    } else {
+        set result [run vvp -n $settled +task=edges +gmc_params=$known]
+        set text "[dict get $result out]\n[dict get $result err]"
+        record [expr {[dict get $result status] == 0 && [regexp {3 checks passed, 0 failed} $text]}] \
+            "model: pin edges on the step grid" \
+            [join [lmap line [regexp -all -inline -line {^  (?:ok|FAIL) .*$|^.*checks passed.*$} $text] {string trim $line}] "; "]
+    }
+
     # Run the power-down checks, then expect WAKE one step either side of the
     # model's, which must fail the check that meets the other edge
     puts "  power-down"
