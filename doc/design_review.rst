@@ -348,3 +348,9 @@ anything still open is listed in ``signoff/pending``.
      - The port table allows 30 mV, as the README already did, and the
        reference-centre runs stay at 30 mV.
      - ``make refcentre-all`` on the half-load circuit (``doc/runs.rst``).
+   * - R36
+     - A pin edge on the model's step grid took effect at once, because
+       another process noted its time.
+     - medium
+     - The stepping loop notes each edge from the levels it reads.
+     - ``edges`` task of the model testbench, in ``make test``.

@@ -317,10 +317,6 @@ module gmc_filter #(
                  $realtime * 1e6, inp - inn, 0.5 * (inp + inn) - vcm);
     end
 
-    // Note the time of every RANGE, MID and PD edge
-    always @(range40 or mid) setting_changed_at = $realtime;
-    always @(pd) pd_changed_at = $realtime;
-
     // Load, then integrate every step
     initial begin
         real u;
@@ -351,12 +347,22 @@ module gmc_filter #(
 
         forever begin
             int wanted;
+            int previous_setting;
+            bit previous_pd;
 
             #(STEP);
+            previous_setting = pin_level[0] + 2 * pin_level[1];
+            previous_pd = pin_level[2];
             read_pin(range40, 0);
             read_pin(mid, 1);
             read_pin(pd, 2);
             wanted = pin_level[0] + 2 * pin_level[1];
+
+            // Note each change of RANGE, MID and PD from the levels this step
+            // reads, because a process of its own would race the step for an
+            // edge in the same time slot.
+            if (wanted != previous_setting) setting_changed_at = $realtime;
+            if (pin_level[2] != previous_pd) pd_changed_at = $realtime;
 
             // Apply the pin levels at power-up, then each setting held for
             // RANGE_SETTLE. A setting that returns sooner is never applied.

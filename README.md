@@ -133,7 +133,7 @@ Other targets:
 | `make testbench-sim` | runs that testbench at tt with ngspice and prints its -3 dB frequency (`fc_hz`) |
 | `make signoff` | `signoff run signoff/filter.toml`, every row at every corner |
 | `make refcentre` | loop and startup benches at tt with the reference centre 30 mV below and above VCM, the edges of its tolerance |
-| `make model` | compiles the real-number model (`model/gmc_filter.sv`) in Icarus and runs its testbench in the four settings and through a power-down from `model/example_tt.params`, without the kit |
+| `make model` | compiles the real-number model (`model/gmc_filter.sv`) in Icarus and runs its testbench in the four settings, through a power-down and with pin edges on the model's step grid, from `model/example_tt.params`, without the kit |
 | `make model-lint` | lints the model and its testbench with Verilator |
 | `make datasheet` | the datasheet's curves (`doc/plots/`, gnuplot) and characteristics table (`doc/characteristics.rst`) from a whole sign-off run (`RUN`, default `build/signoff/filter/spec`) and the recorded runs in `build/records/` |
 | `make layout` | draws both biquads with one Magic script (`layout/biquad.tcl`) into `build/layout/biquad_hq.gds` and `biquad_lq.gds`, prints each block's area, the extracted capacitance of each node pair, the supply straps' IR drop and the centroid offsets of every matched group, and writes their LVS netlists |
