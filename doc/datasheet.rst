@@ -7,7 +7,8 @@ SG13G2. It is a fourth-order Butterworth lowpass with a cutoff of 10 MHz,
 differential source and an ADC whose sampling capacitance is 0.5 pF a side.
 The cutoff is not trimmed. An on-chip replica-gm loop holds it against
 process, supply and temperature. The PD pin powers a channel down to below
-1 uA besides its reference current, and the filter is back within 7 us.
+1 uA with MID low, besides its reference current, and the filter is back
+within 7 us.
 
 How it works
 ------------
@@ -209,9 +210,9 @@ and ff_cold (3.6 V, 0 C), with wcs passives at ss and bcs passives at ff, and
 over 10 fixed-seed mismatch samples for the cutoff and the supply rejection
 in the 10 and 40 MHz settings. The 20 MHz settings and the power-down figures
 have no mismatch samples. The supply power is given at tt only. The standby
-current counts the filter's VDD pin and the MID and PD pull-downs, and leaves
-out the 20 uA into IREF. The noise is from ngspice's .noise
-analysis. The filter's figures are simulated with both biquads extracted from
+current is measured with MID low. It counts the filter's VDD pin and the MID
+and PD pull-downs, and leaves out the 20 uA into IREF. The noise is from
+ngspice's .noise analysis. The filter's figures are simulated with both biquads extracted from
 their layout (Magic, capacitance only, finger by finger) and the schematic
 netlists of every other block; the Source column says so for each row, and
 marks the model's row as the model against that filter. With wire resistance
@@ -247,9 +248,11 @@ Choosing a 20 MHz setting
 Power-down timing
     Raise PD to power a channel down. The rail is discharged within 0.1 us,
     and from then on the channel draws less than 1 uA from VDD and
-    through its MID and PD pins at every corner, besides the 20 uA that IREF
-    still sinks. Switch the reference off at its source if that current
-    counts. After PD falls, VDDI is within 0.3% of its settled value (the
+    through its PD pin at every corner with MID low, besides the 20 uA that
+    IREF still sinks. A MID pin held high draws its own pull-down current as
+    well, as much as the PD pin's, so drive MID low while the channel is down
+    if the standby current counts. Switch the reference off at its source if
+    that current counts. After PD falls, VDDI is within 0.3% of its settled value (the
     cutoff within 1%) in less than 7 us at every corner, against the 20 us
     that the design allows. Hold off conversions for 20 us after PD falls.
     The outputs and VCM sit near VSS while the channel is down, so a driving

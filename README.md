@@ -3,8 +3,8 @@
 sylinvgmcfilter is the anti-alias filter of an ultrasound receive channel. It is a
 fourth-order Butterworth gm-C lowpass with a 10 MHz and a 40 MHz cutoff, selected by
 the RANGE pin, and two 20 MHz settings (low power and low noise) selected by the MID
-pin. The PD pin powers a channel down to below 1 uA besides its 20 uA reference
-current, and the filter is back within 7 us after PD falls. Every transconductor is Nauta's pseudo-differential CMOS inverter
+pin. The PD pin powers a channel down to below 1 uA with MID low, besides its 20 uA
+reference current, and the filter is back within 7 us after PD falls. Every transconductor is Nauta's pseudo-differential CMOS inverter
 pair with its own inverter common-mode network. A replica-gm loop sets the inverter
 rail VDDI through a PMOS pass device, so every cell's gm is tied to IREF over the
 reference voltage. Devices are sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh on a
@@ -207,7 +207,7 @@ specification on a clean copy, which takes as long as the sign-off itself.
 | VCM | out | inverter trip point, the common mode the driving stage must use, no DC load |
 | RANGE | in | 0 selects 10 MHz, 1 selects 40 MHz (MID low), VDD-level CMOS, static, settles within 100 us of a change |
 | MID | in | 1 selects 20 MHz: low power (A units, fixed capacitors) with RANGE 0, low noise (A and B units, both capacitor parts) with RANGE 1. VDD-level CMOS, static, pull-down |
-| PD | in | 1 powers the filter down: every unit gated, VDDI, VCM and the outputs near VSS, under 1 uA from VDD and the pins besides IREF. 0 runs it, with VDDI within 0.3% 7 us after PD falls. VDD-level CMOS, pull-down |
+| PD | in | 1 powers the filter down: every unit gated, VDDI, VCM and the outputs near VSS, under 1 uA from VDD and the pins besides IREF, with MID low. 0 runs it, with VDDI within 0.3% 7 us after PD falls. VDD-level CMOS, pull-down |
 | IREF | in | 20 uA into the pin, which keeps sinking it into its diode in power-down |
 | REFP, REFN | in | tuning reference, V(REFP) - V(REFN) = 300 mV, centred within 30 mV of VCM |
 | VDD, VSS | supply | 3.0 V to 3.6 V, ground |
