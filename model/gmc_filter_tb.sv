@@ -610,9 +610,9 @@ module gmc_filter_tb;
     // A testbench with a 1 ns or 0.1 ns time unit puts every edge on the
     // grid, in the same time slot as the model step that reads the pin. Icarus
     // wakes the processes of one time slot in the order their delays were set,
-    // so every edge here follows a wait of more than one step and the
-    // testbench runs before the model step, as a testbench clock would. The
-    // check starts half a step after the grid, in the 40 MHz setting.
+    // so every edge here follows a wait of more than one step, which makes the
+    // testbench run before the model step. The check starts half a step after
+    // the grid, in the 40 MHz setting.
     task automatic check_grid_edges();
         int setting_edge;
         int setting_due;
