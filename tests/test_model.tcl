@@ -98,6 +98,13 @@ proc within {title figures name expected relative} {
     record $ok $title [format "%s = %s, expected %.7g within %g%%" $name $value $expected [expr {100 * $relative}]]
 }
 
+# Compile the model and its testbench into an image, with iverilog options
+proc compile {image args} {
+    global root
+    run iverilog -g2012 -Wall {*}$args -o $image \
+        [file join $root model gmc_filter.sv] [file join $root model gmc_filter_tb.sv]
+}
+
 # Compile the model and its testbench, failing on a missing tool or a warning
 set ready 1
 foreach tool {iverilog vvp} {
@@ -107,8 +114,7 @@ foreach tool {iverilog vvp} {
     }
 }
 if {$ready} {
-    set result [run iverilog -g2012 -Wall -o $image \
-        [file join $root model gmc_filter.sv] [file join $root model gmc_filter_tb.sv]]
+    set result [compile $image]
     set ready [expr {[dict get $result status] == 0 && [dict get $result err] eq "" && [file exists $image]}]
     record $ready "model: compiles without warnings" \
         [expr {$ready ? "" : "exit [dict get $result status]: [dict get $result err]"}]
@@ -177,8 +183,7 @@ if {$ready} {
     puts "  pin edges on the step grid"
     flush stdout
     set settled [file join $build settle_100us.vvp]
-    set result [run iverilog -g2012 -Wall -Pgmc_filter_tb.RANGE_SETTLE=100e-6 -o $settled \
-        [file join $root model gmc_filter.sv] [file join $root model gmc_filter_tb.sv]]
+    set result [compile $settled -Pgmc_filter_tb.RANGE_SETTLE=100e-6]
     if {[dict get $result status] != 0 || ![file exists $settled]} {
         record 0 "model: pin edges on the step grid" "iverilog: [dict get $result err]"
     } else {
@@ -201,8 +206,7 @@ if {$ready} {
         19.9999e-6 "an output still at 0 V after WAKE" {FAIL  outputs leave 0 V at 19.9999 us}
     } {
         set shifted [file join $build wake_$wake.vvp]
-        set result [run iverilog -g2012 -Wall -Pgmc_filter_tb.WAKE=$wake -o $shifted \
-            [file join $root model gmc_filter.sv] [file join $root model gmc_filter_tb.sv]]
+        set result [compile $shifted -Pgmc_filter_tb.WAKE=$wake]
         if {[dict get $result status] != 0 || ![file exists $shifted]} {
             record 0 "model: $label fails" "iverilog: [dict get $result err]"
             continue
